@@ -1,0 +1,35 @@
+dll lock from minimum delay
+.include $ROOT/spice/master_line.sp
+.include $ROOT/spice/dll.sp
+.param tref_ns=4
+.param tref={tref_ns*1n}
+.param cycles=240
+
+* supply and stimuli
+Vdd vdd 0 {vdd}
+Vref ref_source 0 pulse(0 {vdd} {tref} 100p 100p {tref/2-100p} {tref})
+Rref ref_source ref_clk 200
+Ven enable_source 0 pwl(0 0 {4.3*tref} 0 {4.3*tref+200p} {vdd})
+Ren enable_source dll_en 1k
+
+* device under test
+XDLL ref_clk dll_en vctrl vdd 0 dll
+
+* mirror load on vctrl
+* the 206 starvers of the mirror line and its 16 window selects are lumped in one gate, as they sit idle
+XMIRROR 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=309 l=0.5 ad=89.61 as=89.61 pd=618.58 ps=618.58 ; 206 starvers of 1.5 by 0.5
+
+* the 50 ps step ceiling keeps the interpolated edge times within a few ps and resolves the pump pulses
+.tran 50p {cycles*tref}
+.options klu
+.save v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) i(vdd)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata dll.dat v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) i(vdd)
+.endc
+.end

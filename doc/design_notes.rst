@@ -1,0 +1,62 @@
+Design notes
+============
+
+Failures met while the blocks were designed, each with its cause and the fix that went in. Figures
+are from ngspice runs at the typical corner unless a corner is named.
+
+Pixel
+-----
+
+Slow 3 ns transfer
+   With an Acc device of W 0.84 L 0.5, vacc at 1.05 V and vrpd at 0.45 V the transfer ran mostly in
+   subthreshold and IN had not settled after 3 ns. The Acc device was made stronger, vacc raised to
+   1.2 V and vrpd lowered to 0.40 V.
+
+Wide Acc device slower than a narrow one
+   W 4 L 0.5 gave 4.3% of gain error against 2.1% for W 2 L 0.5, because its own gate capacitance
+   dominated IN. The channel was shortened instead of widened.
+
+Short Acc device bends the accumulation line
+   L 0.25 brought the gain error to 0.4 to 0.9% but doubled the 32-shot line error through DIBL.
+   W 2.5 L 0.35 is the compromise.
+
+C_RN/C_IN below 8
+   The first ratio was 7.25 (7.78 at ss with high capacitance) because IN carries about 3 fF of
+   device and wire capacitance. The C_RN capacitor was enlarged to 7.4 by 7.4 um.
+
+Column clipped near vdd
+   A regular-threshold select device compressed the column above a V_RN of 1.5 V. The select device
+   is now nfet_01v8_lvt and the sink wider, so the readout is linear from about 0.8 to 1.6 V at tt.
+
+Slow falling column
+   A column that falls from a high level is slew-limited by its sink into 0.5 pF and took 92 ns at tt
+   and 183 ns at ff_hot to settle within 1 mV, against 64 ns from sel to ready at a 4 ns reference.
+   Each column is now clamped to vss while deselected, so every read starts low and the follower
+   slews the load, and ibias went from 5 to 7.5 uA. The worst settling is 27 to 37 ns over the
+   corners.
+
+Top of the readout compressed
+   A select device of W 2 had almost no gate overdrive with RN near vdd at 1.62 V, and the column
+   line error referred to RN reached 38 mV at ss_cold. The select device is W 16, and the error is
+   2.6 to 4.1 mV over the corners.
+
+RN creeping during a read at ff_hot
+   The L 0.15 reset PMOS leaked 1.85 nA into RN at ff_hot, so the column followed a rising RN. The
+   reset device is W 0.84 L 0.35, which leaks 2.6 pA and still resets RN within 2 mV in 5 ns at
+   ss_hot.
+
+Sequencer
+---------
+
+missed held into idle
+   missed cleared only while the sequencer was idle, so it stayed high for one cycle after the frame.
+   It now clears on the edge that enters idle.
+
+Co-simulation hang on a wrong path
+   A plain ngspice run did not substitute $ROOT, so the compiled sequencer was not found and ngspice
+   hung instead of failing. The sequencer is always built before any bench runs, and decks name it
+   through $ROOT, which signoff substitutes.
+
+Frame edge on a clock edge
+   A frame request that fell on a reference edge raced the sequencer's sampling flop. Bench requests
+   are placed between edges.

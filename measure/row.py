@@ -1,0 +1,173 @@
+"""Figures of the whole-row bench, from the record that benches/row.sp writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import capture, power
+from measure.linefit import line_error
+from measure.table import read_table
+
+PIXELS = 16
+SHOTS = 16
+WINDOW_TAPS = 4
+FULL_SIGNAL_V = 0.4
+
+# trig to the time stamp of pixel i is TIME_OFFSET_NS + (i + 1 + w/2) * T/16, where the offset is
+# tap 1 less one tap in the taps bench at tt (tap 1 at 1.13 ns after trig)
+TIME_OFFSET_NS = 0.88
+PULSE_PEAK_NS = 3.0
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no record")
+
+    record = {"start": {}, "stop": {}, "vrn": {}, "acc": {}, "col": {}}
+    shapes = {
+        "tref": 1, "vdd": 1, "trigger": 1, "start": 2, "stop": 2, "vrn": 4, "acc": 3,
+        "col": 3, "status": 4, "supply": 4, "vctrl": 1,
+    }
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        key, values = fields[0], fields[1:]
+        if key not in shapes:
+            raise RecordError(f"{path}:{number}: unknown record {key}")
+        if len(values) != shapes[key]:
+            raise RecordError(f"{path}:{number}: {key} wants {shapes[key]} values")
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number in {line.strip()}") from None
+        if not all(np.isfinite(numbers)):
+            raise RecordError(f"{path}:{number}: non-finite value")
+
+        if key in ("start", "stop", "col", "acc"):
+            record[key][int(numbers[0])] = numbers[1:] if len(numbers) > 2 else numbers[1]
+        elif key == "vrn":
+            record[key][(int(numbers[0]), int(numbers[1]))] = numbers[2:]
+        else:
+            record[key] = numbers if len(numbers) > 1 else numbers[0]
+
+    missing = [key for key in shapes if key not in record or (isinstance(record[key], dict) and not record[key])]
+    if missing:
+        raise RecordError(f"{path}: missing {', '.join(missing)}")
+    expected = {
+        "start": set(range(PIXELS)),
+        "stop": set(range(PIXELS - WINDOW_TAPS, PIXELS)),
+        "col": set(range(PIXELS)),
+        "acc": set(range(PIXELS)),
+        "vrn": {(pixel, shot) for pixel in range(PIXELS) for shot in range(SHOTS + 1)},
+    }
+    for key, keys in expected.items():
+        if set(record[key]) != keys:
+            raise RecordError(f"{path}: {key} is incomplete")
+    return record
+
+
+def tap_times_ns(record):
+    """Trig to each pixel switch edge, taps 1 to 20."""
+    trigger = record["trigger"]
+    if trigger <= 0:
+        raise RecordError("the trigger edge was not found")
+    edges = [record["start"][pixel] for pixel in range(PIXELS)]
+    edges += [record["stop"][pixel] for pixel in range(PIXELS - WINDOW_TAPS, PIXELS)]
+    taps = (np.array(edges) - trigger) * 1e9
+    if np.any(taps <= 0):
+        raise RecordError("a pixel switch edge was not found after the trigger")
+    return taps
+
+
+def figures(record, supplies):
+    tref = record["tref"]
+    supply = record["vdd"]
+    if not 1e-9 < tref < 20e-9:
+        raise RecordError(f"reference period {tref} s is out of range")
+
+    ready_dark, ready_light, missed_dark, missed_light = record["status"]
+    if min(ready_dark, ready_light) < supply / 2:
+        raise RecordError("a frame never reached ready")
+    if max(missed_dark, missed_light) > supply / 2:
+        raise RecordError("a shot did not fire")
+
+    dark = np.array([[record["vrn"][(pixel, shot)][0] for shot in range(SHOTS + 1)] for pixel in range(PIXELS)])
+    light = np.array([[record["vrn"][(pixel, shot)][1] for shot in range(SHOTS + 1)] for pixel in range(PIXELS)])
+    if np.any(dark < 0) or np.any(light < 0):
+        raise RecordError("a readout node sample was not measured")
+    signal = (light[:, 0] - light[:, -1]) - (dark[:, 0] - dark[:, -1])
+    peak_pixel = int(np.argmax(signal))
+
+    columns = np.array([record["col"][pixel] for pixel in range(PIXELS)])
+    if np.any(columns < 0):
+        raise RecordError("a column was not measured")
+    profile = capture.profile(columns[:, 0], columns[:, 1])
+    times = capture.time_axis(TIME_OFFSET_NS, WINDOW_TAPS, tref * 1e9)
+    fwhm = capture.fwhm_ns(times, profile)
+    peak = capture.peak_time_ns(times, profile)
+
+    drain, source = record["acc"][peak_pixel]
+    start, stop, vacc, vrpd = record["supply"]
+    rails = [(supply, supplies["i(vsupply)"]), (vacc, supplies["i(vacc_rail)"]), (vrpd, supplies["i(vrpd_rail)"])]
+
+    result = {
+        "fwhm_ns": fwhm,
+        "peak_error_taps": capture.peak_error_taps(peak, PULSE_PEAK_NS, tref * 1e9),
+        "signal_mv": 1e3 * signal[peak_pixel],
+        "linearity_pct": line_error(np.arange(SHOTS + 1), light[peak_pixel], FULL_SIGNAL_V),
+        "power_mw": power.average_power_mw(supplies["time"], rails, start, stop),
+        "acc_vds_mv": 1e3 * (drain - source),
+        "peak_pixel": peak_pixel,
+        "peak_ns": peak,
+        "vctrl_v": record["vctrl"],
+    }
+    for tap, time in enumerate(tap_times_ns(record), start=1):
+        result[f"tap{tap}_ps"] = 1e3 * time
+    for shot in range(SHOTS + 1):
+        result[f"vrn_shot{shot}_v"] = light[peak_pixel, shot]
+    for pixel in range(PIXELS):
+        result[f"pixel{pixel}_mv"] = 1e3 * profile[pixel]
+    return result
+
+
+def analysis_seconds(log):
+    """CPU time of the transient, as ngspice's rusage prints it."""
+    log = Path(log)
+    if not log.is_file():
+        raise RecordError(f"{log}: no simulator log")
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("Total analysis time (seconds) ="):
+            try:
+                return float(line.split("=", 1)[1])
+            except ValueError:
+                break
+    raise RecordError(f"{log}: no analysis time")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("row: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        supplies = read_table(Path(folder) / "supply.txt", ["time", "i(vsupply)", "i(vacc_rail)", "i(vrpd_rail)"])
+        result = figures(read_record(Path(folder) / "row.txt"), supplies)
+        result["analysis_s"] = analysis_seconds(Path(folder) / "run.log")
+    except (RecordError, ValueError) as error:
+        print(f"row: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

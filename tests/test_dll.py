@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from measure import dll
+from measure.table import TableError, read_table
+
+PERIOD = 4e-9
+VDD = 1.8
+
+
+def square(time, edges, width, ramp=50e-12):
+    level = np.zeros_like(time)
+    for edge in edges:
+        up = np.clip((time - edge) / ramp + 0.5, 0, 1)
+        down = np.clip((time - edge - width) / ramp + 0.5, 0, 1)
+        level += VDD * (up - down)
+    return level
+
+
+def bench_table(delays, enable_time=10e-9, duty=0.5):
+    cycles = len(delays)
+    time = np.arange(0, (cycles + 2) * PERIOD, 5e-12)
+    starts = PERIOD * (1 + np.arange(cycles))
+    ends = starts + np.asarray(delays)
+    return {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(dll_en)": np.where(time > enable_time, VDD, 0.0),
+        "v(vctrl)": np.full_like(time, 0.9),
+        "v(xdll.line_in)": square(time, starts, PERIOD / 2),
+        "v(xdll.xline.t16)": square(time, ends, PERIOD / 2),
+        "v(xdll.fb)": square(time, ends + 100e-12, duty * PERIOD),
+        "i(vdd)": -200e-6 * (1 + np.sin(2 * np.pi * time / PERIOD)),
+    }
+
+
+def settling(start_error, gain, cycles=120):
+    error = start_error * (1 - gain) ** np.arange(cycles)
+    return PERIOD + error
+
+
+def test_crossing_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert dll.crossings(time, [0, 0, 2, 2], 0.5) == pytest.approx([1.25])
+    assert dll.crossings(time, [2, 2, 0, 0], 0.5, rising=False) == pytest.approx([1.75])
+
+
+def test_settling_loop():
+    values = dll.figures(bench_table(settling(-1.5e-9, 0.1)))
+    assert values["loop_gain"] == pytest.approx(0.1, abs=0.01)
+    assert values["line_periods"] == pytest.approx(1.0, abs=1e-3)
+    assert values["phase_error_ps"] < 5
+    # error falls below 40 ps after ln(1500/40)/0.1 = 35 cycles, enable at cycle 2.5
+    assert 31 <= values["lock_cycles"] <= 35
+    assert values["duty_pct"] == pytest.approx(50, abs=0.5)
+    assert values["supply_ua"] == pytest.approx(200, rel=0.01)
+
+
+def test_late_line_measured():
+    delays = settling(+1.0e-9, 0.2)
+    delays[-5] = PERIOD + 30e-12
+    values = dll.figures(bench_table(delays))
+    assert values["phase_error_ps"] == pytest.approx(30, abs=1)
+    assert values["loop_gain"] == pytest.approx(0.2, abs=0.02)
+
+
+def test_largest_tail_error_in_both_orders():
+    delays = settling(-1e-9, 0.2)
+    delays[-10], delays[-3] = PERIOD - 12e-12, PERIOD + 25e-12
+    assert dll.figures(bench_table(delays))["phase_error_ps"] == pytest.approx(25, abs=1)
+    delays[-10], delays[-3] = PERIOD - 25e-12, PERIOD + 12e-12
+    assert dll.figures(bench_table(delays))["phase_error_ps"] == pytest.approx(25, abs=1)
+
+
+def test_duty_swap_caught():
+    values = dll.figures(bench_table(settling(-1e-9, 0.2), duty=0.3))
+    assert values["duty_pct"] == pytest.approx(30, abs=0.5)
+
+
+def test_two_period_line_not_locked():
+    values = dll.figures(bench_table(np.full(80, 2 * PERIOD + 5e-12)))
+    assert "lock_cycles" not in values
+    assert "loop_gain" not in values
+    assert values["line_periods"] == pytest.approx(2.0, abs=0.01)
+    assert values["phase_error_ps"] == pytest.approx(4005, abs=5)
+
+
+def test_unlocked_line_still_measured():
+    # 1.5 ns short, closing 1 % a cycle, still 0.68 ns short after 80 cycles
+    values = dll.figures(bench_table(settling(-1.5e-9, 0.01, cycles=80)))
+    assert "lock_cycles" not in values
+    assert values["line_periods"] == pytest.approx(1 - 0.69e-9 / PERIOD, abs=0.01)
+    assert values["phase_error_ps"] == pytest.approx(1.5e3 * 0.99 ** 48, rel=0.02)
+    assert values["loop_gain"] == pytest.approx(0.01, abs=0.002)
+
+
+def test_unlocked_line_printed_without_lock(tmp_path, monkeypatch, capsys):
+    table = bench_table(settling(-1.5e-9, 0.01, cycles=80))
+    names = ["time"] + dll.COLUMNS
+    rows = np.column_stack([table[name] for name in names])[::4]
+    with open(tmp_path / "dll.dat", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dll.main() == 0
+    printed = capsys.readouterr()
+    assert "line_periods = " in printed.out
+    assert "phase_error_ps = " in printed.out
+    assert "lock_cycles" not in printed.out
+    assert "no lock figure" in printed.err
+
+
+def test_missing_and_garbled(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dll.main() != 0
+    (tmp_path / "dll.dat").write_text("time v(vdd)\n0 1.8\n1e-9 nan-ish\n")
+    assert dll.main() != 0
+    with pytest.raises(TableError):
+        read_table(tmp_path / "dll.dat")

@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+from measure import row
+
+TREF = 4e-9
+TAP_NS = 0.25
+CENTRE_NS = row.TIME_OFFSET_NS + 10.5 * TAP_NS
+
+
+def write_record(path, peak_ns=3.0, fwhm=2.13, step=0.025, bow=0.0, missed=0.0, skip=None, garble=None):
+    times = row.TIME_OFFSET_NS + (np.arange(16) + 1 + 2) * TAP_NS
+    sigma = fwhm / 2.3548
+    weight = np.exp(-0.5 * ((times - peak_ns) / sigma) ** 2)
+    trigger = 1e-6
+    lines = [f"tref {TREF}", "vdd 1.8", f"trigger {trigger}"]
+    for pixel in range(16):
+        lines.append(f"start {pixel} {trigger + (pixel + 1) * TAP_NS * 1e-9 + 0.3e-9}")
+    for pixel in range(12, 16):
+        lines.append(f"stop {pixel} {trigger + (pixel + 5) * TAP_NS * 1e-9 + 0.3e-9}")
+    for pixel in range(16):
+        for shot in range(17):
+            dark = 1.8 - 0.005 * shot
+            bend = bow * np.sin(np.pi * shot / 16) * weight[pixel]
+            light = dark - step * weight[pixel] * shot + bend
+            lines.append(f"vrn {pixel} {shot} {dark} {light}")
+    for pixel in range(16):
+        lines.append(f"acc {pixel} 0.9 0.45")
+    for pixel in range(16):
+        dark = 1.0
+        lines.append(f"col {pixel} {dark} {dark - 0.8 * 16 * step * weight[pixel]}")
+    lines.append(f"status 1.8 1.8 0 {missed}")
+    lines.append(f"supply {trigger} {trigger + 320e-9} 1.2 0.4")
+    lines.append("vctrl 1.1")
+    if skip:
+        lines = [line for line in lines if not line.startswith(skip)]
+    if garble:
+        lines[5] = garble
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def supplies(milliamps=0.5):
+    time = np.linspace(0.9e-6, 1.4e-6, 101)
+    return {
+        "time": time,
+        "i(vsupply)": np.full_like(time, -milliamps * 1e-3),
+        "i(vacc_rail)": np.full_like(time, -10e-6),
+        "i(vrpd_rail)": np.full_like(time, 1e-6),
+    }
+
+
+def test_known_frame(tmp_path):
+    result = row.figures(row.read_record(write_record(tmp_path / "row.txt")), supplies())
+    assert result["fwhm_ns"] == pytest.approx(2.13, rel=0.08)
+    assert result["peak_error_taps"] < 0.2
+    assert result["signal_mv"] == pytest.approx(400, rel=0.05)
+    assert result["linearity_pct"] < 0.01
+    assert result["power_mw"] == pytest.approx(0.9 + 0.012 - 0.0004, rel=1e-3)
+    assert result["acc_vds_mv"] == pytest.approx(450)
+    assert result["tap1_ps"] == pytest.approx(550)
+    assert result["tap20_ps"] == pytest.approx(5300)
+
+
+def test_peak_moves_one_tap(tmp_path):
+    early = row.figures(row.read_record(write_record(tmp_path / "a.txt", peak_ns=2.75)), supplies())
+    late = row.figures(row.read_record(write_record(tmp_path / "b.txt", peak_ns=3.25)), supplies())
+    assert early["peak_ns"] == pytest.approx(2.75, abs=0.06)
+    assert late["peak_ns"] == pytest.approx(3.25, abs=0.06)
+    assert early["peak_error_taps"] == pytest.approx(1, abs=0.25)
+    assert late["peak_error_taps"] == pytest.approx(1, abs=0.25)
+
+
+def test_width_follows_pulse(tmp_path):
+    wide = row.figures(row.read_record(write_record(tmp_path / "row.txt", peak_ns=CENTRE_NS, fwhm=2.6)), supplies())
+    assert wide["fwhm_ns"] == pytest.approx(2.6, rel=0.08)
+
+
+def test_bow_counts_against_line(tmp_path):
+    for bow in (0.008, -0.008):
+        result = row.figures(row.read_record(write_record(tmp_path / "row.txt", bow=bow)), supplies())
+        assert 1.0 < result["linearity_pct"] < 1.5
+
+
+def test_peak_pixel_is_the_largest(tmp_path):
+    for peak_ns in (CENTRE_NS - 0.4, CENTRE_NS + 0.4):
+        result = row.figures(row.read_record(write_record(tmp_path / "row.txt", peak_ns=peak_ns)), supplies())
+        stamps = row.TIME_OFFSET_NS + (np.arange(16) + 3) * TAP_NS
+        assert result["peak_pixel"] == int(np.argmin(np.abs(stamps - peak_ns)))
+
+
+def test_missed_shot_fails(tmp_path):
+    with pytest.raises(row.RecordError):
+        row.figures(row.read_record(write_record(tmp_path / "row.txt", missed=1.8)), supplies())
+
+
+def test_unmeasured_edge_fails(tmp_path):
+    path = write_record(tmp_path / "row.txt", garble="start 2 -1")
+    with pytest.raises(row.RecordError):
+        row.figures(row.read_record(path), supplies())
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(row.RecordError):
+        row.read_record(tmp_path / "absent.txt")
+    with pytest.raises(row.RecordError):
+        row.read_record(write_record(tmp_path / "a.txt", skip="col"))
+    with pytest.raises(row.RecordError):
+        row.read_record(write_record(tmp_path / "b.txt", garble="start 2 banana"))
+    with pytest.raises(row.RecordError):
+        row.read_record(write_record(tmp_path / "c.txt", garble="vrn 1 2 3"))
+
+
+def test_analysis_time(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\nTotal analysis time (seconds) = 612.5\n")
+    assert row.analysis_seconds(log) == 612.5
+    log.write_text("Total analysis time (seconds) = soon\n")
+    with pytest.raises(row.RecordError):
+        row.analysis_seconds(log)
+    with pytest.raises(row.RecordError):
+        row.analysis_seconds(tmp_path / "absent.log")

@@ -1,0 +1,121 @@
+# adaptive-streak-row
+
+adaptive-streak-row is transistor-level IP on SKY130 for a time-resolved fluorescence-lifetime
+sensor. It is a row of 16 time-gated pixels with in-pixel analog charge accumulation. A master DLL
+of 16 current-starved stages locks to the reference period (250 ps per tap at 4 ns). A mirror line
+of 20 matched stages on the same control voltage is launched by the trigger and opens each pixel's
+window, and each pixel adds the charge of every shot of a repetitive light pulse (up to 50 MHz)
+onto its floating readout node before one readout. The technique follows the integrated streak
+camera of Le Normand, Zint and Uhring ("High Repetition Rate Integrated Streak Camera in Standard
+CMOS Technology", SENSORCOMM 2011, sections II and III).
+
+```
+ ref_clk -> refbuf -+-----------------> pfd -> charge_pump -> vctrl (MIM loop capacitor)
+ dll_en --> retime -+                    ^        ^ pump current from a replica starving NMOS
+                    master_line: 16 x vcdl_stage, each tap loaded like a mirror tap
+                                                              |
+ trig --> launch (edge flop, window of shot cycle 0) --> mirror_line: 20 x vcdl_stage
+                                         | taps 1..20 (starved tap buffers)
+                                         v
+                    window_select: 16 x (4:1 tap mux, starved Start and Stop drivers)
+                                         |
+ vrpd, vacc --> row_driver (acc gated by tap 20, rn_rst, sel) --> pixel_row --> col[15:0]
+                     ^ arm, window, acc, rn_rst, sel    fired v     ^ pd[15:0]
+ sequencer (SystemVerilog, clocked by ref_clk) <--------------------+
+ ibias --> bias: mirror reference for the column sinks
+```
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models,
+Icarus Verilog 13, Python 3 with NumPy and pytest, and the sign-off command `signoff`. On a fresh
+machine of this project's kind, two commands do all the set-up and running:
+
+| Command | What it does |
+|---|---|
+| `make typ` | builds the sequencer for co-simulation and runs the whole row at the typical corner: DLL lock, a dark and a light frame of 16 shots at 50 MHz, readout; prints tap delays, captured FWHM and V_RN per shot |
+| `bash .ci/run` | installs what the tests use, builds from source, runs the measurement tests, the sequencer testbench and `signoff run` on every configuration in signoff/, and prints the pending list and the wall time |
+
+`make test` is the test command that `.ci/run` calls. `make corners` runs the row at every corner
+and `make mc` under fixed-seed mismatch at typical; both write their results under build/.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, installed on the machine and required by the project. It
+runs the benches named in signoff/streak_row.toml at the corners and with the mismatch samples of
+the locked limits (signoff/streak_row.limits.toml, a copy of the locked file) and judges every
+figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list, signoff/pending, which CI prints on every run.
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| vcdl_stage | spice/vcdl_stage.sp | two inverters in series, each pull-down starved by an NMOS on vctrl, both starved nodes equally loaded |
+| master_line | spice/master_line.sp | 16 stages, each tap loaded as a mirror tap with its buffer, driver and dummy pixel gates |
+| pfd | spice/pfd.sp | static CMOS three-state phase-frequency detector |
+| charge_pump | spice/charge_pump.sp | UP and DN sources mirrored from a replica starving NMOS on vctrl, precharge to vdd while disabled |
+| dll | spice/dll.sp | reference buffer, enable retiming, master line, PFD, charge pump and MIM loop capacitor |
+| launch | spice/launch.sp | edge-triggered flop clocked by trig, with window as data, cleared while arm is low |
+| mirror_line | spice/mirror_line.sp | 20 stages with starved tap buffers and an end dummy |
+| window_select | spice/window_select.sp | one pixel's 4:1 tap mux on win[1:0] and its starved Start and Stop drivers |
+| pixel | spice/pixel.sp | Start, Stop, C_IN, Acc, C_RN, RN reset, source follower, select |
+| column_sink | spice/column_sink.sp | NMOS sink mirrored from the bias, on while sel is high |
+| pixel_row | spice/pixel_row.sp | 16 pixels and 16 column sinks |
+| row_driver | spice/row_driver.sp | Acc driver on the vacc rail gated by tap 20, RN reset and select drivers, fired flag |
+| bias | spice/bias.sp | ibias diode and the column sink reference |
+| streak_row | spice/streak_row.sp | the analog top |
+| sequencer | rtl/sequencer.sv | frame control, co-simulated in ngspice through d_cosim and Icarus |
+
+Only nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1 are used. Every bias is mirrored from
+ibias or taken from vctrl, so the IP has no self-biased block and no feedback amplifier. The DLL
+loop is its one feedback system, and the dll bench shows its start-up and lock at every corner.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| ref_clk | input | reference clock, period 4 to 12 ns |
+| dll_en | input | low holds vctrl at vdd (minimum delay) and the PFD in reset |
+| trig | input | a rising edge inside the window of shot cycle 0 launches the mirror line |
+| win[1:0] | input | window length minus one, in taps, static during a frame |
+| ibias | input | bias current for the column sinks |
+| vacc | input | rail of the Acc driver, the Acc gate high level |
+| vrpd | input | photodiode reset level |
+| pd[15:0] | analog | photodiode cathodes |
+| col[15:0] | output | column outputs, valid while ready is high |
+| rst_n, frame | input | sequencer reset and frame request |
+| shots[5:0] | input | shots per frame, 1 to 32 (0 reads the reset level alone) |
+| period[7:0] | input | shot period in reference cycles, 5 or more (smaller values act as 5) |
+| arm | output | high during shot cycles 0 to 2, so that the light source can be timed from it |
+| busy, ready, missed | output | frame in progress, columns valid, a shot of this frame did not fire |
+
+## Operation
+
+While dll_en is low, vctrl is held at vdd (minimum delay) and the PFD is in reset. The enable
+is retimed to the reference, so the first edge that the PFD compares is the delayed copy of the
+edge that released it. The line starts shorter than one period and only lengthens, so it cannot
+settle on two periods. Frames start once the DLL has had 200 reference cycles to lock.
+
+A frame at a 4 ns reference and a 5-cycle shot period runs as follows.
+
+| Cycle | Action |
+|---|---|
+| frame start, 2 cycles | rn_rst releases RN, which is held at vdd while idle |
+| shot cycle 0 | arm and window rise, and a trigger is accepted in this cycle only |
+| shot cycles 0 to 1 | the taps fire, pixel i integrates from tap i+1 to tap i+1+w, and its photodiode reset returns at tap i+1+w once its Stop gate has fallen |
+| shot cycle 2 | acc is high, gated by tap 20, and moves the charge of IN above the barrier onto RN; fired is sampled |
+| shot cycles 3 to period-1 | arm falls, the line empties and Stop returns, so IN is reset to vrpd with the photodiode |
+| after N shots | sel rises, and ready follows once the columns have settled |
+
+The time stamp of pixel i is t0 + (i + 1 + w/2) T/16 after the trigger, where t0 is the fixed
+launch offset given in the results. A shot whose tap 20 never rose moves no charge, is not counted
+and sets missed for the frame. A frame without light is taken first and subtracted pixel by pixel.
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, each finding with its fix and the run that covers it.
+- doc/design_notes.rst: design failures met during the design, each with its cause and fix.
