@@ -8,9 +8,12 @@ PEX ?= 0
 
 include rtl/rtl.mk
 
-.PHONY: typ test unit signoff corners mc datasheet clean
+.PHONY: typ test unit signoff corners mc deps clean
 
-typ: sequencer-cosim
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+typ: deps sequencer-cosim
 ifeq ($(PEX),1)
 	@echo "make typ PEX=1: the pixel row is not drawn yet, so there is no extracted row to simulate" >&2
 	@exit 1
@@ -19,7 +22,7 @@ else
 	signoff sim $(CONFIG) row --corner tt --samples 0 | tee build/typ.log
 endif
 
-test: sequencer-cosim unit sequencer-bench signoff
+test: deps sequencer-cosim unit sequencer-bench signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

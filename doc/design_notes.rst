@@ -45,6 +45,54 @@ RN creeping during a read at ff_hot
    reset device is W 0.84 L 0.35, which leaks 2.6 pA and still resets RN within 2 mV in 5 ns at
    ss_hot.
 
+Delay line and DLL
+------------------
+
+Stage too slow at vctrl = vdd
+   A 0.42/0.8 starving device gave 206 ps a stage at tt. The starver is 1.5/0.5 and the switch 0.64
+   wide, which gives 122 ps at tt and 179 ps at ss_cold (the budget is 170 ps at ss_cold).
+
+Static error from unequal buffer inputs
+   The line settled about 50 ps short because the reference-side tap buffer saw a sharp inverter
+   edge while the last tap buffer saw a stage edge. The line input is now driven by a stage.
+
+Static error at a 12 ns reference
+   At about 3 uA of pump current the charge that the pump switch nodes share with vctrl dominates,
+   and the line settles 285 to 348 ps short at 12 ns. Switches at the rail side gave +36 ps at 12
+   ns but +122 ps at 4 ns. A PMOS current-steering pump settled 185 ps short at 4 ns, because its
+   idle steering device sat near threshold and runt pulses let the steering node float. A
+   transmission-gate pump was 180 ps short at 4 ns. The original pump is kept and the 12 ns rows
+   stay open.
+
+Device bypass freezes the loop
+   ngspice's device bypass option left the 4 ns loop 257 ps short after 66 cycles against 31 ps
+   without it, because it skips the slow integration of vctrl. No bench uses bypass.
+
+Coarse time steps
+   A step ceiling of T/80 (150 ps at 12 ns) gave spurious jumps of 80 ps in the measured line
+   delay and resolved the PFD reset pulse with one or two points. Every bench of the timing path
+   and the row bench keep a 50 ps ceiling.
+
+Start edge slower than Stop
+   The pull-up stack of the first Start driver hung about 6 fF of inner nodes on its output. Start
+   is now built like one leg of the Stop mux.
+
+Stop falling early
+   Unselected legs of the Stop mux shared charge with the Stop node, and a starver shared by Start
+   and Stop pulled Stop 177 ps early at 12 ns. Each leg has its select device next to the output
+   and its own starver, and a 1.38 um gate on Start balances the loads. Stop and Start now fall
+   within 2 ps of each other at 4 ns and 4 ps at 12 ns, and the taps DNL at tt went from 32.7% to
+   2.0%.
+
+End taps of the mirror line
+   The end taps drove fewer mux inputs, which made the first five steps about 15 ps long. Gate loads
+   at both ends give every tap the same fanout.
+
+Simulation cost
+   The first window_select had 56 devices, so the whole row held about 1940 transistors and the
+   row bench did not finish within 40 CPU minutes. The window length is decoded once for the row
+   (window_decode) and each window_select has 22 devices.
+
 Sequencer
 ---------
 

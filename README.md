@@ -25,7 +25,42 @@ CMOS Technology", SENSORCOMM 2011, sections II and III).
  ibias --> bias: mirror reference for the column sinks
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one `signoff run signoff/streak_row.toml` of the first-cut design
+(commit 5bf37a4, run by `.ci/run` in a clean clone), on the schematic with estimated wire loads. No
+figure is extracted or from the model yet, because the row is not drawn and the model is not built.
+The worst corner is the one farthest from the limit.
+
+| Row | Limit | Typical (tt) | Worst corner | Status |
+|---|---|---|---|---|
+| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.14 ns | (tt only) | met |
+| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 433 mV | 479 mV (ff_cold) | met |
+| capture_fwhm | 1.8 to 2.8 ns | 2.14 ns | 2.05 ns (ss_cold) | met |
+| capture_peak | 1 tap | 0.34 tap | 0.65 tap (ss_cold) | met |
+| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.14% | 0.29% (ff_hot) | met |
+| power at 250 ps per tap and 50 MHz | 2 mW | 0.86 mW | (tt only) | met |
+| dll_lock, 4 and 12 ns | 200 cycles | 55 cycles at 4 ns, no lock at 12 ns | no lock within 40 ps at any other corner | open |
+| dll_one_period | 0.9 to 1.1 periods | 0.997 (4 ns), 0.971 (12 ns) | 0.957 (ff_hot, 12 ns) | met |
+| dll_phase_error | 40 ps | 12.9 ps (4 ns), 348 ps (12 ns) | 514 ps (ff_hot, 12 ns) | open |
+| taps_dnl | 30% | 1.96% | 4.48% (ss_cold) | met |
+| taps_inl | 0.5 tap | 0.05 tap | 0.29 tap (ss_cold) | met |
+| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 22.1% (worst tt sample) | 23.4% (ff_cold) | met |
+| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.33 tap (worst tt sample) | 0.519 tap (ff_cold, one sample) | open |
+| transfer_gain, 3 ns against 30 ns Acc | 3% | 0.56% | 1.61% (ss_cold) | met |
+| read_noise at 85 C, .noise plus kTC estimate | 1.2 mV rms | 0.29 mV | 0.30 mV (ff_cold, ff_hot) | met |
+| model_agreement | 3% of full signal | not built | | open |
+| sequencer_bench, sequencer_reset, flow rows | 0 failures, 0 unknowns, no violation, no negative slack | not built | | open |
+| sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed | (no corner) | met |
+| stretch: lock at 150 ps per tap | 200 cycles | no lock within 40 ps (85 ps static error, 1.036 periods) | (tt only) | stretch, not gating |
+| stretch: 32 half shots | 2% of full signal | 0.73% | 1.05% (ff_hot) | stretch, not gating |
+
+The tap delays of the typical run, from the trigger to each pixel switch gate, step by 248 ps
+(tap 1 at 1.17 ns, tap 20 at 5.88 ns). The time axis of the captured profile uses a launch
+offset t0 of 0.88 ns, which is tap 1 less one tap in the taps bench at tt. The whole-row bench
+took 48 CPU minutes at ss_cold and 55 at tt in that run (ngspice, one thread), against a budget of
+12 minutes, and that run of `.ci/run` took 5633 s of wall time on 8 cores against an aim of 30
+minutes. Both are listed as open. CI's wall time is printed at the end of every `.ci/run`.
 
 ## Set-up and use
 
@@ -35,7 +70,7 @@ machine of this project's kind, two commands do all the set-up and running:
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the sequencer for co-simulation and runs the whole row at the typical corner: DLL lock, a dark and a light frame of 16 shots at 50 MHz, readout; prints tap delays, captured FWHM and V_RN per shot |
+| `make typ` | installs the Python packages that the measurements import, builds the sequencer for co-simulation and runs the whole row at the typical corner: DLL lock, a dark and a light frame of 16 shots at 50 MHz, readout; prints tap delays, captured FWHM and V_RN per shot |
 | `bash .ci/run` | installs what the tests use, builds from source, runs the measurement tests, the sequencer testbench and `signoff run` on every configuration in signoff/, and prints the pending list and the wall time |
 
 `make test` is the test command that `.ci/run` calls. `make corners` runs the row at every corner
