@@ -94,7 +94,7 @@ First review
      - DLL rows at 4 and 12 ns only, 12 mismatch samples at two corners, faults on short benches,
        the whole-circuit run timed at ss_cold.
      - CI wall time printed by the CI script; row bench CPU time in the README
-     - Open. The whole-row bench takes 44 to 69 CPU minutes a corner (48 at ss_cold), so CI takes well over its 30 minute aim. The DLL and taps benches were cut to 100 lock cycles and a 22-device window_select.
+     - Open. The whole-row bench takes 44 to 69 CPU minutes a corner (48 at ss_cold), so CI takes well over its 30 minute aim. The taps bench waits 100 lock cycles instead of 200, and window_select was cut to 22 devices.
 
 Second review
 -------------
