@@ -8,7 +8,7 @@ PEX ?= 0
 
 include rtl/rtl.mk
 
-.PHONY: typ test unit signoff corners mc deps clean
+.PHONY: typ test unit signoff corners mc crossed deps clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -50,6 +50,18 @@ mc: sequencer-cosim
 	@mkdir -p build/mc
 	signoff sim $(CONFIG) row --corner tt --samples 12 > build/mc/tt.log 2>&1; status=$$?; \
 	  cat build/mc/tt.log; exit $$status
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED := ss_cold_hv ff_hot_lv sf fs ss_cold_low_rc ff_hot_high_rc
+CROSSED_BENCHES := pump dll taps trigger transfer noise
+JOBS ?= 6
+
+crossed: sequencer-cosim
+	@mkdir -p build/crossed
+	@for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do echo "$$corner $$bench"; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim corners/crossed.toml $$1 --corner $$0 --out build/crossed/$$0-$$1 > build/crossed/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
+	  echo "== $$corner $$bench"; grep -E '^row |: ' build/crossed/$$corner-$$bench.log; done; done | tee build/crossed/summary.txt
 
 clean:
 	rm -rf build

@@ -7,7 +7,8 @@ after the one trigger of the run. The ideal step is the reference period over
 INL is the largest |t_k - line_k| in taps, where the line has the slope T/16
 and passes through the mean tap number and mean tap time. The offset is the
 line's time at tap 0, counted in taps from the rising edge of go, and the
-launch delay is go against trig.
+launch delay is go against trig. The launch offset t0 is the line's time at
+tap 0 after trig, so pixel i is stamped t0 + (i + 1 + w/2) T/16.
 """
 
 import os
@@ -75,7 +76,8 @@ def figures(table):
     dnl, inl, origin = linearity(times, period)
     values = {"dnl_pct": dnl, "inl_taps": inl,
               "offset_taps": (origin - launch) / (period / 16),
-              "launch_ps": 1e12 * (launch - trigger)}
+              "launch_ps": 1e12 * (launch - trigger),
+              "t0_ns": 1e9 * (origin - trigger)}
     values["offset_whole_taps"] = float(round(values["offset_taps"]))
     for number, value in enumerate(times, start=1):
         values[f"tap{number}_ps"] = 1e12 * (value - trigger)

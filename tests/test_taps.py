@@ -38,6 +38,17 @@ def test_ideal_taps():
     assert values["offset_taps"] == pytest.approx(3, abs=0.02)
     assert values["launch_ps"] == pytest.approx(300, abs=1)
     assert values["tap1_ps"] == pytest.approx(300 + 4 * 250, abs=1)
+    assert values["t0_ns"] == pytest.approx(1.05, abs=0.002)
+
+
+def test_offset_follows_the_line_not_tap_one():
+    # tap 1 late by half a step moves the fitted origin by a fortieth of that, not by half a step
+    times = ideal()
+    times[0] += 0.5 * STEP
+    values = taps.figures(bench_table(times))
+    assert values["t0_ns"] == pytest.approx(1.05 + 0.5 * 0.25 / 20, abs=0.003)
+    later = taps.figures(bench_table(ideal() + 0.4e-9, trigger=2.4e-9, launch=2.7e-9))
+    assert later["t0_ns"] == pytest.approx(1.05, abs=0.002)
 
 
 def test_one_long_step():
