@@ -4,30 +4,45 @@ SHELL := /bin/bash
 CONFIG := signoff/streak_row.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT ?= klayout
 PEX ?= 0
+LAYOUT := build/layout/pixel_row.gds
 
 include rtl/rtl.mk
 
-.PHONY: typ test unit signoff corners mc deps clean
+.PHONY: typ test unit signoff corners mc deps layout layout-picture clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
+# rebuilt every time, because a fault run patches the script in a copy whose times are not ordered
+layout:
+	$(PYTHON_EXE) layout/pixel_row.py $(LAYOUT)
+
+# picture for the documentation, committed
+layout-picture: layout
+	$(KLAYOUT) -zz -r layout/snapshot.py -rd gds=$(LAYOUT) -rd png=doc/pixel_row.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=1600 -rd height=260
+
+# the configuration lists pixel_row with its layout, so signoff simulates the extracted row
+# unless --schematic is given
 typ: deps sequencer-cosim
 ifeq ($(PEX),1)
-	@echo "make typ PEX=1: the pixel row is not drawn yet, so there is no extracted row to simulate" >&2
-	@exit 1
-else
+typ: layout
 	@mkdir -p build
 	signoff sim $(CONFIG) row --corner tt --samples 0 | tee build/typ.log
+else
+	@mkdir -p build
+	signoff sim $(CONFIG) row --corner tt --samples 0 --schematic | tee build/typ.log
 endif
 
-test: deps sequencer-cosim unit sequencer-bench signoff
+test: deps sequencer-cosim unit sequencer-bench layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer-cosim
+signoff: sequencer-cosim layout
 	@mkdir -p build
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -39,14 +54,14 @@ signoff: sequencer-cosim
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 
-corners: sequencer-cosim
+corners: sequencer-cosim layout
 	@mkdir -p build/corners
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) row --corner $$corner --samples 0 > build/corners/$$corner.log 2>&1 & \
 	done; wait
 	@for corner in $(CORNERS); do echo "== $$corner"; grep -E '^row|=' build/corners/$$corner.log; done | tee build/corners/summary.txt
 
-mc: sequencer-cosim
+mc: sequencer-cosim layout
 	@mkdir -p build/mc
 	signoff sim $(CONFIG) row --corner tt --samples 12 > build/mc/tt.log 2>&1; status=$$?; \
 	  cat build/mc/tt.log; exit $$status

@@ -1,6 +1,8 @@
 noise of one pixel read through its column sink, .noise plus kTC
 
 .param vrpd_level=0.4 ibias_level=7.5u rn_level=1.3 in_level=0.33
+.include $ROOT/spice/pixel.sp
+.include $ROOT/spice/column_sink.sp
 
 * supplies and bias
 vsupply vdd 0 {vdd}

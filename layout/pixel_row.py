@@ -232,16 +232,15 @@ def draw_pixel(layout):
 
     c_in = (0.5, 1.99, 2.7, 4.19)
     c_rn = (0.5, 5.03, 7.9, 12.43)
-    for box, step in ((c_in, 0.6), (c_rn, 0.9)):
+    # top plates reached by one row of via3 along the bottom edge; met4 over the whole plate
+    # would add its own capacitance to the vss plate in the extraction
+    for box in (c_in, c_rn):
         d.rect("capm", *box)
-        d.rect("met4", *box)
-        count_x = int((box[2] - box[0] - 0.6) / step) + 1
-        count_y = int((box[3] - box[1] - 0.6) / step) + 1
-        x_first = (box[0] + box[2]) / 2 - (count_x - 1) * step / 2
-        y_first = (box[1] + box[3]) / 2 - (count_y - 1) * step / 2
-        for i in range(count_x):
-            for j in range(count_y):
-                d.cut("via3", x_first + i * step, y_first + j * step, 0.2)
+        d.rect("met4", box[0] + 0.1, box[1] + 0.1, box[2] - 0.1, box[1] + 0.6)
+        count = int((box[2] - box[0] - 0.6) / 0.6) + 1
+        x_first = (box[0] + box[2]) / 2 - (count - 1) * 0.3
+        for index in range(count):
+            d.cut("via3", x_first + index * 0.6, box[1] + 0.35, 0.2)
     d.rect("met4", 2.4, 0.08, in_x + 0.26, 2.4)
     d.rect("met4", rn_x - 0.3, 0.08, rn_x + 0.26, 5.5)
 
