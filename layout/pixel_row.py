@@ -15,6 +15,7 @@ PITCH = 8.4
 PIXEL_HEIGHT = 13.0
 SINK_HEIGHT = 6.6
 PIXELS = 16
+COLUMN_X = 3.6
 
 # contact and gate geometry
 CUT = 0.17
@@ -130,6 +131,7 @@ def draw_pixel(layout):
     pixel = Drawing(layout, "pixel")
     d = pixel
     top = PIXEL_HEIGHT
+    rn_x, in_x, col_x = 7.9, 2.7, COLUMN_X
 
     # substrate tap under the vss rail
     d.rect("met1", 0, 0, PITCH, 0.66)
@@ -138,43 +140,34 @@ def draw_pixel(layout):
     d.licon_row(0.3, PITCH - 0.3, 0.245)
     for index in range(8):
         d.li_met1(0.7 + index, 0.33)
-    d.rect("nsdm", 0, 0.66, PITCH, 3.0)
 
-    # select, four fingers of 4 um, and follower
-    rows, gates = d.mos(0.6, 0.81, 4.0, [0.15] * 4, None)
-    d.rect("poly", 4.73, gates[0][0], 5.13, gates[3][1])
-    d.poly_contact(4.965, 2.285)
-    d.rect("li", 4.8, 2.2, 5.13, 3.2)
-    d.li_met1(4.965, 3.1)
-    for row in (rows[0], rows[2], rows[4]):
-        d.rect("li", 0.2, row[1], row[2], row[3])
-    d.rect("li", 0.2, rows[0][1], 0.4, rows[4][3])
-    d.li_met1(2.5, rows[1][1] + 0.085)
-    d.li_met1(2.5, rows[3][1] + 0.085)
-    d.rect("met1", 2.355, rows[1][1] + 0.085, 2.645, rows[3][1] + 0.085)
-    d.met1_met2(2.5, rows[1][1] + 0.085)
-    d.rect("met2", 2.34, 0, 2.66, rows[1][1] + 0.245)
-    col_row = rows[1]
+    # photodiode switches and charge transfer, next to the C_IN island to keep IN short
+    d.rect("nsdm", 0, 0.66, PITCH, 2.2)
+    rows, gates = d.mos(1.0, 0.81, 0.84, [0.15, 0.15], None)
+    stop_x, stop_y = d.gate_contact(gates[0], 1.0, -1, y=gates[0][0] - 0.1)
+    start_x, start_y = d.gate_contact(gates[1], 1.84, +1, y=gates[1][0] + 0.1)
+    d.li_met2(stop_x, stop_y)
+    d.li_met2(start_x, start_y)
+    pd_x = 1.42
+    d.li_met2(pd_x, rows[1][1] + 0.085)
+    d.rect("li", 1.1, rows[2][1], 1.4, 2.435)
+    d.li_met1(1.25, 2.35)
+    in_left = rows[0]
 
-    rows, gates = d.mos(5.6, 0.81, 2.0, [0.5], None)
-    d.rect("li", 0.2, rows[0][1], rows[0][2], rows[0][3])
-    x, y = d.gate_contact(gates[0], 7.6, +1)
-    rn_x = 7.9
-    d.rect("poly", 7.6, gates[0][0], rn_x + 0.165, gates[0][1])
-    d.li_met2(rn_x, y)
-    d.li_met2(6.0, rows[1][1] + 0.085)
-    d.rect("met2", 5.84, rows[1][1] + 0.085, 6.16, 4.85)
-    d.met1_met2(6.0, 4.85)
-    d.rect("lvtn", 0.3, 0.63, 7.9, 3.0)
+    rows, gates = d.mos(3.0, 0.81, 2.5, [0.35], None)
+    x, y = d.gate_contact(gates[0], 5.5, +1)
+    d.rect("li", x - 0.165, y - 0.085, x + 0.165, 2.935)
+    d.li_met1(x, 2.85)
+    d.rect("li", in_left[0], 0.6, in_left[2], in_left[3])
+    d.rect("li", in_left[0], 0.6, 3.4, 0.77)
+    d.rect("li", rows[0][0], 0.6, 3.4, rows[0][3])
+    d.rect("li", in_x - 0.085, 0.6, in_x + 0.085, 1.085)
+    d.li_met2(in_x, 1.0)
+    d.li_met1(4.5, rows[1][1] + 0.085)
+    d.rect("met1", 4.355, rows[1][1] - 0.06, rn_x + 0.16, rows[1][3] + 0.06)
+    d.met1_met2(rn_x, rows[1][1] + 0.085)
 
-    # row lines
-    d.rect("met1", 0, 2.95, PITCH, 3.25)
-    d.rect("met1", 0, 4.1, PITCH, 4.4)
-    d.rect("met1", 0, 4.65, PITCH, 5.05)
-    d.rect("met1", 0, 7.1, PITCH, 7.4)
-    d.rect("met1", 0, 7.6, PITCH, 7.9)
-
-    # readout node reset in the nwell band
+    # readout node reset in its own nwell
     d.rect("nwell", 2.7, 3.2, 7.3, 5.35)
     rows, gates = d.mos(6.2, 3.45, 0.84, [0.35], "psdm")
     x, y = d.gate_contact(gates[0], 6.2, -1)
@@ -190,33 +183,39 @@ def draw_pixel(layout):
     for x in (3.2, 3.75, 4.3):
         d.li_met1(x, 4.705)
 
-    # photodiode switches and charge transfer
-    rows, gates = d.mos(1.0, 5.75, 0.84, [0.15, 0.15], "nsdm")
-    d.poly_contact(2.165, 6.025)
-    d.rect("poly", 1.84, gates[0][0], 2.0, gates[0][1])
-    d.poly_contact(0.635, 6.585)
-    d.rect("poly", 0.635, gates[1][0], 1.0, gates[1][1])
-    d.li_met2(2.165, 6.025)
-    d.li_met2(0.635, 6.585)
-    d.li_met2(1.42, rows[1][1] + 0.085)
-    start_x, pd_x, stop_x = 0.635, 1.42, 2.165
-    d.rect("li", 1.1, rows[2][1], 1.4, 7.335)
-    d.li_met1(1.25, 7.25)
-    in_left = rows[0]
+    # select, four fingers of 4 um, and follower
+    d.rect("nsdm", 0, 5.55, PITCH, 8.0)
+    d.rect("lvtn", 0.3, 5.57, 7.9, 7.94)
+    rows, gates = d.mos(0.6, 5.75, 4.0, [0.15] * 4, None)
+    d.rect("poly", 4.73, gates[0][0], 5.13, gates[3][1])
+    d.poly_contact(4.965, gates[3][1] - 0.165)
+    d.rect("li", 4.8, gates[3][1] - 0.25, 5.13, 8.235)
+    d.li_met1(4.965, 8.15)
+    for row in (rows[0], rows[2], rows[4]):
+        d.rect("li", 0.2, row[1], row[2], row[3])
+    d.rect("li", 0.2, rows[0][1], 0.4, rows[4][3])
+    d.li_met1(col_x, rows[1][1] + 0.085)
+    d.li_met1(col_x, rows[3][1] + 0.085)
+    d.rect("met1", col_x - 0.145, rows[1][1] + 0.085, col_x + 0.145, rows[3][1] + 0.085)
+    d.met1_met2(col_x, rows[1][1] + 0.085)
+    d.rect("met2", col_x - 0.16, 0, col_x + 0.16, rows[1][1] + 0.245)
 
-    rows, gates = d.mos(3.0, 5.75, 2.5, [0.35], "nsdm")
-    x, y = d.gate_contact(gates[0], 5.5, +1)
-    d.rect("li", x - 0.165, y - 0.085, x + 0.165, 7.835)
-    d.li_met1(x, 7.75)
-    d.rect("li", in_left[0], 5.4, 1.4, in_left[3])
-    d.rect("li", in_left[0], 5.4, 3.4, 5.6)
-    d.rect("li", rows[0][0], 5.4, 3.4, rows[0][3])
-    in_x = 3.16
-    d.li_met2(in_x, 5.5)
-    d.li_met1(4.5, rows[1][1] + 0.085)
-    d.rect("met1", 4.355, rows[1][1] - 0.06, rn_x + 0.16, rows[1][3] + 0.06)
-    d.met1_met2(rn_x, rows[1][1] + 0.085)
-    rn_top = rows[1][1] + 0.245
+    rows, gates = d.mos(5.6, 5.75, 2.0, [0.5], None)
+    d.rect("li", 0.2, rows[0][1], rows[0][2], rows[0][3])
+    x, y = d.gate_contact(gates[0], 7.6, +1)
+    d.rect("poly", 7.6, gates[0][0], rn_x + 0.165, gates[0][1])
+    d.li_met2(rn_x, y)
+    rn_top = y + 0.16
+    d.li_met2(6.0, rows[1][1] + 0.085)
+    d.rect("met2", 5.84, 4.85, 6.16, rows[1][1] + 0.085)
+    d.met1_met2(6.0, 4.85)
+
+    # row lines
+    d.rect("met1", 0, 2.2, PITCH, 2.5)
+    d.rect("met1", 0, 2.7, PITCH, 3.0)
+    d.rect("met1", 0, 4.1, PITCH, 4.4)
+    d.rect("met1", 0, 4.65, PITCH, 5.05)
+    d.rect("met1", 0, 8.0, PITCH, 8.3)
 
     # capacitor plate, islands and top plates
     d.rect("met3", 0, 1.85, PITCH, top)
@@ -227,7 +226,7 @@ def draw_pixel(layout):
         d.rect("met3", x - 0.26, 0.08, x + 0.26, 0.6)
         d.met2_met3(x, y)
         d.met3_met4(x, y)
-    d.rect("met2", in_x - 0.16, 0.155, in_x + 0.16, 5.72)
+    d.rect("met2", in_x - 0.16, 0.155, in_x + 0.16, 1.16)
     d.rect("met2", rn_x - 0.16, 0.155, rn_x + 0.16, rn_top)
 
     c_in = (0.5, 1.99, 2.7, 4.19)
@@ -241,15 +240,24 @@ def draw_pixel(layout):
         x_first = (box[0] + box[2]) / 2 - (count - 1) * 0.3
         for index in range(count):
             d.cut("via3", x_first + index * 0.6, box[1] + 0.35, 0.2)
-    d.rect("met4", 2.4, 0.08, in_x + 0.26, 2.4)
-    d.rect("met4", rn_x - 0.3, 0.08, rn_x + 0.26, 5.5)
+    d.rect("met4", in_x - 0.26, 0.08, in_x + 0.26, 2.59)
+    d.rect("met4", rn_x - 0.3, 0.08, rn_x + 0.26, 5.63)
 
     # ports from above
-    for x, y in ((start_x, 6.585), (pd_x, 6.325), (stop_x, 6.025)):
+    # Start is led up 1.3 um away from pd, because 0.8 fF between the two lines lowered IN by
+    # 40 mV when Start fell with Stop still on
+    start_line = 2.9
+    d.rect("met2", start_x - 0.16, start_y - 0.16, start_line + 0.16, start_y + 0.16)
+    for x, y in ((start_line, start_y), (pd_x, 1.385), (stop_x, stop_y)):
         d.rect("met2", x - 0.16, y, x + 0.16, top)
 
+    # vss shield between pd and Start, tied to the plate above C_RN
+    shield = (pd_x + start_line) / 2
+    d.rect("met2", shield - 0.16, 2.2, shield + 0.16, top - 0.1)
+    d.cut("via2", shield, top - 0.3, 0.2)
+
     d.rect("boundary", 0, 0, PITCH, top)
-    ports = {"start": start_x, "pd": pd_x, "stop": stop_x, "col": 2.5}
+    ports = {"start": start_line, "pd": pd_x, "stop": stop_x, "col": col_x}
     return pixel, ports
 
 
@@ -267,13 +275,13 @@ def draw_sink(layout):
     d.li_met2(vbn_x, vbn_y)
     for x in (1.6, 3.5, 4.6):
         d.rect("li", x - 0.15, rows[2][1], x + 0.15, 0.415)
-    d.li_met2(2.5, rows[0][1] + 0.085)
-    d.rect("met2", 2.34, bottom, 2.66, 0)
+    d.li_met2(COLUMN_X, rows[0][1] + 0.085)
+    d.rect("met2", COLUMN_X - 0.16, bottom, COLUMN_X + 0.16, 0)
 
     # column clamp
     rows, gates = d.mos(1.0, -3.2, 1.0, [0.15], None)
-    d.rect("li", rows[1][0], rows[1][1], 2.66, rows[1][3])
-    d.li_met2(2.5, rows[1][1] + 0.085)
+    d.rect("li", rows[1][0], rows[1][1], COLUMN_X + 0.16, rows[1][3])
+    d.li_met2(COLUMN_X, rows[1][1] + 0.085)
     clamp_x, clamp_y = d.gate_contact(gates[0], 1.0, -1, upright=True)
     d.li_met1(clamp_x, clamp_y)
     d.rect("met1", clamp_x - 0.145, -3.45, clamp_x + 0.145, clamp_y)
@@ -336,7 +344,7 @@ def draw_row(layout, pixel, ports, sink):
     for x0 in (0, width - PITCH):
         for y0, y1 in ((-4.0, -3.7), (-4.5, -4.2), (-5.1, -4.7), (bottom, bottom + 0.66)):
             row.rect("met1", x0, y0, x0 + PITCH, y1)
-        for x, low, high in ((1.0, -4.35, 3.1), (1.6, -4.9, 4.85), (5.0, bottom + 0.33, 0.33)):
+        for x, low, high in ((5.0, -4.35, 8.15), (6.7, -4.9, 4.85), (7.2, bottom + 0.33, 0.33)):
             row.met1_met2(x0 + x, low)
             row.met1_met2(x0 + x, high)
             row.rect("met2", x0 + x - 0.16, low, x0 + x + 0.16, high)
@@ -351,8 +359,8 @@ def draw_row(layout, pixel, ports, sink):
         for name in ("start", "pd", "stop"):
             row.label("met2", f"{name}{index}", x0 + ports[name], PIXEL_HEIGHT - 0.1)
         row.label("met2", f"col{index}", x0 + ports["col"], bottom + 0.1)
-    for name, layer, y in (("acc_g", "met1", 7.75), ("rst_b", "met1", 4.25), ("sel_g", "met1", 3.1),
-                           ("vrpd", "met1", 7.25), ("vdd", "met1", 4.85), ("vss", "met1", 0.33),
+    for name, layer, y in (("acc_g", "met1", 2.85), ("rst_b", "met1", 4.25), ("sel_g", "met1", 8.15),
+                           ("vrpd", "met1", 2.35), ("vdd", "met1", 4.85), ("vss", "met1", 0.33),
                            ("vbn", "met1", -3.85)):
         row.label(layer, name, 0.1, y)
     return row
