@@ -45,6 +45,34 @@ RN creeping during a read at ff_hot
    reset device is W 0.84 L 0.35, which leaks 2.6 pA and still resets RN within 2 mV in 5 ns at
    ss_hot.
 
+RN shorted to rst_b in the drawn row
+   The via from the reset drain to the RN line sat on the rst_b row line, so LVS saw one C_RN and
+   one reset device for the whole row. The rst_b line now runs above the reset device.
+
+Latch-up reach cut by an nwell stripe
+   A continuous nwell along the row for the reset devices stopped Magic's 15 um reach from the
+   substrate tap at the vss rail short of the Start, Stop and Acc devices above it (LU.2 at 77
+   places). Each reset device has its own nwell now, and the reach passes between them.
+
+Poly contact too close to the PMOS
+   A poly contact 0.19 um from the diffusion is legal beside an NMOS, but Magic asks for 0.235 um
+   beside p diffusion (licon.9 with psdm.5a). Every gate contact is now 0.245 um from its
+   diffusion.
+
+Wiring at IN and RN in the extraction
+   In the first drawn pixel the Start, Stop and Acc devices sat 5 um above the C_IN island and a
+   met4 sheet covered each capacitor, so the extraction added 3.8 fF at IN and 11.5 fF at RN and the
+   per-shot transfer gain at tt rose from 0.117 on the schematic to 0.132. The devices now sit next
+   to the island and each top plate is reached by one row of via3 under a met4 strip, which leaves
+   2.0 fF at IN and 5.7 fF at RN and a gain of 0.125.
+
+Start coupled into the photodiode
+   The Start and pd lines ran side by side over the height of the pixel with 0.8 fF between them,
+   so the falling Start pulled the photodiode and IN down while Stop was still on. IN of the dark
+   pixel settled at 0.293 V against 0.333 V on the schematic (tt), and the dark step per shot grew
+   from 17.5 to 23.3 mV. Start is now led up 1.3 um away from pd with a vss shield between the two
+   lines, which gives 0.331 V and 18.7 mV.
+
 Delay line and DLL
 ------------------
 
