@@ -134,7 +134,7 @@ def draw_pixel(layout):
     rn_x, in_x, col_x = 7.9, 2.7, COLUMN_X
 
     # substrate tap under the vss rail
-    d.rect("met1", 0, 0, PITCH, 0.66)
+    d.rect("met1", 0, 0, PITCH, 0.5)
     d.rect("psdm", 0, 0, PITCH, 0.66)
     d.rect("tap", 0.3, 0.125, PITCH - 0.3, 0.535)
     d.licon_row(0.3, PITCH - 0.3, 0.245)
@@ -220,8 +220,8 @@ def draw_pixel(layout):
     # capacitor plate, islands and top plates
     d.rect("met3", 0, 1.85, PITCH, top)
     d.met2_met3(4.36, 2.05)
-    d.rect("met2", 4.2, 0.2, 4.52, 2.2)
-    d.met1_met2(4.36, 0.36)
+    d.rect("met2", 4.2, 0.14, 4.52, 2.2)
+    d.met1_met2(4.36, 0.3)
     for x, y in ((in_x, 0.34), (rn_x, 0.34)):
         d.rect("met3", x - 0.26, 0.08, x + 0.26, 0.6)
         d.met2_met3(x, y)
@@ -231,17 +231,16 @@ def draw_pixel(layout):
 
     c_in = (0.5, 1.99, 2.7, 4.19)
     c_rn = (0.5, 5.03, 7.9, 12.43)
-    # top plates reached by one row of via3 along the bottom edge; met4 over the whole plate
-    # would add its own capacitance to the vss plate in the extraction
-    for box in (c_in, c_rn):
-        d.rect("capm", *box)
-        d.rect("met4", box[0] + 0.1, box[1] + 0.1, box[2] - 0.1, box[1] + 0.6)
-        count = int((box[2] - box[0] - 0.6) / 0.6) + 1
-        x_first = (box[0] + box[2]) / 2 - (count - 1) * 0.3
-        for index in range(count):
-            d.cut("via3", x_first + index * 0.6, box[1] + 0.35, 0.2)
-    d.rect("met4", in_x - 0.26, 0.08, in_x + 0.26, 2.59)
-    d.rect("met4", rn_x - 0.3, 0.08, rn_x + 0.26, 5.63)
+    # each top plate is reached by one via3 in its corner next to the island, because Magic counts
+    # met4 over a capacitor as wiring capacitance to its bottom plate
+    d.rect("capm", *c_in)
+    d.rect("capm", *c_rn)
+    d.cut("via3", 2.43, 2.23, 0.2)
+    d.cut("via3", 7.6, 5.33, 0.2)
+    d.rect("met4", 2.265, 2.065, in_x + 0.165, 2.395)
+    d.rect("met4", in_x - 0.165, 0.175, in_x + 0.165, 2.395)
+    d.rect("met4", 7.435, 5.165, rn_x + 0.165, 5.495)
+    d.rect("met4", rn_x - 0.165, 0.175, rn_x + 0.165, 5.495)
 
     # ports from above
     # Start is led up 1.3 um away from pd, because 0.8 fF between the two lines lowered IN by
