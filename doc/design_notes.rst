@@ -62,9 +62,10 @@ Poly contact too close to the PMOS
 Wiring at IN and RN in the extraction
    In the first drawn pixel the Start, Stop and Acc devices sat 5 um above the C_IN island and a
    met4 sheet covered each capacitor, so the extraction added 3.8 fF at IN and 11.5 fF at RN and the
-   per-shot transfer gain at tt rose from 0.117 on the schematic to 0.132. The devices now sit next
-   to the island and each top plate is reached by one row of via3 under a met4 strip, which leaves
-   2.0 fF at IN and 5.7 fF at RN and a gain of 0.125.
+   per-shot transfer gain at tt rose from 0.117 on the schematic to 0.132. Magic counts met4 over a
+   MIM capacitor as wiring capacitance to the bottom plate. The devices now sit beside the island,
+   each top plate is reached by one via3 in the corner next to its island, and the vss rail keeps
+   clear of the IN wiring. That leaves 1.5 fF at IN and 4.1 fF at RN and a gain of 0.123.
 
 Start coupled into the photodiode
    The Start and pd lines ran side by side over the height of the pixel with 0.8 fF between them,

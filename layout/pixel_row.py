@@ -81,8 +81,8 @@ class Drawing:
         else:
             self.rect("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
 
-    def licon_row(self, x0, x1, y, layer="li"):
-        """Contacts along x between x0 and x1 (diffusion edges), bottom edge at y; returns the li strip."""
+    # contacts between the diffusion edges x0 and x1, bottom edge at y
+    def licon_row(self, x0, x1, y):
         span = x1 - x0 - 0.12
         count = int((span - CUT) / CUT_PITCH + 1e-9) + 1
         width = CUT + (count - 1) * CUT_PITCH
@@ -91,13 +91,12 @@ class Drawing:
             x = first + index * CUT_PITCH
             self.rect("licon", x, y, x + CUT, y + CUT)
         strip = (first - 0.08, y, first + width + 0.08, y + CUT)
-        self.rect(layer, *strip)
+        self.rect("li", *strip)
         return strip
 
-    def mos(self, x0, y0, width, lengths, implant, lvt=False):
-        """Diffusion from (x0, y0), width along x, gates along x stacked upwards.
-
-        Returns the li strips of the source and drain rows and the (y0, y1) of each gate."""
+    # gates run along x and are stacked upwards from (x0, y0); returns the li strip of every
+    # source and drain row and the y span of every gate
+    def mos(self, x0, y0, width, lengths, implant):
         height = 2 * DIFF_END + sum(lengths) + DIFF_INNER * (len(lengths) - 1)
         x1 = x0 + width
         self.rect("diff", x0, y0, x1, y0 + height)
@@ -113,12 +112,10 @@ class Drawing:
             y += DIFF_INNER if index < len(lengths) - 1 else DIFF_END
         if implant:
             self.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + height + 0.125)
-        if lvt:
-            self.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + height + 0.18)
         return rows, gates
 
+    # poly contact beyond the diffusion edge x_edge, side -1 left or +1 right
     def gate_contact(self, gate, x_edge, side, y=None, extra=0.0, upright=False):
-        """Poly pad beyond the diffusion edge x_edge on side -1 (left) or +1 (right)."""
         x = x_edge + side * (GATE_CONTACT_GAP + CUT / 2 + 0.01 + extra)
         if y is None:
             y = (gate[0] + gate[1]) / 2
@@ -141,7 +138,7 @@ def draw_pixel(layout):
     for index in range(8):
         d.li_met1(0.7 + index, 0.33)
 
-    # photodiode switches and charge transfer, next to the C_IN island to keep IN short
+    # photodiode switches and charge transfer, beside the c_in island to keep in short
     d.rect("nsdm", 0, 0.66, PITCH, 2.2)
     rows, gates = d.mos(1.0, 0.81, 0.84, [0.15, 0.15], None)
     stop_x, stop_y = d.gate_contact(gates[0], 1.0, -1, y=gates[0][0] - 0.1)
@@ -231,7 +228,7 @@ def draw_pixel(layout):
 
     c_in = (0.5, 1.99, 2.7, 4.19)
     c_rn = (0.5, 5.03, 7.9, 12.43)
-    # each top plate is reached by one via3 in its corner next to the island, because Magic counts
+    # each top plate is reached by one via3 in its corner next to the island, because magic counts
     # met4 over a capacitor as wiring capacitance to its bottom plate
     d.rect("capm", *c_in)
     d.rect("capm", *c_rn)
@@ -243,14 +240,14 @@ def draw_pixel(layout):
     d.rect("met4", rn_x - 0.165, 0.175, rn_x + 0.165, 5.495)
 
     # ports from above
-    # Start is led up 1.3 um away from pd, because 0.8 fF between the two lines lowered IN by
-    # 40 mV when Start fell with Stop still on
+    # start is led up 1.3 um away from pd with a shield between, because 0.8 fF between the two
+    # lines pulled in down by 40 mV when start fell with stop still on
     start_line = 2.9
     d.rect("met2", start_x - 0.16, start_y - 0.16, start_line + 0.16, start_y + 0.16)
     for x, y in ((start_line, start_y), (pd_x, 1.385), (stop_x, stop_y)):
         d.rect("met2", x - 0.16, y, x + 0.16, top)
 
-    # vss shield between pd and Start, tied to the plate above C_RN
+    # shield tied to the plate above c_rn
     shield = (pd_x + start_line) / 2
     d.rect("met2", shield - 0.16, 2.2, shield + 0.16, top - 0.1)
     d.cut("via2", shield, top - 0.3, 0.2)
@@ -348,7 +345,7 @@ def draw_row(layout, pixel, ports, sink):
             row.met1_met2(x0 + x, high)
             row.rect("met2", x0 + x - 0.16, low, x0 + x + 0.16, high)
 
-    # dummy pixels: photodiode, start and stop tied to the vss plate
+    # dummy pixels, pd, start and stop tied to the plate
     for x0 in (0, width - PITCH):
         for name in ("start", "pd", "stop"):
             row.cut("via2", x0 + ports[name], PIXEL_HEIGHT - 0.3, 0.2)
@@ -358,10 +355,9 @@ def draw_row(layout, pixel, ports, sink):
         for name in ("start", "pd", "stop"):
             row.label("met2", f"{name}{index}", x0 + ports[name], PIXEL_HEIGHT - 0.1)
         row.label("met2", f"col{index}", x0 + ports["col"], bottom + 0.1)
-    for name, layer, y in (("acc_g", "met1", 2.85), ("rst_b", "met1", 4.25), ("sel_g", "met1", 8.15),
-                           ("vrpd", "met1", 2.35), ("vdd", "met1", 4.85), ("vss", "met1", 0.33),
-                           ("vbn", "met1", -3.85)):
-        row.label(layer, name, 0.1, y)
+    for name, y in (("acc_g", 2.85), ("rst_b", 4.25), ("sel_g", 8.15), ("vrpd", 2.35), ("vdd", 4.85),
+                    ("vss", 0.33), ("vbn", -3.85)):
+        row.label("met1", name, 0.1, y)
     return row
 
 
