@@ -101,23 +101,31 @@ cload13 col13 0 0.5p
 cload14 col14 0 0.5p
 cload15 col15 0 0.5p
 
-xtop ref_clk dll_en trig win0 win1 ibias vacc vrpd
-+ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
+* the analog top as spice/streak_row.sp wires it, with the pixel row at the top of the deck
+* signoff maps probes into an extracted cell only where that cell is instanced at the top level
+xcontrol ref_clk dll_en trig win0 win1 ibias vacc arm window acc rn_rst sel fired
++ start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15
++ stop0 stop1 stop2 stop3 stop4 stop5 stop6 stop7 stop8 stop9 stop10 stop11 stop12 stop13 stop14 stop15
++ acc_g rst_b sel_g vbn vdd 0 streak_control
+xrow pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
++ start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15
++ stop0 stop1 stop2 stop3 stop4 stop5 stop6 stop7 stop8 stop9 stop10 stop11 stop12 stop13 stop14 stop15
++ acc_g rst_b sel_g vbn
 + col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
-+ arm window acc rn_rst sel fired vdd 0 streak_row
++ vrpd vdd 0 pixel_row
 
-.save v(trig) v(arm) v(missed) v(ready) v(xtop.vctrl) v(xtop.start0) v(xtop.start1) v(xtop.start2)
-+ v(xtop.start3) v(xtop.start4) v(xtop.start5) v(xtop.start6) v(xtop.start7) v(xtop.start8)
-+ v(xtop.start9) v(xtop.start10) v(xtop.start11) v(xtop.start12) v(xtop.start13) v(xtop.start14)
-+ v(xtop.start15) v(xtop.stop12) v(xtop.stop13) v(xtop.stop14) v(xtop.stop15) v(xtop.xrow.xpixel0.rn)
-+ v(xtop.xrow.xpixel1.rn) v(xtop.xrow.xpixel2.rn) v(xtop.xrow.xpixel3.rn) v(xtop.xrow.xpixel4.rn)
-+ v(xtop.xrow.xpixel5.rn) v(xtop.xrow.xpixel6.rn) v(xtop.xrow.xpixel7.rn) v(xtop.xrow.xpixel8.rn)
-+ v(xtop.xrow.xpixel9.rn) v(xtop.xrow.xpixel10.rn) v(xtop.xrow.xpixel11.rn) v(xtop.xrow.xpixel12.rn)
-+ v(xtop.xrow.xpixel13.rn) v(xtop.xrow.xpixel14.rn) v(xtop.xrow.xpixel15.rn) v(xtop.xrow.xpixel0.in)
-+ v(xtop.xrow.xpixel1.in) v(xtop.xrow.xpixel2.in) v(xtop.xrow.xpixel3.in) v(xtop.xrow.xpixel4.in)
-+ v(xtop.xrow.xpixel5.in) v(xtop.xrow.xpixel6.in) v(xtop.xrow.xpixel7.in) v(xtop.xrow.xpixel8.in)
-+ v(xtop.xrow.xpixel9.in) v(xtop.xrow.xpixel10.in) v(xtop.xrow.xpixel11.in) v(xtop.xrow.xpixel12.in)
-+ v(xtop.xrow.xpixel13.in) v(xtop.xrow.xpixel14.in) v(xtop.xrow.xpixel15.in) v(col0) v(col1) v(col2)
+.save v(trig) v(arm) v(missed) v(ready) v(xcontrol.vctrl) v(start0) v(start1) v(start2)
++ v(start3) v(start4) v(start5) v(start6) v(start7) v(start8)
++ v(start9) v(start10) v(start11) v(start12) v(start13) v(start14)
++ v(start15) v(stop12) v(stop13) v(stop14) v(stop15) v(xrow.xpixel0.rn)
++ v(xrow.xpixel1.rn) v(xrow.xpixel2.rn) v(xrow.xpixel3.rn) v(xrow.xpixel4.rn)
++ v(xrow.xpixel5.rn) v(xrow.xpixel6.rn) v(xrow.xpixel7.rn) v(xrow.xpixel8.rn)
++ v(xrow.xpixel9.rn) v(xrow.xpixel10.rn) v(xrow.xpixel11.rn) v(xrow.xpixel12.rn)
++ v(xrow.xpixel13.rn) v(xrow.xpixel14.rn) v(xrow.xpixel15.rn) v(xrow.xpixel0.in)
++ v(xrow.xpixel1.in) v(xrow.xpixel2.in) v(xrow.xpixel3.in) v(xrow.xpixel4.in)
++ v(xrow.xpixel5.in) v(xrow.xpixel6.in) v(xrow.xpixel7.in) v(xrow.xpixel8.in)
++ v(xrow.xpixel9.in) v(xrow.xpixel10.in) v(xrow.xpixel11.in) v(xrow.xpixel12.in)
++ v(xrow.xpixel13.in) v(xrow.xpixel14.in) v(xrow.xpixel15.in) v(col0) v(col1) v(col2)
 + v(col3) v(col4) v(col5) v(col6) v(col7) v(col8) v(col9) v(col10) v(col11) v(col12) v(col13)
 + v(col14) v(col15) i(vsupply) i(vacc_rail) i(vrpd_rail)
 
@@ -135,6 +143,40 @@ xtop ref_clk dll_en trig win0 win1 ibias vacc vrpd
 set num_threads=1
 tran 50p $&tstop
 let half = supply/2
+
+* readout and internal nodes, written out by name
+let rn0 = v(xrow.xpixel0.rn)
+let rn1 = v(xrow.xpixel1.rn)
+let rn2 = v(xrow.xpixel2.rn)
+let rn3 = v(xrow.xpixel3.rn)
+let rn4 = v(xrow.xpixel4.rn)
+let rn5 = v(xrow.xpixel5.rn)
+let rn6 = v(xrow.xpixel6.rn)
+let rn7 = v(xrow.xpixel7.rn)
+let rn8 = v(xrow.xpixel8.rn)
+let rn9 = v(xrow.xpixel9.rn)
+let rn10 = v(xrow.xpixel10.rn)
+let rn11 = v(xrow.xpixel11.rn)
+let rn12 = v(xrow.xpixel12.rn)
+let rn13 = v(xrow.xpixel13.rn)
+let rn14 = v(xrow.xpixel14.rn)
+let rn15 = v(xrow.xpixel15.rn)
+let in0 = v(xrow.xpixel0.in)
+let in1 = v(xrow.xpixel1.in)
+let in2 = v(xrow.xpixel2.in)
+let in3 = v(xrow.xpixel3.in)
+let in4 = v(xrow.xpixel4.in)
+let in5 = v(xrow.xpixel5.in)
+let in6 = v(xrow.xpixel6.in)
+let in7 = v(xrow.xpixel7.in)
+let in8 = v(xrow.xpixel8.in)
+let in9 = v(xrow.xpixel9.in)
+let in10 = v(xrow.xpixel10.in)
+let in11 = v(xrow.xpixel11.in)
+let in12 = v(xrow.xpixel12.in)
+let in13 = v(xrow.xpixel13.in)
+let in14 = v(xrow.xpixel14.in)
+let in15 = v(xrow.xpixel15.in)
 echo "tref $&tref" > row.txt
 echo "vdd $&supply" >> row.txt
 
@@ -145,12 +187,12 @@ meas tran trigger when v(trig)=$&half rise=1 from=$&from
 echo "trigger $&trigger" >> row.txt
 foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let edge = -1
-  meas tran edge when v(xtop.start{$p})=$&half fall=1 from=$&trigger
+  meas tran edge when v(start{$p})=$&half fall=1 from=$&trigger
   echo "start {$p} $&edge" >> row.txt
 end
 foreach p 12 13 14 15
   let edge = -1
-  meas tran edge when v(xtop.stop{$p})=$&half fall=1 from=$&trigger
+  meas tran edge when v(stop{$p})=$&half fall=1 from=$&trigger
   echo "stop {$p} $&edge" >> row.txt
 end
 
@@ -161,9 +203,9 @@ while shot < 17
   let at_light = (frame_light + 2 + 5*shot)*tref
   foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let dark = -1
-    meas tran dark find v(xtop.xrow.xpixel{$p}.rn) at=$&at_dark
+    meas tran dark find rn{$p} at=$&at_dark
     let light = -1
-    meas tran light find v(xtop.xrow.xpixel{$p}.rn) at=$&at_light
+    meas tran light find rn{$p} at=$&at_light
     echo "vrn {$p} $&shot $&dark $&light" >> row.txt
   end
   let shot = shot + 1
@@ -173,9 +215,9 @@ end
 let at_acc = (frame_light + 80.4)*tref
 foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let drain = -1
-  meas tran drain find v(xtop.xrow.xpixel{$p}.rn) at=$&at_acc
+  meas tran drain find rn{$p} at=$&at_acc
   let source = -1
-  meas tran source find v(xtop.xrow.xpixel{$p}.in) at=$&at_acc
+  meas tran source find in{$p} at=$&at_acc
   echo "acc {$p} $&drain $&source" >> row.txt
 end
 
@@ -207,7 +249,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata supply.txt i(vsupply) i(vacc_rail) i(vrpd_rail)
 let control = -1
-meas tran control find v(xtop.vctrl) at=$&to
+meas tran control find v(xcontrol.vctrl) at=$&to
 echo "vctrl $&control" >> row.txt
 rusage time
 .endc
