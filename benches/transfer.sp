@@ -21,7 +21,7 @@ xrow pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + acc_g rst_b sel_g vbn
 + col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
 + vrpd vdd 0 pixel_row
-xdriver acc rn_rst sel tap20 acc_g rst_b sel_g fired vacc vdd 0 row_driver
+xdriver acc rn_rst sel tap20 acc_g rst_b sel_g fired vctrl vacc vdd 0 row_driver
 cfired fired 0 2f
 
 * photodiodes and column loads
@@ -95,6 +95,8 @@ rstop15 stop_src stop15 500
 * row driver inputs
 racc acc_src acc 1k
 rtap20 tap20_src tap20 1k
+* starver level of the line locked at 4 ns, so acc follows tap 20 by its copy of the last stop gate
+vctrl vctrl 0 1.1
 rrn_rst rn_rst_src rn_rst 1k
 rsel sel_src sel 1k
 

@@ -1,20 +1,39 @@
-.subckt row_driver acc rn_rst sel tap20 acc_g rst_b sel_g fired vacc vdd vss
+.subckt row_driver acc rn_rst sel tap20 acc_g rst_b sel_g fired vctrl vacc vdd vss
 
 * input inverters
 xacc_p acc_b acc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum input load for the bridges
 xacc_n acc_b acc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum input load for the bridges
-xtap_p tap_b tap20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum, tap 20 is a starved buffer
-xtap_n tap_b tap20 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, tap 20 is a starved buffer
 xrst_p rst_in_b rn_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum input load for the bridges
 xrst_n rst_in_b rn_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum input load for the bridges
 xsel_p sel_b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum input load for the bridges
 xsel_n sel_b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum input load for the bridges
 
-* acc and tap 20, nor of the inverted inputs
+* copy of the last stop gate, from tap 20 through one starved stop leg into a stop line load
+* acc waits for this copy, so a late trigger cannot open acc while the last photodiodes are still on in
+* the tap 20 input keeps the gate area of the former tap inverter, so tap 20 sees no new load
+xcopy_up copy tap20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; return edge, as a stop pull-up
+xcopy_sel copy vdd copy_leg vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as a selected stop leg
+xcopy_tap copy_leg tap20 copy_starved vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrower than a stop leg, so the copy is never the faster
+xcopy_starve copy_starved vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the stop leg starver
+xcopy_off1 copy vss copy_off1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drain of an unselected stop leg
+xcopy_off2 copy vss copy_off2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drain of an unselected stop leg
+xcopy_off3 copy vss copy_off3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drain of an unselected stop leg
+xcopy_switch vss copy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; the pixel stop switch gate
+xcopy_hold copy vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the stop hold pull-up
+ccopy_wire copy vss 4f
+
+* copy fallen, a low threshold so that acc waits until the copy is well below vdd/2
+* the strong nmos and weak pmos put the threshold near 0.6 V at tt, and the sense gates stand in for the start gates on stop
+xfall_p fallen copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, lowers the threshold
+xfall_n fallen copy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, lowers the threshold
+xfallen_p fallen_b fallen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum logic inverter
+xfallen_n fallen_b fallen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic inverter
+
+* acc and the fallen copy, nor of the inverted inputs
 xboth_p1 both_mid acc_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; two in series, twice the inverter width
-xboth_p2 both tap_b both_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; two in series, twice the inverter width
+xboth_p2 both fallen_b both_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; two in series, twice the inverter width
 xboth_n1 both acc_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
-xboth_n2 both tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xboth_n2 both fallen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xboth_bp both_b both vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the wide acc output stage
 xboth_bn both_b both vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the wide acc output stage
 
@@ -33,7 +52,7 @@ xselg_p sel_g sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 xselg_n sel_g sel_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 select and 16 sink switch gates
 
 * fired flag
-xfired_p fired tap_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; one bridge input as load
-xfired_n fired tap_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one bridge input as load
+xfired_p fired fallen_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; one bridge input as load
+xfired_n fired fallen_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; one bridge input as load
 
 .ends row_driver

@@ -30,7 +30,7 @@ xwindow14 tap15 tap16 tap17 tap18 tap19 select1 select2 select3 select4 start14 
 xwindow15 tap16 tap17 tap18 tap19 tap20 select1 select2 select3 select4 start15 stop15 vctrl vdd vss window_select
 
 * row
-xdriver acc rn_rst sel tap20 acc_g rst_b sel_g fired vacc vdd vss row_driver
+xdriver acc rn_rst sel tap20 acc_g rst_b sel_g fired vctrl vacc vdd vss row_driver
 xbias ibias vbn vdd vss bias
 xrow pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15

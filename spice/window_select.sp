@@ -22,6 +22,11 @@ XPSTOP3 stop_up2 tapb3 stop_up3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 XPSTOP2 stop_up1 tapb2 stop_up2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; return edge only
 XPSTOP1 stop tapb1 stop_up1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; return edge only
 
+* stop hold while it waits for its selected tap
+* an off pmos, so its pull-up follows the leakage of the off legs that it must beat (over ten times
+* their leakage at ff_hot) and takes nothing measurable from the starved fall
+XPHOLD stop vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; leakage pull-up, 0.5 nA at ff_hot
+
 * start driver, a starved nand of tapa and the stop gate, built as one stop leg
 * start can only return once the stop gate itself has fallen, so IN is isolated before the photodiode reset
 XNSTARTa start stop start_leg vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as the stop legs
@@ -32,6 +37,7 @@ XPSTARTb start tapa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.
 
 * start load trim, for the three stop legs and the start gates on stop
 * sized for equal start and stop fall delays from one tap at 4 and 12 ns references
+XPHOLDSTART start vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XPHOLD, keeps the start and stop loads equal
 XNTRIM vss start vss vss sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34 ; gate capacitance only
 
 * wire estimates

@@ -1,0 +1,159 @@
+"""Trigger figures of one frame of three shots: normal, early and late.
+
+Shot k starts at the k-th rising crossing of arm and lasts five reference
+periods. A shot counts the rising crossings of go from one period before its
+start to four periods after it. The readout step of a pixel in a shot is its
+RN level two periods after the shot start (when acc rises) minus its level
+3.9 periods after it (once acc has fallen). Fired is read from the shot start to four periods after it. Acc is taken as open above
+ACC_OPEN, and a Stop gate as open above vdd/2. IN is held from the moment
+its Stop gate falls through vdd/4 until Acc opens. Stop waits from the fall
+of its own Start gate until its selected tap (tap j + 5) rises through vdd/4.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.dll import crossings
+from measure.table import TableError, read_table
+
+PIXELS = (12, 13, 14, 15)
+SHOTS = 3
+SHOT_CYCLES = 5
+ACC_OPEN = 0.4
+GRID = 1e-12
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def columns():
+    names = ["time", "v(vdd)", "v(ref_clk)", "v(trig)", "v(arm)", "v(go)", "v(acc_g)",
+             "v(fired)", "v(missed)", "v(vctrl)"]
+    names += [f"v(tap{tap})" for tap in range(17, 21)]
+    for pixel in PIXELS:
+        names += [f"v(start{pixel})", f"v(stop{pixel})", f"in{pixel}", f"rn{pixel}"]
+    return names
+
+
+def first_crossing(time, signal, threshold, after, before, rising):
+    edges = crossings(time, signal, threshold, rising=rising)
+    edges = edges[(edges > after) & (edges < before)]
+    if edges.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {threshold:.3g} V "
+                           f"between {after * 1e9:.3f} and {before * 1e9:.3f} ns")
+    return float(edges[0])
+
+
+def level(time, signal, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"{at * 1e9:.3f} ns lies outside the run")
+    return float(np.interp(at, time, signal))
+
+
+def overlap(time, acc_gate, stops, start, end):
+    grid = np.arange(start, end, GRID)
+    if grid.size == 0:
+        return 0.0
+    acc_open = np.interp(grid, time, acc_gate) > ACC_OPEN
+    stop_open = np.zeros_like(acc_open)
+    for stop, threshold in stops:
+        stop_open |= np.interp(grid, time, stop) > threshold
+    return float(np.count_nonzero(acc_open & stop_open)) * GRID
+
+
+def figures(table):
+    time = table["time"]
+    vdd = float(np.median(table["v(vdd)"]))
+    half = vdd / 2
+    references = crossings(time, table["v(ref_clk)"], half)
+    if references.size < 3:
+        raise MeasureError("too few reference edges for a period")
+    period = float(np.median(np.diff(references)))
+
+    shots = crossings(time, table["v(arm)"], half)
+    if shots.size != SHOTS:
+        raise MeasureError(f"{shots.size} shots, expected {SHOTS}")
+    if np.any(np.abs(np.diff(shots) - SHOT_CYCLES * period) > 0.1 * period):
+        raise MeasureError("shots are not five reference periods apart")
+    if shots[-1] + 3.9 * period > time[-1]:
+        raise MeasureError("the run ends before the last transfer")
+
+    launches = crossings(time, table["v(go)"], half)
+    counts = [int(np.count_nonzero((launches > shot - period) & (launches < shot + 4 * period)))
+              for shot in shots]
+
+    steps = np.zeros((SHOTS, len(PIXELS)))
+    for k, shot in enumerate(shots):
+        for index, pixel in enumerate(PIXELS):
+            readout = table[f"rn{pixel}"]
+            steps[k, index] = (level(time, readout, shot + 2 * period)
+                               - level(time, readout, shot + 3.9 * period))
+
+    stops = [(table[f"v(stop{pixel})"], half) for pixel in PIXELS]
+    overlaps = [overlap(time, table["v(acc_g)"], stops, shot - period, shot + 4 * period)
+                for shot in shots]
+
+    normal = shots[0]
+    end = normal + 4 * period
+    acc_open = first_crossing(time, table["v(acc_g)"], ACC_OPEN, normal, end, rising=True)
+    holds, lows = [], []
+    for pixel in PIXELS:
+        stop = table[f"v(stop{pixel})"]
+        sample = table[f"in{pixel}"]
+        closed = first_crossing(time, stop, vdd / 4, normal, end, rising=False)
+        holds.append(abs(level(time, sample, acc_open) - level(time, sample, closed)))
+        opened = first_crossing(time, table[f"v(start{pixel})"], half, normal, end, rising=False)
+        selected = first_crossing(time, table[f"v(tap{pixel + 5})"], vdd / 4, normal, end,
+                                  rising=True)
+        inside = (time >= opened) & (time <= selected)
+        waiting = stop[inside]
+        if waiting.size == 0:
+            lows.append(min(level(time, stop, opened), level(time, stop, selected)))
+        else:
+            lows.append(min(float(waiting.min()), level(time, stop, opened),
+                            level(time, stop, selected)))
+
+    early = shots[1]
+    inside_early = (time > early) & (time < early + 4 * period)
+    missed_end = float(table["v(missed)"][-1])
+
+    return {
+        "tref_ns": period * 1e9,
+        "vctrl_v": float(np.mean(table["v(vctrl)"])),
+        "normal_launches": counts[0],
+        "early_launches": counts[1],
+        "late_launches": counts[2],
+        "early_fired": int(np.max(table["v(fired)"][inside_early]) > half),
+        "missed": int(missed_end > half),
+        "normal_step_mv": 1e3 * float(np.max(steps[0])),
+        "late_step_mv": 1e3 * float(np.max(steps[2])),
+        "early_step_mv": 1e3 * float(np.max(np.abs(steps[1]))),
+        "late_transfer_error_mv": 1e3 * float(np.max(np.abs(steps[2] - steps[0]))),
+        "acc_stop_overlap_ps": 1e12 * max(overlaps),
+        "in_hold_mv": 1e3 * max(holds),
+        "stop_droop_mv": 1e3 * (vdd - min(lows)),
+    }
+
+
+def main():
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        table = read_table(Path(directory) / "trigger.dat", columns())
+        values = figures(table)
+    except (TableError, MeasureError, ValueError) as error:
+        print(f"trigger: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
