@@ -6,7 +6,8 @@ start to four periods after it. The readout step of a pixel in a shot is its
 RN level two periods after the shot start (when acc rises) minus its level
 3.9 periods after it (once acc has fallen). Fired is read from the shot start to four periods after it. Acc is taken as open above
 ACC_OPEN, and a Stop gate as open above vdd/2. IN is held from the moment
-its Stop gate falls through vdd/4 until Acc opens. Stop waits from the fall
+its Stop gate falls through vdd/4 until the Acc gate leaves ACC_REST, before
+its own edge couples into IN. Stop waits from the fall
 of its own Start gate until its selected tap (tap j + 5) rises through vdd/4.
 """
 
@@ -23,6 +24,7 @@ PIXELS = (12, 13, 14, 15)
 SHOTS = 3
 SHOT_CYCLES = 5
 ACC_OPEN = 0.4
+ACC_REST = 0.05
 GRID = 1e-12
 
 
@@ -99,13 +101,13 @@ def figures(table):
 
     normal = shots[0]
     end = normal + 4 * period
-    acc_open = first_crossing(time, table["v(acc_g)"], ACC_OPEN, normal, end, rising=True)
+    acc_start = first_crossing(time, table["v(acc_g)"], ACC_REST, normal, end, rising=True)
     holds, lows = [], []
     for pixel in PIXELS:
         stop = table[f"v(stop{pixel})"]
         sample = table[f"in{pixel}"]
         closed = first_crossing(time, stop, vdd / 4, normal, end, rising=False)
-        holds.append(abs(level(time, sample, acc_open) - level(time, sample, closed)))
+        holds.append(abs(level(time, sample, acc_start) - level(time, sample, closed)))
         opened = first_crossing(time, table[f"v(start{pixel})"], half, normal, end, rising=False)
         selected = first_crossing(time, table[f"v(tap{pixel + 5})"], vdd / 4, normal, end,
                                   rising=True)

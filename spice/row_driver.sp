@@ -10,10 +10,10 @@ xsel_n sel_b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 
 * copy of the last stop gate, from tap 20 through one starved stop leg into a stop line load
 * acc waits for this copy, so a late trigger cannot open acc while the last photodiodes are still on in
-* the tap 20 input keeps the gate area of the former tap inverter, so tap 20 sees no new load
-xcopy_up copy tap20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; return edge, as a stop pull-up
+* the tap 20 input keeps the 1.26 um gate width of the former tap 20 inverter, so the tap load is unchanged
+xcopy_up copy tap20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.15 ad=0.18 as=0.18 pd=1.82 ps=1.82 ; return edge, narrower than a stop pull-up to keep the tap 20 gate width
 xcopy_sel copy vdd copy_leg vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as a selected stop leg
-xcopy_tap copy_leg tap20 copy_starved vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrower than a stop leg, so the copy is never the faster
+xcopy_tap copy_leg tap20 copy_starved vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as a stop leg
 xcopy_starve copy_starved vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the stop leg starver
 xcopy_off1 copy vss copy_off1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drain of an unselected stop leg
 xcopy_off2 copy vss copy_off2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drain of an unselected stop leg
@@ -22,8 +22,9 @@ xcopy_switch vss copy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xcopy_hold copy vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the stop hold pull-up
 ccopy_wire copy vss 4f
 
-* copy fallen, a low threshold so that acc waits until the copy is well below vdd/2
-* the strong nmos and weak pmos put the threshold near 0.6 V at tt, and the sense gates stand in for the start gates on stop
+* copy fallen, read with a low threshold so that acc waits until the stop switches are off
+* the strong nmos and weak pmos put the threshold at 0.68 V at tt (0.63 V at ss_cold, 0.70 V at ff_hot),
+* and their gates stand in for the start gates on a stop line, so the copy is a little the slower
 xfall_p fallen copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, lowers the threshold
 xfall_n fallen copy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, lowers the threshold
 xfallen_p fallen_b fallen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum logic inverter

@@ -19,7 +19,7 @@ CMOS Technology", SENSORCOMM 2011, sections II and III).
                                          v
                     window_select: 16 x (4:1 tap mux, starved Start and Stop drivers)
                                          |
- vrpd, vacc --> row_driver (acc gated by tap 20, rn_rst, sel) --> pixel_row --> col[15:0]
+ vrpd, vacc --> row_driver (acc gated by the last Stop, rn_rst, sel) --> pixel_row --> col[15:0]
                      ^ arm, window, acc, rn_rst, sel    fired v     ^ pd[15:0]
  sequencer (SystemVerilog, clocked by ref_clk) <--------------------+
  ibias --> bias: mirror reference for the column sinks
@@ -95,11 +95,11 @@ everything that failed is on the pending list, signoff/pending, which CI prints 
 | dll | spice/dll.sp | reference buffer, enable retiming, master line, PFD, charge pump and MIM loop capacitor |
 | launch | spice/launch.sp | edge-triggered flop clocked by trig, with window as data, cleared while arm is low |
 | mirror_line | spice/mirror_line.sp | 20 stages with starved tap buffers and an end dummy |
-| window_select | spice/window_select.sp | one pixel's 4:1 tap mux on win[1:0] and its starved Start and Stop drivers |
+| window_select | spice/window_select.sp | one pixel's 4:1 tap mux on win[1:0], its starved Start and Stop drivers and the pull-up that holds Stop while it waits |
 | pixel | spice/pixel.sp | Start, Stop, C_IN, Acc, C_RN, RN reset, source follower, select |
 | column_sink | spice/column_sink.sp | NMOS sink mirrored from the bias, on while sel is high |
 | pixel_row | spice/pixel_row.sp | 16 pixels and 16 column sinks |
-| row_driver | spice/row_driver.sp | Acc driver on the vacc rail gated by tap 20, RN reset and select drivers, fired flag |
+| row_driver | spice/row_driver.sp | Acc driver on the vacc rail, gated by a copy of the last pixel's Stop gate driven from tap 20, RN reset and select drivers, fired flag |
 | bias | spice/bias.sp | ibias diode and the column sink reference |
 | streak_row | spice/streak_row.sp | the analog top |
 | sequencer | rtl/sequencer.sv | frame control, co-simulated in ngspice through d_cosim and Icarus |
@@ -142,13 +142,22 @@ A frame at a 4 ns reference and a 5-cycle shot period runs as follows.
 | frame start, 2 cycles | rn_rst releases RN, which is held at vdd while idle |
 | shot cycle 0 | arm and window rise, and a trigger is accepted in this cycle only |
 | shot cycles 0 to 1 | the taps fire, pixel i integrates from tap i+1 to tap i+1+w, and its photodiode reset returns at tap i+1+w once its Stop gate has fallen |
-| shot cycle 2 | acc is high, gated by tap 20, and moves the charge of IN above the barrier onto RN; fired is sampled |
+| shot cycle 2 | acc is high, gated by the fallen copy of the last Stop gate, and moves the charge of IN above the barrier onto RN; fired is sampled |
 | shot cycles 3 to period-1 | arm falls, the line empties and Stop returns, so IN is reset to vrpd with the photodiode |
 | after N shots | sel rises, and ready follows once the columns have settled |
 
 The time stamp of pixel i is t0 + (i + 1 + w/2) T/16 after the trigger, where t0 is the fixed
 launch offset given in the results. A shot whose tap 20 never rose moves no charge, is not counted
 and sets missed for the frame. A frame without light is taken first and subtracted pixel by pixel.
+
+A trigger that is already high when the window opens does not launch the line, and the shot sets
+missed. A trigger late in shot cycle 0 brings tap 20 after acc has risen. The Acc gate then waits
+for the row driver's copy of the last pixel's Stop gate, which is driven from tap 20 through one
+starved Stop leg into a Stop line load and read at about 0.68 V, so Acc opens only after every
+Stop switch is off, and the Acc pulse of that shot is shorter by the lateness of tap 20. While
+Stop waits for its selected tap (up to three taps, 2.25 ns at a 12 ns reference) it is held by an
+off PMOS to vdd, whose leakage exceeds that of the off mux legs and which does not slow the
+starved fall.
 
 ## Documents
 
