@@ -5,9 +5,10 @@ periods. A shot counts the rising crossings of go from one period before its
 start to four periods after it. The readout step of a pixel in a shot is its
 RN level two periods after the shot start (when acc rises) minus its level
 3.9 periods after it (once acc has fallen). Fired is read from the shot start to four periods after it. Acc is taken as open above
-ACC_OPEN, and a Stop gate as open above vdd/2. IN is held from the moment
-its Stop gate falls through vdd/4 until the Acc gate leaves ACC_REST, before
-its own edge couples into IN. Stop waits from the fall
+ACC_OPEN, and a Stop gate as open above vdd/2. IN must hold its sample from
+the later of the photodiode reset's return (Start rising through vdd/2) and its
+Stop gate reaching STOP_OFF, after the feedthrough of the Stop edge, until acc
+rises at the row driver's input, before the Acc gate moves and couples into IN. Stop waits from the fall
 of its own Start gate until its selected tap (tap j + 5) rises through vdd/4.
 """
 
@@ -24,7 +25,7 @@ PIXELS = (12, 13, 14, 15)
 SHOTS = 3
 SHOT_CYCLES = 5
 ACC_OPEN = 0.4
-ACC_REST = 0.05
+STOP_OFF = 0.05
 GRID = 1e-12
 
 
@@ -33,7 +34,7 @@ class MeasureError(ValueError):
 
 
 def columns():
-    names = ["time", "v(vdd)", "v(ref_clk)", "v(trig)", "v(arm)", "v(go)", "v(acc_g)",
+    names = ["time", "v(vdd)", "v(ref_clk)", "v(trig)", "v(arm)", "v(go)", "v(acc)", "v(acc_g)",
              "v(fired)", "v(missed)", "v(vctrl)"]
     names += [f"v(tap{tap})" for tap in range(17, 21)]
     for pixel in PIXELS:
@@ -101,14 +102,16 @@ def figures(table):
 
     normal = shots[0]
     end = normal + 4 * period
-    acc_start = first_crossing(time, table["v(acc_g)"], ACC_REST, normal, end, rising=True)
+    acc_start = first_crossing(time, table["v(acc)"], half, normal, end, rising=True)
     holds, lows = [], []
     for pixel in PIXELS:
         stop = table[f"v(stop{pixel})"]
         sample = table[f"in{pixel}"]
-        closed = first_crossing(time, stop, vdd / 4, normal, end, rising=False)
-        holds.append(abs(level(time, sample, acc_start) - level(time, sample, closed)))
         opened = first_crossing(time, table[f"v(start{pixel})"], half, normal, end, rising=False)
+        reset = first_crossing(time, table[f"v(start{pixel})"], half, opened, end, rising=True)
+        closed = first_crossing(time, stop, STOP_OFF, opened, end, rising=False)
+        held = max(reset, closed)
+        holds.append(abs(level(time, sample, acc_start) - level(time, sample, held)))
         selected = first_crossing(time, table[f"v(tap{pixel + 5})"], vdd / 4, normal, end,
                                   rising=True)
         inside = (time >= opened) & (time <= selected)

@@ -33,7 +33,7 @@ def frame(launches=(1.5e-9, None, 4e-9), steps=None, acc_delay=None, droop=None,
     for edge in np.arange(0.5e-9, end, PERIOD):
         clock += pulse(time, edge, edge + PERIOD / 2)
     table["v(ref_clk)"] = clock
-    for name in ["v(trig)", "v(arm)", "v(go)", "v(acc_g)", "v(fired)", "v(missed)"]:
+    for name in ["v(trig)", "v(arm)", "v(go)", "v(acc)", "v(acc_g)", "v(fired)", "v(missed)"]:
         table[name] = np.zeros_like(time)
     for tap in range(17, 21):
         table[f"v(tap{tap})"] = np.zeros_like(time)
@@ -45,6 +45,7 @@ def frame(launches=(1.5e-9, None, 4e-9), steps=None, acc_delay=None, droop=None,
 
     for k, (shot, launch) in enumerate(zip(SHOTS, launches)):
         table["v(arm)"] += pulse(time, shot, shot + 3 * PERIOD)
+        table["v(acc)"] += pulse(time, shot + 2 * PERIOD, shot + 3 * PERIOD)
         if launch is None:
             continue
         go = shot + launch
@@ -67,7 +68,7 @@ def frame(launches=(1.5e-9, None, 4e-9), steps=None, acc_delay=None, droop=None,
             table[f"v(stop{pixel})"] -= pulse(time, closed, back + (pixel + 5) * STEP)
             change = hold.get((k, pixel), 0.0)
             if change:
-                table[f"in{pixel}"] += pulse(time, closed + 0.2e-9, acc_open + 1e-9, high=change)
+                table[f"in{pixel}"] += pulse(time, closed + 0.2e-9, shot + 2.5 * PERIOD, high=change)
             table[f"rn{pixel}"] -= steps.get((k, pixel), 0.02) * ramp(time, acc_open + 0.3e-9, True,
                                                                       width=0.5e-9)
     table["v(missed)"] = VDD * ramp(time, SHOTS[1] + 3 * PERIOD, True)
