@@ -5,7 +5,8 @@ periods. A shot counts the rising crossings of go from one period before its
 start to four periods after it. The readout step of a pixel in a shot is its
 RN level two periods after the shot start (when acc rises) minus its level
 3.9 periods after it (once acc has fallen). Fired is read from the shot start to four periods after it. Acc is taken as open above
-ACC_OPEN, and a Stop gate as open above vdd/2. IN must hold its sample from
+ACC_OPEN, and a Stop gate as open above vdd/4, because the Stop switch of a
+bright pixel (IN near 0.1 V) still conducts at vdd/2. IN must hold its sample from
 the later of the photodiode reset's return (Start rising through vdd/2) and its
 Stop gate reaching STOP_OFF, after the feedthrough of the Stop edge, until acc
 rises at the row driver's input, before the Acc gate moves and couples into IN. Stop waits from the fall
@@ -96,7 +97,7 @@ def figures(table):
             steps[k, index] = (level(time, readout, shot + 2 * period)
                                - level(time, readout, shot + 3.9 * period))
 
-    stops = [(table[f"v(stop{pixel})"], half) for pixel in PIXELS]
+    stops = [(table[f"v(stop{pixel})"], vdd / 4) for pixel in PIXELS]
     overlaps = [overlap(time, table["v(acc_g)"], stops, shot - period, shot + 4 * period)
                 for shot in shots]
 

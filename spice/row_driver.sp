@@ -22,11 +22,10 @@ xcopy_switch vss copy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xcopy_hold copy vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the stop hold pull-up
 ccopy_wire copy vss 4f
 
-* copy fallen, read with a low threshold so that acc waits until the stop switches are off
-* the strong nmos and weak pmos put the threshold at 0.68 V at tt (0.63 V at ss_cold, 0.70 V at ff_hot),
-* and their gates stand in for the start gates on a stop line, so the copy is a little the slower
-xfall_p fallen copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, lowers the threshold
-xfall_n fallen copy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, lowers the threshold
+* copy fallen, read by the stop sense inverter of window_select (0.67 to 0.76 V over the corners)
+* the copy has no finisher, so it stays a little behind the real stop below the threshold
+xfall_p fallen copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the stop sense
+xfall_n fallen copy vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 ; as the stop sense
 xfallen_p fallen_b fallen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum logic inverter
 xfallen_n fallen_b fallen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum logic inverter
 

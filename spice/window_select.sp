@@ -27,18 +27,31 @@ XPSTOP1 stop tapb1 stop_up1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * their leakage at ff_hot) and takes nothing measurable from the starved fall
 XPHOLD stop vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; leakage pull-up, 0.5 nA at ff_hot
 
-* start driver, a starved nand of tapa and the stop gate, built as one stop leg
-* start can only return once the stop gate itself has fallen, so IN is isolated before the photodiode reset
-XNSTARTa start stop start_leg vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as the stop legs
+* stop closed, read with a low threshold (0.67 to 0.76 V over the corners)
+* the sense gates have the gate area of the start gates that stop drove before
+XNSHUT shut stop vss vss sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14 ; strong, lowers the threshold
+XPSHUT shut stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, lowers the threshold
+XNOPEN shut_b shut vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum logic inverter
+XPOPEN shut_b shut vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum logic inverter
+
+* stop finisher, pulls the rest of the starved fall down once stop is below the threshold
+* at a 12 ns reference and ff_hot the starved tail took 1.8 ns from vdd/2 to 50 mV, and the reset returned with stop near 1 V
+* enabled by tapa, which falls four taps before the stop pull-up stack can turn on, so it never fights the return
+XNFINa stop shut stop_finish vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unstarved
+XNFINb stop_finish tapa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum gate on tapa
+
+* start driver, a starved nand of tapa and the closed stop, built as one stop leg
+* start returns only once stop is below the sense threshold and finishing, so IN is isolated before the photodiode reset
+XNSTARTa start shut_b start_leg vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as the stop legs
 XNSTARTb start_leg tapa start_starved vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as the stop legs
 XSSTART start_starved vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the stage starver
-XPSTARTa start stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; return edge
+XPSTARTa start shut_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; return edge
 XPSTARTb start tapa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak idle pull-up, gate area as a stop pull-up input
 
-* start load trim, for the three stop legs and the start gates on stop
+* start load trim, for the three stop legs, the sense gates and the finisher drain on stop
 * sized for equal start and stop fall delays from one tap at 4 and 12 ns references
 XPHOLDSTART start vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XPHOLD, keeps the start and stop loads equal
-XNTRIM vss start vss vss sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34 ; gate capacitance only
+XNTRIM vss start vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.15 ad=0.4408 as=0.4408 pd=3.62 ps=3.62 ; gate capacitance only, 0.14 um more for the finisher drain
 
 * wire estimates
 Cwire_start start vss 2f

@@ -108,19 +108,19 @@ def test_smaller_late_step_counts():
 
 
 def test_acc_over_a_high_stop():
-    # the late launch at 4 ns puts stop15 down at 9.05 ns and acc opens 150 ps before it
-    # acc crosses 0.4 V a sixth of its 40 ps edge before its mid-point, hence 157 ps
+    # the late launch at 4 ns puts stop15 through vdd/2 at 9.05 ns and acc opens 150 ps before it
+    # acc crosses 0.4 V 7 ps before its mid-point and stop crosses vdd/4 10 ps after its own, hence 167 ps
     late = 4e-9 + 20 * STEP + 0.05e-9 - 2 * PERIOD - 0.15e-9
     values = trigger.figures(frame(acc_delay={2: late}))
-    assert values["acc_stop_overlap_ps"] == pytest.approx(157, abs=2)
+    assert values["acc_stop_overlap_ps"] == pytest.approx(167, abs=2)
 
 
 def test_overlap_worst_shot_in_both_orders():
     late = 4e-9 + 20 * STEP + 0.05e-9 - 2 * PERIOD
     normal = frame(launches=(4e-9, None, 4e-9), acc_delay={0: late - 0.2e-9, 2: late - 0.1e-9})
     swapped = frame(launches=(4e-9, None, 4e-9), acc_delay={0: late - 0.1e-9, 2: late - 0.2e-9})
-    assert trigger.figures(normal)["acc_stop_overlap_ps"] == pytest.approx(207, abs=2)
-    assert trigger.figures(swapped)["acc_stop_overlap_ps"] == pytest.approx(207, abs=2)
+    assert trigger.figures(normal)["acc_stop_overlap_ps"] == pytest.approx(217, abs=2)
+    assert trigger.figures(swapped)["acc_stop_overlap_ps"] == pytest.approx(217, abs=2)
 
 
 def test_early_launch_counted():
