@@ -95,8 +95,8 @@ rstop15 stop_src stop15 500
 * row driver inputs
 racc acc_src acc 1k
 rtap20 tap20_src tap20 1k
-* starver level of the line locked at 4 ns, so acc follows tap 20 by its copy of the last stop gate
-vctrl vctrl 0 1.1
+* starver level of the line locked at 4 ns and tt, so acc follows tap 20 through its copy of the last stop gate
+vctrl vctrl 0 0.95
 rrn_rst rn_rst_src rn_rst 1k
 rsel sel_src sel 1k
 

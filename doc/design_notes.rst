@@ -88,6 +88,31 @@ End taps of the mirror line
    The end taps drove fewer mux inputs, which made the first five steps about 15 ps long. Gate loads
    at both ends give every tap the same fanout.
 
+Acc opening before the last Stop had fallen
+   Acc was gated by tap 20, and the Stop gate of the last pixel falls one driver delay after
+   tap 20. On the trigger bench at tt and 4 ns, a trigger 3.5 ns into shot cycle 0 brought tap 20
+   9.03 ns into the shot and Stop 15 through vdd/2 at 9.29 ns, and Acc gated by tap 20 alone
+   opened for 82 ps while a Stop gate was still above vdd/4. Acc now waits for a copy of the last
+   Stop gate in the row driver (one starved Stop leg from tap 20 into a Stop line load), read with
+   the Stop sense threshold. The copy takes the gate width of the former tap 20 inverter, so the
+   load of tap 20 is unchanged. Acc then opens 0.7 ns after Stop 15 has fallen.
+
+Reset returning over a falling Stop at 12 ns
+   Start returned through a PMOS on Stop, which turns on once Stop is about a threshold below vdd.
+   At a 12 ns reference the starved Stop fall is three times slower, and on the trigger bench at
+   ff_hot (tref_ns=12) the photodiode reset returned with a Stop gate at 1.02 V, so IN of a bright
+   pixel rose by up to 208 mV after the reset's return. At ss_cold and 12 ns Stop was at 0.35 V
+   and IN did not rise. Stop is now sensed by a low-threshold inverter (0.67 to 0.76 V over the
+   corners), whose output releases Start and finishes the Stop fall through an unstarved pull-down
+   that the opening tap enables.
+
+Strong pull-up on a waiting Stop
+   A static pull-up sized as a weak PMOS (W 0.42, L 8, gate at vss) still conducts 1.4 uA at tt
+   and 2.1 uA at ff_hot at vdd/2, against 4.2 and 7.9 uA in a starved leg at a vctrl of 0.72 V,
+   so it would slow the Stop fall by a third at 12 ns. An off leg leaks 15 to 18 pA at ff_hot.
+   Stop is held by an off PMOS to vdd (0.5 nA at ff_hot), and Start carries an equal device so
+   that both loads stay equal.
+
 Simulation cost
    The first window_select had 56 devices, so the whole row held about 1940 transistors and the
    row bench did not finish within 40 CPU minutes. The window length is decoded once for the row

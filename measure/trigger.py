@@ -2,15 +2,19 @@
 
 Shot k starts at the k-th rising crossing of arm and lasts five reference
 periods. A shot counts the rising crossings of go from one period before its
-start to four periods after it. The readout step of a pixel in a shot is its
-RN level two periods after the shot start (when acc rises) minus its level
-3.9 periods after it (once acc has fallen). Fired is read from the shot start to four periods after it. Acc is taken as open above
-ACC_OPEN, and a Stop gate as open above vdd/4, because the Stop switch of a
-bright pixel (IN near 0.1 V) still conducts at vdd/2. IN must hold its sample from
-the later of the photodiode reset's return (Start rising through vdd/2) and its
-Stop gate reaching STOP_OFF, after the feedthrough of the Stop edge, until acc
-rises at the row driver's input, before the Acc gate moves and couples into IN. Stop waits from the fall
-of its own Start gate until its selected tap (tap j + 5) rises through vdd/4.
+start to four periods after it, and fired is read from its start to four
+periods after it. The readout step of a pixel in a shot is its RN level two
+periods after the shot start (when acc rises) minus its level 3.9 periods
+after it (once acc has fallen).
+
+Acc is taken as open above ACC_OPEN, and a Stop gate as open above vdd/4,
+because the Stop switch of a bright pixel (IN near 0.1 V) still conducts at
+vdd/2. The photodiode reset returns when Start rises through vdd/2, and the
+Stop level at that moment is printed. A reset that returns through a Stop
+switch that is still on pulls IN up toward vrpd, so the IN hold figure is the
+largest rise of IN from the reset's return until acc rises at the row
+driver's input, before the Acc gate moves. Stop waits from the fall of its
+own Start gate until its selected tap (tap j + 5) rises through vdd/4.
 """
 
 import os
@@ -26,7 +30,6 @@ PIXELS = (12, 13, 14, 15)
 SHOTS = 3
 SHOT_CYCLES = 5
 ACC_OPEN = 0.4
-STOP_OFF = 0.05
 GRID = 1e-12
 
 
@@ -104,15 +107,17 @@ def figures(table):
     normal = shots[0]
     end = normal + 4 * period
     acc_start = first_crossing(time, table["v(acc)"], half, normal, end, rising=True)
-    holds, lows = [], []
+    holds, lows, resets = [], [], []
     for pixel in PIXELS:
         stop = table[f"v(stop{pixel})"]
         sample = table[f"in{pixel}"]
         opened = first_crossing(time, table[f"v(start{pixel})"], half, normal, end, rising=False)
         reset = first_crossing(time, table[f"v(start{pixel})"], half, opened, end, rising=True)
-        closed = first_crossing(time, stop, STOP_OFF, opened, end, rising=False)
-        held = max(reset, closed)
-        holds.append(abs(level(time, sample, acc_start) - level(time, sample, held)))
+        resets.append(level(time, stop, reset))
+        held = (time > reset) & (time < acc_start)
+        before = level(time, sample, reset)
+        highest = max([before, level(time, sample, acc_start)] + list(sample[held]))
+        holds.append(highest - before)
         selected = first_crossing(time, table[f"v(tap{pixel + 5})"], vdd / 4, normal, end,
                                   rising=True)
         inside = (time >= opened) & (time <= selected)
@@ -141,6 +146,7 @@ def figures(table):
         "late_transfer_error_mv": 1e3 * float(np.max(np.abs(steps[2] - steps[0]))),
         "acc_stop_overlap_ps": 1e12 * max(overlaps),
         "in_hold_mv": 1e3 * max(holds),
+        "reset_stop_v": max(resets),
         "stop_droop_mv": 1e3 * (vdd - min(lows)),
     }
 

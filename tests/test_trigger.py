@@ -21,12 +21,13 @@ def pulse(time, rise, fall, high=VDD):
 
 
 def frame(launches=(1.5e-9, None, 4e-9), steps=None, acc_delay=None, droop=None, hold=None,
-          end=68e-9):
+          early_reset=None, end=68e-9):
     """A frame whose figures are known: taps 250 ps apart from each launch."""
     steps = steps or {}
     acc_delay = acc_delay or {}
     droop = droop or {}
     hold = hold or {}
+    early_reset = early_reset or {}
     time = np.arange(0, end, 5e-12)
     table = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vctrl)": np.full_like(time, 1.0)}
     clock = np.zeros_like(time)
@@ -61,14 +62,15 @@ def frame(launches=(1.5e-9, None, 4e-9), steps=None, acc_delay=None, droop=None,
         for index, pixel in enumerate(PIXELS):
             opened = go + (pixel + 1) * STEP
             closed = go + (pixel + 5) * STEP + 0.05e-9
-            table[f"v(start{pixel})"] -= pulse(time, opened, closed + 0.1e-9)
+            reset = closed + 0.1e-9 - early_reset.get((k, pixel), 0.0)
+            table[f"v(start{pixel})"] -= pulse(time, opened, reset)
             dip = droop.get((k, pixel), 0.0)
             if dip:
                 table[f"v(stop{pixel})"] -= pulse(time, opened + 0.1e-9, closed - 0.2e-9, high=dip)
             table[f"v(stop{pixel})"] -= pulse(time, closed, back + (pixel + 5) * STEP)
             change = hold.get((k, pixel), 0.0)
             if change:
-                table[f"in{pixel}"] += pulse(time, closed + 0.2e-9, shot + 2.5 * PERIOD, high=change)
+                table[f"in{pixel}"] += pulse(time, reset + 0.1e-9, shot + 2.5 * PERIOD, high=change)
             table[f"rn{pixel}"] -= steps.get((k, pixel), 0.02) * ramp(time, acc_open + 0.3e-9, True,
                                                                       width=0.5e-9)
     table["v(missed)"] = VDD * ramp(time, SHOTS[1] + 3 * PERIOD, True)
@@ -136,9 +138,24 @@ def test_droop_worst_pixel_in_both_orders():
     assert last["stop_droop_mv"] == pytest.approx(300, abs=1)
 
 
-def test_hold_sign_does_not_matter():
+def test_falling_in_is_no_reset_leak():
     values = trigger.figures(frame(hold={(0, 15): -0.005}))
-    assert values["in_hold_mv"] == pytest.approx(5, abs=0.05)
+    assert values["in_hold_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_hold_worst_pixel_in_both_orders():
+    first = trigger.figures(frame(hold={(0, 12): 0.004, (0, 15): 0.002}))
+    last = trigger.figures(frame(hold={(0, 12): 0.002, (0, 15): 0.004}))
+    assert first["in_hold_mv"] == pytest.approx(4, abs=0.05)
+    assert last["in_hold_mv"] == pytest.approx(4, abs=0.05)
+
+
+def test_reset_over_a_high_stop():
+    values = trigger.figures(frame())
+    assert values["reset_stop_v"] == pytest.approx(0, abs=0.01)
+    # start returns 0.3 ns early, 0.25 ns before stop 14 begins to fall
+    values = trigger.figures(frame(early_reset={(0, 14): 0.3e-9}))
+    assert values["reset_stop_v"] == pytest.approx(VDD, abs=0.01)
 
 
 def test_two_shots_fail():
