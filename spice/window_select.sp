@@ -51,7 +51,7 @@ XPSTARTb start tapa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.
 * start load trim, for the three stop legs, the sense gates and the finisher drain on stop
 * sized for equal start and stop fall delays from one tap at 4 and 12 ns references
 XPHOLDSTART start vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XPHOLD, keeps the start and stop loads equal
-XNTRIM vss start vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; gate capacitance only
+XNTRIM vss start vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; gate capacitance only, 38 ps of start delay per um at 4 ns and tt
 
 * wire estimates
 Cwire_start start vss 2f
