@@ -95,7 +95,9 @@ Acc opening before the last Stop had fallen
    opened for 82 ps while a Stop gate was still above vdd/4. Acc now waits for a copy of the last
    Stop gate in the row driver (one starved Stop leg from tap 20 into a Stop line load), read with
    the Stop sense threshold. The copy takes the gate width of the former tap 20 inverter, so the
-   load of tap 20 is unchanged. Acc then opens 0.7 ns after Stop 15 has fallen.
+   load of tap 20 is unchanged. On the same run Acc now opens 0.53 ns after Stop 15 passes vdd/2,
+   and the RN step of the late shot is within 3.0 mV of the normal shot's 45.4 mV. The rest is the
+   shorter Acc pulse of the late shot.
 
 Reset returning over a falling Stop at 12 ns
    Start returned through a PMOS on Stop, which turns on once Stop is about a threshold below vdd.
@@ -105,6 +107,13 @@ Reset returning over a falling Stop at 12 ns
    and IN did not rise. Stop is now sensed by a low-threshold inverter (0.67 to 0.76 V over the
    corners), whose output releases Start and finishes the Stop fall through an unstarved pull-down
    that the opening tap enables.
+
+Stop slower behind its sense inverter
+   The Stop sense inverter has the gate area of the Start gates that Stop drove before, yet Stop
+   fell 29 ps later, and the finisher's gate on the opening tap delayed Start by 9 ps. The taps
+   DNL at tt rose from 1.95% to 8.9%. The Start trim went from W 1.38 to W 2.1 (38 ps per um at
+   4 ns), which gave 1.93% and 0.052 tap at tt. Every tap now reaches its switch gate about 30 ps
+   later than before, so the launch offset t0 grows by as much.
 
 Strong pull-up on a waiting Stop
    A static pull-up sized as a weak PMOS (W 0.42, L 8, gate at vss) still conducts 1.4 uA at tt
