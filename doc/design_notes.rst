@@ -90,14 +90,14 @@ End taps of the mirror line
 
 Acc opening before the last Stop had fallen
    Acc was gated by tap 20, and the Stop gate of the last pixel falls one driver delay after
-   tap 20. On the trigger bench at tt and 4 ns, a trigger 3.5 ns into shot cycle 0 brought tap 20
-   9.03 ns into the shot and Stop 15 through vdd/2 at 9.29 ns, and Acc gated by tap 20 alone
-   opened for 82 ps while a Stop gate was still above vdd/4. Acc now waits for a copy of the last
-   Stop gate in the row driver (one starved Stop leg from tap 20 into a Stop line load), read with
-   the Stop sense threshold. The copy takes the gate width of the former tap 20 inverter, so the
-   load of tap 20 is unchanged. On the same run Acc now opens 0.53 ns after Stop 15 passes vdd/2,
-   and the RN step of the late shot is within 3.0 mV of the normal shot's 45.4 mV. The rest is the
-   shorter Acc pulse of the late shot.
+   tap 20. On the trigger bench at tt and 4 ns, a trigger 3.5 ns into shot cycle 0 brings tap 20
+   9.03 ns into the shot and Stop 15 through vdd/2 at 9.32 ns, and with Acc gated by tap 20 alone
+   (the fault patch acc_by_tap20) the Acc gate was above 0.4 V for 115 ps while a Stop gate was
+   still above vdd/4. Acc now waits for a copy of the last Stop gate in the row driver (one starved
+   Stop leg from tap 20 into a Stop line load), read with the Stop sense threshold. The copy takes
+   the gate width of the former tap 20 inverter, so the load of tap 20 is unchanged. On the same
+   run Acc now opens 0.53 ns after Stop 15 passes vdd/2, and the RN step of the late shot is within
+   3.0 mV of the normal shot's 45.4 mV. The rest is the shorter Acc pulse of the late shot.
 
 Reset returning over a falling Stop at 12 ns
    Start returned through a PMOS on Stop, which turns on once Stop is about a threshold below vdd.
