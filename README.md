@@ -153,11 +153,16 @@ and sets missed for the frame. A frame without light is taken first and subtract
 A trigger that is already high when the window opens does not launch the line, and the shot sets
 missed. A trigger late in shot cycle 0 brings tap 20 after acc has risen. The Acc gate then waits
 for the row driver's copy of the last pixel's Stop gate, which is driven from tap 20 through one
-starved Stop leg into a Stop line load and read at about 0.68 V, so Acc opens only after every
-Stop switch is off, and the Acc pulse of that shot is shorter by the lateness of tap 20. While
-Stop waits for its selected tap (up to three taps, 2.25 ns at a 12 ns reference) it is held by an
-off PMOS to vdd, whose leakage exceeds that of the off mux legs and which does not slow the
-starved fall.
+starved Stop leg into a Stop line load, so Acc opens only after every Stop switch is off, and the
+Acc pulse of that shot is shorter by the lateness of tap 20.
+
+Each Stop gate is read by a low-threshold inverter (0.67 to 0.76 V over the corners). Its output
+releases Start, so the photodiode reset returns only once Stop is below that level, and it
+finishes the starved Stop fall through an unstarved pull-down that the pixel's opening tap
+enables. At a 12 ns reference the starved fall alone would leave the Stop switch on when the reset
+returns. While Stop waits for its selected tap (up to three taps, 2.25 ns at a 12 ns reference) it
+is held by an off PMOS to vdd, whose leakage exceeds that of the off mux legs and which does not
+slow the starved fall.
 
 ## Documents
 
