@@ -5,7 +5,9 @@ periods. A shot counts the rising crossings of go from one period before its
 start to four periods after it, and fired is read from its start to four
 periods after it. The readout step of a pixel in a shot is its RN level two
 periods after the shot start (when acc rises) minus its level 3.9 periods
-after it (once acc has fallen).
+after it (once acc has fallen). The late transfer error is the largest
+difference of a pixel's step between the late and the normal shot, in mV and
+in percent of that pixel's step on the normal shot, which must be positive.
 
 Acc is taken as open above ACC_OPEN, and a Stop gate as open above vdd/4,
 because the Stop switch of a bright pixel (IN near 0.1 V) still conducts at
@@ -104,6 +106,9 @@ def figures(table):
     overlaps = [overlap(time, table["v(acc_g)"], stops, shot - period, shot + 4 * period)
                 for shot in shots]
 
+    if np.any(steps[0] <= 0):
+        raise MeasureError("a pixel of the normal shot moved no charge onto RN")
+
     normal = shots[0]
     end = normal + 4 * period
     acc_start = first_crossing(time, table["v(acc)"], half, normal, end, rising=True)
@@ -144,6 +149,7 @@ def figures(table):
         "late_step_mv": 1e3 * float(np.max(steps[2])),
         "early_step_mv": 1e3 * float(np.max(np.abs(steps[1]))),
         "late_transfer_error_mv": 1e3 * float(np.max(np.abs(steps[2] - steps[0]))),
+        "late_transfer_error_pct": 100 * float(np.max(np.abs(steps[2] - steps[0]) / steps[0])),
         "acc_stop_overlap_ps": 1e12 * max(overlaps),
         "in_hold_mv": 1e3 * max(holds),
         "reset_stop_v": max(resets),

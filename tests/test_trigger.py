@@ -90,6 +90,7 @@ def test_known_frame():
     assert values["late_step_mv"] == pytest.approx(21, abs=0.05)
     assert values["early_step_mv"] == pytest.approx(0, abs=0.01)
     assert values["late_transfer_error_mv"] == pytest.approx(1, abs=0.05)
+    assert values["late_transfer_error_pct"] == pytest.approx(5, abs=0.1)
     assert values["acc_stop_overlap_ps"] == pytest.approx(0, abs=1)
     assert values["in_hold_mv"] == pytest.approx(3, abs=0.05)
     assert values["stop_droop_mv"] == pytest.approx(100, abs=1)
@@ -101,6 +102,20 @@ def test_transfer_error_worst_in_both_orders():
     last = trigger.figures(frame(steps={(2, 12): 0.022, (2, 15): 0.026}))
     assert first["late_transfer_error_mv"] == pytest.approx(6, abs=0.05)
     assert last["late_transfer_error_mv"] == pytest.approx(6, abs=0.05)
+    assert first["late_transfer_error_pct"] == pytest.approx(30, abs=0.2)
+    assert last["late_transfer_error_pct"] == pytest.approx(30, abs=0.2)
+
+
+def test_percent_against_each_pixel_own_step():
+    # 2 mV off a 10 mV step weighs more than 3 mV off a 20 mV step
+    values = trigger.figures(frame(steps={(0, 12): 0.010, (2, 12): 0.012, (2, 15): 0.023}))
+    assert values["late_transfer_error_mv"] == pytest.approx(3, abs=0.05)
+    assert values["late_transfer_error_pct"] == pytest.approx(20, abs=0.2)
+
+
+def test_dark_normal_shot_fails():
+    with pytest.raises(trigger.MeasureError):
+        trigger.figures(frame(steps={(0, 13): 0.0}))
 
 
 def test_smaller_late_step_counts():
