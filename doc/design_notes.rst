@@ -106,7 +106,9 @@ Reset returning over a falling Stop at 12 ns
    pixel rose by up to 208 mV after the reset's return. At ss_cold and 12 ns Stop was at 0.35 V
    and IN did not rise. Stop is now sensed by a low-threshold inverter (0.67 to 0.76 V over the
    corners), whose output releases Start and finishes the Stop fall through an unstarved pull-down
-   that the opening tap enables.
+   that the opening tap enables. At ff_hot and 12 ns Stop is now at 0.23 V when the reset returns
+   (0.03 V at ss_cold), IN no longer rises, and the RN step of the last four pixels on the normal
+   shot went from 46.9 to 86.2 mV (54.4 mV at 4 ns, where the window is a third as long).
 
 Stop slower behind its sense inverter
    The Stop sense inverter has the gate area of the Start gates that Stop drove before, yet Stop
@@ -120,7 +122,9 @@ Strong pull-up on a waiting Stop
    and 2.1 uA at ff_hot at vdd/2, against 4.2 and 7.9 uA in a starved leg at a vctrl of 0.72 V,
    so it would slow the Stop fall by a third at 12 ns. An off leg leaks 15 to 18 pA at ff_hot.
    Stop is held by an off PMOS to vdd (0.5 nA at ff_hot), and Start carries an equal device so
-   that both loads stay equal.
+   that both loads stay equal. The larger droop came from coupling rather than leakage. While Stop
+   drove the Start gates, the falling Start pulled the waiting Stop down by 93 mV at ff_hot and
+   12 ns. The Stop sense output does not move while Stop waits, and Stop now stays at or above vdd.
 
 Simulation cost
    The first window_select had 56 devices, so the whole row held about 1940 transistors and the
