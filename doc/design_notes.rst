@@ -117,6 +117,44 @@ End taps of the mirror line
    The end taps drove fewer mux inputs, which made the first five steps about 15 ps long. Gate loads
    at both ends give every tap the same fanout.
 
+Acc opening before the last Stop had fallen
+   Acc was gated by tap 20, and the Stop gate of the last pixel falls one driver delay after
+   tap 20. On the trigger bench at tt and 4 ns, a trigger 3.5 ns into shot cycle 0 brings tap 20
+   9.03 ns into the shot and Stop 15 through vdd/2 at 9.32 ns, and with Acc gated by tap 20 alone
+   (the fault patch acc_by_tap20) the Acc gate was above 0.4 V for 115 ps while a Stop gate was
+   still above vdd/4. Acc now waits for a copy of the last Stop gate in the row driver (one starved
+   Stop leg from tap 20 into a Stop line load), read with the Stop sense threshold. The copy takes
+   the gate width of the former tap 20 inverter, so the load of tap 20 is unchanged. On the same
+   run Acc now opens 0.53 ns after Stop 15 passes vdd/2, and the RN step of the late shot is within
+   3.0 mV of the normal shot's 45.4 mV. The rest is the shorter Acc pulse of the late shot.
+
+Reset returning over a falling Stop at 12 ns
+   Start returned through a PMOS on Stop, which turns on once Stop is about a threshold below vdd.
+   At a 12 ns reference the starved Stop fall is three times slower, and on the trigger bench at
+   ff_hot (tref_ns=12) the photodiode reset returned with a Stop gate at 1.02 V, so IN of a bright
+   pixel rose by up to 208 mV after the reset's return. At ss_cold and 12 ns Stop was at 0.35 V
+   and IN did not rise. Stop is now sensed by a low-threshold inverter (0.67 to 0.76 V over the
+   corners), whose output releases Start and finishes the Stop fall through an unstarved pull-down
+   that the opening tap enables. At ff_hot and 12 ns Stop is now at 0.23 V when the reset returns
+   (0.03 V at ss_cold), IN no longer rises, and the RN step of the last four pixels on the normal
+   shot went from 46.9 to 86.2 mV (54.4 mV at 4 ns, where the window is a third as long).
+
+Stop slower behind its sense inverter
+   The Stop sense inverter has the gate area of the Start gates that Stop drove before, yet Stop
+   fell 29 ps later, and the finisher's gate on the opening tap delayed Start by 9 ps. The taps
+   DNL at tt rose from 1.95% to 8.9%. The Start trim went from W 1.38 to W 2.1 (38 ps per um at
+   4 ns), which gave 1.93% and 0.052 tap at tt. Every tap now reaches its switch gate about 30 ps
+   later than before, so the launch offset t0 grows by as much.
+
+Strong pull-up on a waiting Stop
+   A static pull-up sized as a weak PMOS (W 0.42, L 8, gate at vss) still conducts 1.4 uA at tt
+   and 2.1 uA at ff_hot at vdd/2, against 4.2 and 7.9 uA in a starved leg at a vctrl of 0.72 V,
+   so it would slow the Stop fall by a third at 12 ns. An off leg leaks 15 to 18 pA at ff_hot.
+   Stop is held by an off PMOS to vdd (0.5 nA at ff_hot), and Start carries an equal device so
+   that both loads stay equal. The larger droop came from coupling rather than leakage. While Stop
+   drove the Start gates, the falling Start pulled the waiting Stop down by 93 mV at ff_hot and
+   12 ns. The Stop sense output does not move while Stop waits, and Stop now stays at or above vdd.
+
 Simulation cost
    The first window_select had 56 devices, so the whole row held about 1940 transistors and the
    row bench did not finish within 40 CPU minutes. The window length is decoded once for the row
