@@ -3,6 +3,8 @@ normal, early and late triggers in one frame, on the locked line with the last f
 .include $ROOT/spice/mirror_line.sp
 .include $ROOT/spice/dll.sp
 .include $ROOT/spice/sequencer_cosim.sp
+* pixels from their schematic, because the drawn row is judged whole in the row and transfer benches
+.include $ROOT/spice/pixel.sp
 .param tref_ns=4
 .param tref={tref_ns*1n}
 .param vacc_level=1.2 vrpd_level=0.4 photo_peak=7.3u sigma={2n/2.3548}

@@ -1,7 +1,7 @@
-.subckt streak_row ref_clk dll_en trig win0 win1 ibias vacc vrpd
-+ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
-+ arm window acc rn_rst sel fired vdd vss
+.subckt streak_control ref_clk dll_en trig win0 win1 ibias vacc arm window acc rn_rst sel fired
++ start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15
++ stop0 stop1 stop2 stop3 stop4 stop5 stop6 stop7 stop8 stop9 stop10 stop11 stop12 stop13 stop14 stop15
++ acc_g rst_b sel_g vbn vdd vss
 
 * delay lock and launch
 xdll ref_clk dll_en vctrl vdd vss dll
@@ -32,6 +32,20 @@ xwindow15 tap16 tap17 tap18 tap19 tap20 select1 select2 select3 select4 start15 
 * row
 xdriver acc rn_rst sel tap20 acc_g rst_b sel_g fired vctrl vacc vdd vss row_driver
 xbias ibias vbn vdd vss bias
+.ends streak_control
+
+.subckt streak_row ref_clk dll_en trig win0 win1 ibias vacc vrpd
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
++ col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
++ arm window acc rn_rst sel fired vdd vss
+
+* timing, window and row drivers
+xcontrol ref_clk dll_en trig win0 win1 ibias vacc arm window acc rn_rst sel fired
++ start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15
++ stop0 stop1 stop2 stop3 stop4 stop5 stop6 stop7 stop8 stop9 stop10 stop11 stop12 stop13 stop14 stop15
++ acc_g rst_b sel_g vbn vdd vss streak_control
+
+* drawn core
 xrow pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15
 + stop0 stop1 stop2 stop3 stop4 stop5 stop6 stop7 stop8 stop9 stop10 stop11 stop12 stop13 stop14 stop15
