@@ -106,9 +106,9 @@ Reset returning over a falling Stop at 12 ns
    pixel rose by up to 208 mV after the reset's return. At ss_cold and 12 ns Stop was at 0.35 V
    and IN did not rise. Stop is now sensed by a low-threshold inverter (0.67 to 0.76 V over the
    corners), whose output releases Start and finishes the Stop fall through an unstarved pull-down
-   that the opening tap enables. At ff_hot and 12 ns Stop is now at 0.23 V when the reset returns
+   that the opening tap enables. At ff_hot and 12 ns Stop is now at 0.24 V when the reset returns
    (0.03 V at ss_cold), IN no longer rises, and the RN step of the last four pixels on the normal
-   shot went from 46.9 to 86.2 mV (54.4 mV at 4 ns, where the window is a third as long).
+   shot went from 46.9 to 86.5 mV (54.4 mV at 4 ns, where the window is a third as long).
 
 Stop slower behind its sense inverter
    The Stop sense inverter has the gate area of the Start gates that Stop drove before, yet Stop
