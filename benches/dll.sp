@@ -3,7 +3,7 @@ dll lock from minimum delay
 .include $ROOT/spice/dll.sp
 .param tref_ns=4
 .param tref={tref_ns*1n}
-.param cycles=240
+.param cycles=120
 
 * supply and stimuli
 Vdd vdd 0 {vdd}
@@ -17,12 +17,12 @@ XDLL ref_clk dll_en vctrl vdd 0 dll
 
 * mirror load on vctrl
 * the 206 starvers of the mirror line and its 16 window selects are lumped in one gate, as they sit idle
-XMIRROR 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=309 l=0.5 ad=89.61 as=89.61 pd=618.58 ps=618.58 ; 206 starvers of 1.5 by 0.5
+XMIRROR 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=618 l=0.7 ad=179.22 as=179.22 pd=1236.58 ps=1236.58 ; 206 starvers of 3 by 0.7
 
 * the 50 ps step ceiling keeps the interpolated edge times within a few ps and resolves the pump pulses
 .tran 50p {cycles*tref}
 .options klu
-.save v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) i(vdd)
+.save v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) v(xdll.guard) i(vdd)
 
 .control
 set num_threads=1
@@ -30,6 +30,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata dll.dat v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) i(vdd)
+wrdata dll.dat v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) v(xdll.guard) i(vdd)
 .endc
 .end

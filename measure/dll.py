@@ -6,10 +6,18 @@ Pairing by count holds because the line starts shorter than one period and
 passes every edge. Lock is the first cycle after which every delay stays
 within 40 ps of the period. A line that is still outside that window over
 the last 32 cycles has no lock figure, and its other figures are printed.
-The loop gain per cycle is 1 minus the median ratio of successive delay
-errors while the error lies between 60 ps and a quarter period, and is left
-out when fewer than three cycles qualify. The supply current is the mean drawn from vdd over the last
-32 cycles.
+The loop gain per cycle is 1 minus the median ratio of successive distances
+from the final delay (the mean of the last 8), taken while the distance lies
+between 60 ps and a quarter period. It is left out when the last 32 delays
+span more than 40 ps, because the loop has not settled, or when fewer than
+three cycles qualify. The supply current is the mean drawn from vdd over the
+last 32 cycles. guard_trips counts the falls of the harmonic guard's output.
+
+With --step the table is that of the reference step bench. The line delay is
+then chained through taps 4, 8 and 12, each segment paired with the first edge
+after its input edge, because a line of three periods holds several edges at
+once. The step is the first reference edge after which the period falls below
+the mean of the first and last periods, and lock is counted from it.
 """
 
 import os
@@ -22,7 +30,9 @@ from measure.table import TableError, read_table
 
 LOCK_WINDOW = 40e-12
 TAIL_CYCLES = 32
-COLUMNS = ["v(vdd)", "v(dll_en)", "v(vctrl)", "v(xdll.line_in)", "v(xdll.xline.t16)", "v(xdll.fb)", "i(vdd)"]
+COLUMNS = ["v(vdd)", "v(dll_en)", "v(vctrl)", "v(xdll.line_in)", "v(xdll.xline.t16)", "v(xdll.fb)", "v(xdll.guard)", "i(vdd)"]
+SEGMENTS = ["v(xdll.line_in)", "v(xdll.xline.t4)", "v(xdll.xline.t8)", "v(xdll.xline.t12)", "v(xdll.xline.t16)"]
+STEP_COLUMNS = ["v(vdd)", "v(dll_en)", "v(vctrl)", "v(xdll.guard)"] + SEGMENTS
 
 
 class MeasureError(ValueError):
@@ -65,14 +75,60 @@ def lock_cycles(starts, delays, period, enable_time):
 
 
 def loop_gain(delays, period):
-    error = delays - period
+    tail = delays[-TAIL_CYCLES:]
+    if np.ptp(tail) > LOCK_WINDOW:
+        return None
+    error = delays - float(np.mean(delays[-8:]))
     ratios = []
     for now, after in zip(error[:-1], error[1:]):
-        if 60e-12 < abs(now) < period / 4 and now * after > 0:
+        if 60e-12 < abs(now) < period / 4:
             ratios.append(after / now)
     if len(ratios) < 3:
         return None
     return 1.0 - float(np.median(ratios))
+
+
+def chained_delays(time, segments, threshold):
+    edges = [crossings(time, signal, threshold) for signal in segments]
+    starts, delays = [], []
+    for start in edges[0]:
+        now = start
+        for later in edges[1:]:
+            following = later[later > now]
+            if following.size == 0:
+                break
+            now = following[0]
+        else:
+            starts.append(start)
+            delays.append(now - start)
+    if len(starts) < TAIL_CYCLES + 2:
+        raise MeasureError(f"only {len(starts)} chained line edges")
+    return np.array(starts), np.array(delays)
+
+
+def step_edge(starts):
+    periods = np.diff(starts)
+    if periods.size < 2 * TAIL_CYCLES:
+        raise MeasureError("too few reference edges around the step")
+    before, after = float(np.median(periods[:8])), float(np.median(periods[-TAIL_CYCLES:]))
+    if after > 0.9 * before:
+        raise MeasureError("the reference period does not fall in the run")
+    index = int(np.nonzero(periods < (before + after) / 2)[0][0])
+    return index, after
+
+
+def settling(starts, delays, period, since):
+    tail = delays[-TAIL_CYCLES:]
+    return {
+        "lock_cycles": lock_cycles(starts, delays, period, since),
+        "line_periods": float(np.mean(delays[-8:])) / period,
+        "phase_error_ps": 1e12 * float(np.max(np.abs(tail - period))),
+        "loop_gain": loop_gain(delays, period),
+    }
+
+
+def falls(time, signal, threshold):
+    return int(crossings(time, signal, threshold, rising=False).size)
 
 
 def duty(time, signal, threshold, period, after):
@@ -104,34 +160,55 @@ def figures(table):
     enables = crossings(time, table["v(dll_en)"], threshold)
     if enables.size != 1:
         raise MeasureError(f"{enables.size} enable edges, expected one")
-    tail = delays[-TAIL_CYCLES:]
-    values = {
-        "lock_cycles": lock_cycles(starts, delays, period, enables[0]),
-        "line_periods": float(np.mean(delays[-8:])) / period,
-        "phase_error_ps": 1e12 * float(np.max(np.abs(tail - period))),
+    values = settling(starts, delays, period, enables[0])
+    values.update({
         "vctrl_v": float(table["v(vctrl)"][-1]),
         "duty_pct": duty(time, table["v(xdll.fb)"], threshold, period, starts[-TAIL_CYCLES]),
-        "loop_gain": loop_gain(delays, period),
         "supply_ua": 1e6 * supply_current(time, table["i(vdd)"], starts[-TAIL_CYCLES], starts[-1]),
-    }
+        "guard_trips": falls(time, table["v(xdll.guard)"], threshold),
+    })
     return {name: value for name, value in values.items() if value is not None}
 
 
-def main():
+def step_figures(table):
+    time = table["time"]
+    threshold = table["v(vdd)"] / 2
+    starts, delays = chained_delays(time, [table[name] for name in SEGMENTS], threshold)
+    index, period = step_edge(starts)
+    step = float(starts[index])
+    before = delays[:index + 1]
+    values = settling(starts[index + 1:], delays[index + 1:], period, step)
+    values.update({
+        "periods_before_step": float(np.mean(before[-8:])) / float(np.median(np.diff(starts[:index + 1]))),
+        "vctrl_v": float(table["v(vctrl)"][-1]),
+        "guard_trips_before_step": falls(time[time < step], table["v(xdll.guard)"][time < step], threshold[time < step]),
+        "guard_trips": falls(time, table["v(xdll.guard)"], threshold),
+    })
+    return {name: value for name, value in values.items() if value is not None}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    step = arguments == ["--step"]
+    if arguments and not step:
+        print(f"dll: unknown arguments {' '.join(arguments)}", file=sys.stderr)
+        return 2
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
         print("SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        table = read_table(Path(directory) / "dll.dat", ["time"] + COLUMNS)
-        values = figures(table)
+        if step:
+            values = step_figures(read_table(Path(directory) / "dll_step.dat", ["time"] + STEP_COLUMNS))
+        else:
+            values = figures(read_table(Path(directory) / "dll.dat", ["time"] + COLUMNS))
     except (TableError, MeasureError, ValueError) as error:
         print(f"dll: {error}", file=sys.stderr)
         return 1
     if "lock_cycles" not in values:
         print("dll: the line is outside the lock window over the last cycles, no lock figure", file=sys.stderr)
     if "loop_gain" not in values:
-        print("dll: too few settling cycles for a loop gain", file=sys.stderr)
+        print("dll: no loop gain, the line has not settled or too few cycles settle", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

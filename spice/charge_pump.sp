@@ -1,15 +1,60 @@
 .subckt charge_pump upb dn en vctrl vdd vss
 
 * replica starver and up mirror
-XNREP replica vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two thirds of a stage starver sets the pump current
-XPREP replica replica vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide diode, the up source keeps 0.3 V of headroom
-XPUP up_source replica vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as PREP
-XSUP vctrl upb up_source vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; switch
+* a copy of the up switch sits under the diode, so PREP and PUP see the same drain voltage
+XNREP pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a copy of the stage starver sets the pump current
+XSREP pbias vss replica_node vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; a quarter of SUP, always on
+XPREP replica_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror reference
 
-* down source on vctrl itself
-XSDN vctrl dn down_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch
-XNDN down_source vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as NREP, its gate on vctrl like every starver
+* up source steered between vctrl and the idle node
+* both switches stay on the same node voltage, so the source node holds its level when the current moves
+XPUP1 up_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as PREP, one of four
+XPUP2 up_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as PREP, one of four
+XPUP3 up_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as PREP, one of four
+XPUP4 up_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as PREP, one of four
+XSUP vctrl up_gate up_node vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 ; short switch, little channel charge
+XSUI idle up_idle_gate up_node vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 ; as SUP
+
+* down source, four stage starvers, steered the same way
+XNDN1 down_node vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver, one of four
+XNDN2 down_node vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver, one of four
+XNDN3 down_node vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver, one of four
+XNDN4 down_node vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver, one of four
+XSDN vctrl down_gate down_node vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short switch, little channel charge
+XSDI idle down_idle_gate down_node vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as SDN
+
+* idle node held at vctrl
+* a diode of four starvers carries four replica currents, so it settles where the starvers sit
+XPID1 idle pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as PREP, one of four
+XPID2 idle pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as PREP, one of four
+XPID3 idle pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as PREP, one of four
+XPID4 idle pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as PREP, one of four
+XNID1 idle idle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver, one of four
+XNID2 idle idle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver, one of four
+XNID3 idle idle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver, one of four
+XNID4 idle idle vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver, one of four
+
+* switch drivers, alike for up and down
+* each output switch closes two gates after its input and each idle switch opens one gate later,
+* so the idle branch takes any overlap and the switch-off gap falls on the idle node, never on vctrl
+XNUA up_1 upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives a large final inverter
+XPUA up_1 upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives a large final inverter
+XNUB up_gate up_1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sharp edges on the switch gates
+XPUB up_gate up_1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; sharp edges on the switch gates
+XNUC up_2 up_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives a large final inverter
+XPUC up_2 up_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives a large final inverter
+XNUD up_idle_gate up_2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sharp edges on the switch gates
+XPUD up_idle_gate up_2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; sharp edges on the switch gates
+XNDA down_1 dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives a large final inverter
+XPDA down_1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives a large final inverter
+XNDB down_gate down_1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sharp edges on the switch gates
+XPDB down_gate down_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; slow rise, so the down window is as long as the up window
+XNDC down_2 down_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives a large final inverter
+XPDC down_2 down_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives a large final inverter
+XNDD down_idle_gate down_2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sharp edges on the switch gates
+XPDD down_idle_gate down_2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; sharp edges on the switch gates
 
 * precharge to vdd while disabled
-XPPRE vctrl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pulls vctrl to vdd within a few cycles
+XPPRE1 precharge en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stacked and long, leaks little into vctrl in lock
+XPPRE2 vctrl en precharge vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as PPRE1
 .ends

@@ -1,4 +1,4 @@
-.subckt master_line in out vctrl vdd vss
+.subckt master_line in out tap5 vctrl vdd vss
 
 * sixteen stages
 X1 in t1 vctrl vdd vss vcdl_stage
@@ -23,7 +23,7 @@ XB1 t1 b1 vctrl vdd vss vcdl_stage
 XB2 t2 b2 vctrl vdd vss vcdl_stage
 XB3 t3 b3 vctrl vdd vss vcdl_stage
 XB4 t4 b4 vctrl vdd vss vcdl_stage
-XB5 t5 b5 vctrl vdd vss vcdl_stage
+XB5 t5 tap5 vctrl vdd vss vcdl_stage
 XB6 t6 b6 vctrl vdd vss vcdl_stage
 XB7 t7 b7 vctrl vdd vss vcdl_stage
 XB8 t8 b8 vctrl vdd vss vcdl_stage
@@ -50,10 +50,10 @@ XNLOAD4 vss b4 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd
 XPLOAD4 vdd b4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; four stop pull-up inputs in one device
 XQLOAD4 vdd b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the start pull-up input
 Cwire_load4 b4 vss 5f
-XNLOAD5 vss b5 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; five mux leg inputs in one device
-XPLOAD5 vdd b5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; four stop pull-up inputs in one device
-XQLOAD5 vdd b5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the start pull-up input
-Cwire_load5 b5 vss 5f
+XNLOAD5 vss tap5 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; five mux leg inputs in one device
+XPLOAD5 vdd tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; four stop pull-up inputs in one device
+XQLOAD5 vdd tap5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the start pull-up input
+Cwire_load5 tap5 vss 5f
 XNLOAD6 vss b6 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; five mux leg inputs in one device
 XPLOAD6 vdd b6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; four stop pull-up inputs in one device
 XQLOAD6 vdd b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the start pull-up input

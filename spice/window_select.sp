@@ -5,16 +5,16 @@
 * every leg has its own starver, so the selected leg and the start leg share charge with equal nodes
 XNSTOP1a stop select1 stop_leg1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; stack of two, sized with the starver
 XNSTOP1b stop_leg1 tapb1 stop_starved1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; stack of two, sized with the starver
-XSSTOP1 stop_starved1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the stage starver
+XSSTOP1 stop_starved1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver
 XNSTOP2a stop select2 stop_leg2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; stack of two, sized with the starver
 XNSTOP2b stop_leg2 tapb2 stop_starved2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; stack of two, sized with the starver
-XSSTOP2 stop_starved2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the stage starver
+XSSTOP2 stop_starved2 vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver
 XNSTOP3a stop select3 stop_leg3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; stack of two, sized with the starver
 XNSTOP3b stop_leg3 tapb3 stop_starved3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; stack of two, sized with the starver
-XSSTOP3 stop_starved3 vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the stage starver
+XSSTOP3 stop_starved3 vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver
 XNSTOP4a stop select4 stop_leg4 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; stack of two, sized with the starver
 XNSTOP4b stop_leg4 tapb4 stop_starved4 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; stack of two, sized with the starver
-XSSTOP4 stop_starved4 vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the stage starver
+XSSTOP4 stop_starved4 vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver
 * stop returns only once all four taps are low, and floats high for at most three taps before its own rises
 * tapb1 is next to the output, so the stack nodes are cut off before any selected tap can rise
 XPSTOP4 stop_up3 tapb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; return edge only
@@ -26,7 +26,7 @@ XPSTOP1 stop tapb1 stop_up1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * start can only return once the stop gate itself has fallen, so IN is isolated before the photodiode reset
 XNSTARTa start stop start_leg vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as the stop legs
 XNSTARTb start_leg tapa start_starved vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as the stop legs
-XSSTART start_starved vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the stage starver
+XSSTART start_starved vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stage starver
 XPSTARTa start stop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; return edge
 XPSTARTb start tapa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak idle pull-up, gate area as a stop pull-up input
 

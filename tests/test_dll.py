@@ -30,6 +30,7 @@ def bench_table(delays, enable_time=10e-9, duty=0.5):
         "v(xdll.line_in)": square(time, starts, PERIOD / 2),
         "v(xdll.xline.t16)": square(time, ends, PERIOD / 2),
         "v(xdll.fb)": square(time, ends + 100e-12, duty * PERIOD),
+        "v(xdll.guard)": np.full_like(time, VDD),
         "i(vdd)": -200e-6 * (1 + np.sin(2 * np.pi * time / PERIOD)),
     }
 
@@ -89,9 +90,30 @@ def test_unlocked_line_still_measured():
     # 1.5 ns short, closing 1 % a cycle, still 0.68 ns short after 80 cycles
     values = dll.figures(bench_table(settling(-1.5e-9, 0.01, cycles=80)))
     assert "lock_cycles" not in values
+    assert "loop_gain" not in values
     assert values["line_periods"] == pytest.approx(1 - 0.69e-9 / PERIOD, abs=0.01)
     assert values["phase_error_ps"] == pytest.approx(1.5e3 * 0.99 ** 48, rel=0.02)
-    assert values["loop_gain"] == pytest.approx(0.01, abs=0.002)
+
+
+@pytest.mark.parametrize("offset", [-90e-12, 90e-12])
+def test_gain_from_settling_to_an_offset(offset):
+    # the ratio test around the period gave about 0 for such a loop
+    delays = PERIOD + offset - 1.5e-9 * (1 - 0.25) ** np.arange(100)
+    values = dll.figures(bench_table(delays))
+    assert values["loop_gain"] == pytest.approx(0.25, abs=0.01)
+    assert values["phase_error_ps"] == pytest.approx(90, abs=1)
+    assert "lock_cycles" not in values
+
+
+def test_ringing_loop_gain_above_one():
+    values = dll.figures(bench_table(settling(-1.5e-9, 1.5)))
+    assert values["loop_gain"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_guard_trips_counted():
+    table = bench_table(settling(-1e-9, 0.2))
+    table["v(xdll.guard)"] = square(table["time"], [0.0, 100e-9], 50e-9)
+    assert dll.figures(table)["guard_trips"] == 2
 
 
 def test_unlocked_line_printed_without_lock(tmp_path, monkeypatch, capsys):
@@ -102,7 +124,7 @@ def test_unlocked_line_printed_without_lock(tmp_path, monkeypatch, capsys):
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, rows, fmt="%.9e")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert dll.main() == 0
+    assert dll.main([]) == 0
     printed = capsys.readouterr()
     assert "line_periods = " in printed.out
     assert "phase_error_ps = " in printed.out
@@ -112,8 +134,57 @@ def test_unlocked_line_printed_without_lock(tmp_path, monkeypatch, capsys):
 
 def test_missing_and_garbled(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert dll.main() != 0
+    assert dll.main([]) != 0
     (tmp_path / "dll.dat").write_text("time v(vdd)\n0 1.8\n1e-9 nan-ish\n")
-    assert dll.main() != 0
+    assert dll.main([]) != 0
     with pytest.raises(TableError):
         read_table(tmp_path / "dll.dat")
+
+
+def step_table(before, after, slow=12e-9, cycles_before=20, cycles_after=120):
+    """Reference at slow, then at PERIOD; each of four segments takes a quarter of the line delay."""
+    starts = list(slow * (1 + np.arange(cycles_before)))
+    starts += list(starts[-1] + PERIOD * (1 + np.arange(cycles_after)))
+    starts = np.array(starts)
+    delays = np.concatenate([np.full(cycles_before, before), after])
+    time = np.arange(0, starts[-1] + 3 * slow, 5e-12)
+    table = {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(dll_en)": np.where(time > 5e-9, VDD, 0.0),
+        "v(vctrl)": np.full_like(time, 0.8),
+        "v(xdll.guard)": np.full_like(time, VDD),
+    }
+    for index, name in enumerate(dll.SEGMENTS):
+        table[name] = square(time, starts + delays * index / 4, PERIOD / 2)
+    return table, starts
+
+
+def test_step_relock_counted_from_step():
+    after = PERIOD + 3 * PERIOD * 0.8 ** np.arange(120)
+    table, starts = step_table(3 * PERIOD, after)
+    values = dll.step_figures(table)
+    assert values["periods_before_step"] == pytest.approx(1.0, abs=0.01)
+    assert values["line_periods"] == pytest.approx(1.0, abs=0.005)
+    # 12 ns above the period closes below 40 ps after ln(300)/ln(1.25) = 25.6 cycles
+    assert 25 <= values["lock_cycles"] <= 27
+    assert values["loop_gain"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_step_stuck_on_three_periods():
+    table, starts = step_table(3 * PERIOD, np.full(120, 3 * PERIOD + 10e-12))
+    values = dll.step_figures(table)
+    assert "lock_cycles" not in values
+    assert values["line_periods"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_step_without_a_step_fails():
+    table, starts = step_table(PERIOD, np.full(120, PERIOD), slow=PERIOD)
+    with pytest.raises(dll.MeasureError):
+        dll.step_figures(table)
+
+
+def test_step_arguments(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dll.main(["--step"]) != 0
+    assert dll.main(["--stop"]) != 0
