@@ -3,7 +3,7 @@ dll lock from minimum delay
 .include $ROOT/spice/dll.sp
 .param tref_ns=4
 .param tref={tref_ns*1n}
-.param cycles=120
+.param cycles=200
 
 * supply and stimuli
 Vdd vdd 0 {vdd}

@@ -1,7 +1,9 @@
 """Net charge of the charge pump per reference period at held vctrl levels.
 
-Each level holds one pump on vctrl through 100 ohm and 10 pF and drives it with
-equal UP and DN pulses once a period. The net charge into vctrl is the
+Each level holds one pump on vctrl through 100 ohm and 10 pF. Its phase
+detector takes one reference edge a period on both inputs, each through a
+stage on the held level, so UP and DN are the detector's own reset pulses with
+the edges that the line gives at that level. The net charge into vctrl is the
 integral of the holding source current over the last period. Two more pumps
 at the same level run with UP alone and DN alone held on, and the pump current
 I_cp is the mean of their currents. A chain of stages on the same level gives
@@ -19,7 +21,7 @@ import numpy as np
 from measure.dll import crossings
 from measure.table import TableError, read_table
 
-LEVELS = [round(0.6 + 0.025 * k, 3) for k in range(17)]
+LEVELS = [round(0.6 + 0.04 * k, 2) for k in range(11)]
 STAGES = 16
 RANGE = (4e-9 / 1.1, 12e-9 * 1.1)
 
@@ -29,7 +31,7 @@ class MeasureError(ValueError):
 
 
 def columns():
-    names = ["v(vdd)", "v(chain_source)"]
+    names = ["v(vdd)", "v(edge_source)"]
     for k in range(len(LEVELS)):
         names += [f"i(vhold{k})", f"i(vup{k})", f"i(vdown{k})", f"v(c{k}a)", f"v(c{k}c)"]
     return names
@@ -37,7 +39,7 @@ def columns():
 
 def last_period(time, edges):
     if edges.size < 2:
-        raise MeasureError("fewer than two chain source edges, no period")
+        raise MeasureError("fewer than two reference edges, no period")
     period = float(edges[-1] - edges[-2])
     if time[-1] - period < time[0]:
         raise MeasureError("the run is shorter than one period")
@@ -86,7 +88,7 @@ def level_figures(time, hold, up, down, start, end):
 def figures(table):
     time = table["time"]
     threshold = table["v(vdd)"] / 2
-    start, end, period = last_period(time, crossings(time, table["v(chain_source)"], threshold))
+    start, end, period = last_period(time, crossings(time, table["v(edge_source)"], threshold))
     values = {"period_ns": 1e9 * period}
     worst = None
     lines = []

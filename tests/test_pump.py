@@ -7,6 +7,7 @@ from measure.table import TableError
 PERIOD = 12e-9
 VDD = 1.8
 STEP = 5e-12
+LEVELS = len(pump.LEVELS)
 
 
 def square(time, edges, width, ramp=50e-12):
@@ -31,7 +32,7 @@ def pump_table(lines, late_ps, current=50e-6):
     late_ps: how much longer DN stays on than UP at each level."""
     time = np.arange(0, 3 * PERIOD + STEP / 2, STEP)
     edges = 1e-9 + PERIOD * np.arange(3)
-    table = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(chain_source)": square(time, edges, PERIOD / 2)}
+    table = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(edge_source)": square(time, edges, PERIOD / 2)}
     for k, line in enumerate(lines):
         if line is None:
             table[f"v(c{k}a)"] = np.zeros_like(time)
@@ -48,62 +49,62 @@ def pump_table(lines, late_ps, current=50e-6):
 
 
 def standard_lines():
-    # levels 0 to 5 too slow, 6 to 11 within 4 to 12 ns, 12 to 16 too fast
-    slow = [None, 40e-9, 30e-9, 25e-9, 20e-9, 15e-9]
-    inside = [12e-9, 10e-9, 8e-9, 6e-9, 5e-9, 4e-9]
-    fast = [3e-9, 2.5e-9, 2.2e-9, 2e-9, 1.8e-9]
+    # levels 0 to 3 too slow, 4 to 7 within 4 to 12 ns, 8 to 10 too fast
+    slow = [None, 40e-9, 25e-9, 15e-9]
+    inside = [12e-9, 8e-9, 6e-9, 4e-9]
+    fast = [3e-9, 2.5e-9, 2e-9]
     return slow + inside + fast
 
 
 def test_known_offset_and_current():
-    late = [0.0] * 17
-    late[8] = 10.0
+    late = [0.0] * LEVELS
+    late[5] = 10.0
     values = pump.figures(pump_table(standard_lines(), late))
     assert values["offset_ps"] == pytest.approx(10.0, abs=0.2)
     assert values["i_cp_ua"] == pytest.approx(50.0, rel=1e-3)
-    assert values["level8_net_fc"] == pytest.approx(-0.5, abs=0.01)
-    assert values["level8_line_ns"] == pytest.approx(8.0, abs=0.01)
+    assert values["level5_net_fc"] == pytest.approx(-0.5, abs=0.01)
+    assert values["level5_line_ns"] == pytest.approx(8.0, abs=0.01)
     assert values["period_ns"] == pytest.approx(12.0, abs=1e-3)
 
 
 def test_worst_level_in_both_orders():
-    late = [0.0] * 17
-    late[7], late[10] = 5.0, -15.0
+    late = [0.0] * LEVELS
+    late[4], late[7] = 5.0, -15.0
     assert pump.figures(pump_table(standard_lines(), late))["offset_ps"] == pytest.approx(15.0, abs=0.2)
-    late[7], late[10] = -15.0, 5.0
+    late[4], late[7] = -15.0, 5.0
     assert pump.figures(pump_table(standard_lines(), late))["offset_ps"] == pytest.approx(15.0, abs=0.2)
 
 
 def test_levels_outside_the_range_left_out():
-    late = [100.0] * 6 + [5.0] * 6 + [100.0] * 5
+    late = [100.0] * 4 + [5.0] * 4 + [100.0] * 3
     values = pump.figures(pump_table(standard_lines(), late))
     assert values["offset_ps"] == pytest.approx(5.0, abs=0.2)
     assert "level3_offset_ps" not in values
-    assert "level13_offset_ps" not in values
+    assert "level8_offset_ps" not in values
 
 
 def test_offset_scales_with_current():
-    late = [0.0] * 17
-    late[9] = 10.0
+    late = [0.0] * LEVELS
+    late[6] = 10.0
     values = pump.figures(pump_table(standard_lines(), late, current=100e-6))
     assert values["offset_ps"] == pytest.approx(10.0, abs=0.2)
-    assert values["level9_net_fc"] == pytest.approx(-1.0, abs=0.02)
+    assert values["level6_net_fc"] == pytest.approx(-1.0, abs=0.02)
 
 
 def test_range_not_spanned_fails():
     lines = standard_lines()
-    lines[0:6] = [11e-9] * 6
+    lines[0:4] = [11e-9] * 4
     with pytest.raises(pump.MeasureError):
-        pump.figures(pump_table(lines, [0.0] * 17))
+        pump.figures(pump_table(lines, [0.0] * LEVELS))
     lines = standard_lines()
-    lines[12:] = [5e-9] * 5
+    lines[8:] = [5e-9] * 3
     with pytest.raises(pump.MeasureError):
-        pump.figures(pump_table(lines, [0.0] * 17))
+        pump.figures(pump_table(lines, [0.0] * LEVELS))
 
 
 def test_wrong_current_sign_fails():
-    table = pump_table(standard_lines(), [0.0] * 17)
-    table["i(vup8)"] = -table["i(vup8)"]
+    table = pump_table(standard_lines(), [0.0] * LEVELS)
+    table["i(vup5)"] = -table["i(vup5)"]
     with pytest.raises(pump.MeasureError):
         pump.figures(table)
 
@@ -118,8 +119,8 @@ def test_missing_and_garbled(tmp_path, monkeypatch):
 
 
 def test_written_table_read_back(tmp_path, monkeypatch, capsys):
-    late = [0.0] * 17
-    late[6] = 15.0
+    late = [0.0] * LEVELS
+    late[4] = 15.0
     table = pump_table(standard_lines(), late)
     names = ["time"] + pump.columns()
     with open(tmp_path / "pump.dat", "w") as handle:
