@@ -64,6 +64,72 @@ Static error at a 12 ns reference
    transmission-gate pump was 180 ps short at 4 ns. The original pump is kept and the 12 ns rows
    stay open.
 
+Tap mismatch of the first starver
+   With starvers of W 1.5 L 0.5 the taps INL reached 0.519 tap in one of 12 mismatch samples at
+   ff_cold. Every starver (stage, window select, the lumped mirror load and the pump replica) is now
+   W 3 L 0.7, 2.8 times the area at about the same W/L, so the overdrive and the threshold mismatch
+   both favour matching. A stage at vctrl = vdd takes 168.9 ps rising and 170.9 ps falling at
+   ss_cold, and 750 ps at ff_hot is reached at vctrl = 0.646 V with 0.10 V of overdrive. W 2.1 L 0.7
+   kept the W/L but gave 177 ps at ss_cold, and a wider stage switch only added load (182 ps with
+   W 0.84).
+
+Up source out of headroom in a steered pump
+   A PMOS steering pair holds its source node at about |Vtp| plus overdrive, 1.3 V at tt and 1.45 V
+   at ss_cold, because its gate only goes down to vss. The up mirror then had 0.2 to 0.5 V across it,
+   and at ss_cold and vctrl = 0.9 V the up current was 63% below the down current. The mirror
+   reference now has a copy of the up switch under its diode, so the reference and the up source
+   see the same drain voltage, and the PMOS units are W 8 L 0.35 with switches of four units of
+   W 1.68. The up and down currents then agree within 0.5% at ss_cold and 0.9 V.
+
+Current ratio from unequal device widths
+   A W 8 up source against a W 2 reference gave 3.45 instead of 4 at tt, and a W 12 down source
+   against a W 3 replica gave 4.4, because the kit's models are binned by width. Every ratio in the
+   pump is now built from identical unit devices.
+
+Slow switch gates in the pump
+   Driven straight from the phase detector's minimum inverter, the large up switch turned on late
+   and off early, and the pump left -47 ps of net charge at tt and 12 ns on 150 ps pulses. Each
+   switch pair now has its own two-inverter driver, with the idle switch one gate later so that any
+   overlap is taken by the idle node. The remaining -44 ps at ss_cold came from the up switch
+   conducting only near the bottom of its gate swing while the down switch conducts above 65% of
+   it. A weak pull-up in the down driver (W 0.84, later W 3 with the faster detector reset) sets the
+   two windows equal.
+
+Reference tap loaded by the retime flop
+   The retime flop and the harmonic guard load the reference tap with five gate inputs that the
+   feedback tap did not have. At tt and 12 ns the reference buffer was 80 ps slower than the last
+   tap buffer and the line settled 55 ps long. Matching gate loads on the feedback tap brought the
+   two buffers within 4 ps.
+
+Up and down mismatch over a long reset pulse
+   The phase detector's reset pulse was 343 ps at tt and 563 ps at ss_hot, because one minimum NAND
+   drives the reset line into twelve gates, and a 5.4% up and down mismatch then gave 24 ps of
+   offset at ss_hot and 4 ns. The down switch of W 1 held the down source at 0.30 V there, out of
+   saturation. The detector inputs are buffered, the reset gate is four times minimum (446 ps at
+   ss_hot), and the down switches are W 1.5. W 3 saturated the source but added about 0.6 fC a period
+   of switch charge, which gave -42 ps at ff_cold and 12 ns.
+
+Harmonic guard released too early
+   A guard flop that samples again after a trip releases the loop at a line of 1.6 periods. The
+   retime flop then pairs each reference edge with the line edge of the cycle before, the pump
+   drives the line longer, and the loop settles on two periods. The guard's sampled input is gated
+   by its own output, so a trip holds until a ratioed gate on vctrl presets the flop, at 1.1 V at
+   ss_cold and 1.5 V at ff_hot, above every lock point, where the line is well below one period.
+
+Acquisition from vdd at ss_hot
+   From vctrl = vdd the line barely responds to vctrl, so at ss_hot and 4 ns the error closed by
+   only about 10 ps a cycle for the first 60 cycles, and a 120-cycle run ended before the line had
+   settled. With the buffered detector inputs the same point locks in 68 cycles. The dll bench runs
+   200 cycles, so any lock inside the 200-cycle limit is seen with its 32-cycle tail.
+
+Static error at 4 ns at the hot corners
+   The detector and pump alone, on coincident edges, leave +4.6 ps at ss_hot and +6.2 ps at ff_hot
+   and 4 ns, but the loop settles 32 ps (ss_hot) and 40 ps (ff_hot) short there, against 3.5 ps at
+   tt and 18 ps long at ss_cold. The difference is not explained yet. The line input is driven by a
+   stage whose own input is the sharp reference, while the last tap is driven by a stage edge, and
+   that difference in edge shape is the first thing to check. ff_hot at 4 ns stays 0.4 ps above the
+   40 ps limit.
+
 Device bypass freezes the loop
    ngspice's device bypass option left the 4 ns loop 257 ps short after 66 cycles against 31 ps
    without it, because it skips the slow integration of vctrl. No bench uses bypass.
