@@ -176,10 +176,9 @@ def step_figures(table):
     starts, delays = chained_delays(time, [table[name] for name in SEGMENTS], threshold)
     index, period = step_edge(starts)
     step = float(starts[index])
-    before = delays[:index + 1]
     values = settling(starts[index + 1:], delays[index + 1:], period, step)
     values.update({
-        "periods_before_step": float(np.mean(before[-8:])) / float(np.median(np.diff(starts[:index + 1]))),
+        "periods_before_step": float(np.mean(delays[index - 8:index])) / float(np.median(np.diff(starts[:index]))),
         "vctrl_v": float(table["v(vctrl)"][-1]),
         "guard_trips_before_step": falls(time[time < step], table["v(xdll.guard)"][time < step], threshold[time < step]),
         "guard_trips": falls(time, table["v(xdll.guard)"], threshold),

@@ -171,6 +171,15 @@ def test_step_relock_counted_from_step():
     assert values["loop_gain"] == pytest.approx(0.2, abs=0.01)
 
 
+def test_step_edge_left_out_of_the_slow_line():
+    # the edge at the step is cut short by the guard's restart and has no meaningful delay
+    after = PERIOD + 3 * PERIOD * 0.8 ** np.arange(120)
+    table, starts = step_table(3 * PERIOD, after)
+    values = dll.step_figures(table)
+    assert values["periods_before_step"] == pytest.approx(1.0, abs=0.01)
+    assert values["guard_trips_before_step"] == 0
+
+
 def test_step_stuck_on_three_periods():
     table, starts = step_table(3 * PERIOD, np.full(120, 3 * PERIOD + 10e-12))
     values = dll.step_figures(table)
