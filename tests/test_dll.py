@@ -146,7 +146,7 @@ def step_table(before, after, slow=12e-9, cycles_before=20, cycles_after=120):
     starts = list(slow * (1 + np.arange(cycles_before)))
     starts += list(starts[-1] + PERIOD * (1 + np.arange(cycles_after)))
     starts = np.array(starts)
-    delays = np.concatenate([np.full(cycles_before, before), after])
+    delays = np.concatenate([np.broadcast_to(before, (cycles_before,)), after])
     time = np.arange(0, starts[-1] + 3 * slow, 5e-12)
     table = {
         "time": time,
@@ -174,7 +174,9 @@ def test_step_relock_counted_from_step():
 def test_step_edge_left_out_of_the_slow_line():
     # the edge at the step is cut short by the guard's restart and has no meaningful delay
     after = PERIOD + 3 * PERIOD * 0.8 ** np.arange(120)
-    table, starts = step_table(3 * PERIOD, after)
+    before = np.full(20, 3 * PERIOD)
+    before[-1] = 2.2 * PERIOD
+    table, starts = step_table(before, after)
     values = dll.step_figures(table)
     assert values["periods_before_step"] == pytest.approx(1.0, abs=0.01)
     assert values["guard_trips_before_step"] == 0
