@@ -71,7 +71,8 @@ Tap mismatch of the first starver
    both favour matching. A stage at vctrl = vdd takes 168.9 ps rising and 170.9 ps falling at
    ss_cold, and 750 ps at ff_hot is reached at vctrl = 0.646 V with 0.10 V of overdrive. W 2.1 L 0.7
    kept the W/L but gave 177 ps at ss_cold, and a wider stage switch only added load (182 ps with
-   W 0.84).
+   W 0.84). The taps run at ff_cold then gave 4.4% DNL and 0.157 tap INL, and its first mismatch
+   sample 11.9% and 0.244 tap.
 
 Up source out of headroom in a steered pump
    A PMOS steering pair holds its source node at about |Vtp| plus overdrive, 1.3 V at tt and 1.45 V
