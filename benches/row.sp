@@ -2,9 +2,9 @@ whole row at one corner: lock, a dark and a light frame of 16 shots, readout
 
 .param tref=4n
 .param vacc_level=1.2 vrpd_level=0.4 ibias_level=7.5u photo_peak=7.3u
-* the dark frame starts 120 cycles after enable, so the lock must be complete well inside the
-* 200 cycles that the dll bench allows
-.param frame_dark=125 frame_light=230
+* the dark frame starts 20 cycles after the slowest lock of the dll bench (68 cycles from enable,
+* ss_hot at 4 ns), and the light frame once the dark frame has been read out
+.param frame_dark=93 frame_light={frame_dark + 105}
 .param light0={(frame_light + 2.5)*tref} sigma={2n/2.3548}
 
 .include $ROOT/spice/master_line.sp

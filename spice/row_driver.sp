@@ -14,7 +14,7 @@ xsel_n sel_b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xcopy_up copy tap20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.15 ad=0.18 as=0.18 pd=1.82 ps=1.82 ; return edge, narrower than a stop pull-up to keep the tap 20 gate width
 xcopy_sel copy vdd copy_leg vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as a selected stop leg
 xcopy_tap copy_leg tap20 copy_starved vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as a stop leg
-xcopy_starve copy_starved vctrl vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as the stop leg starver
+xcopy_starve copy_starved vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the stop leg starver
 xcopy_off1 copy vss copy_off1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drain of an unselected stop leg
 xcopy_off2 copy vss copy_off2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drain of an unselected stop leg
 xcopy_off3 copy vss copy_off3 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; drain of an unselected stop leg
