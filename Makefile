@@ -74,7 +74,7 @@ JOBS ?= 6
 crossed: sequencer-cosim layout
 	@mkdir -p build/crossed
 	@for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do echo "$$corner $$bench"; done; done | \
-	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim corners/crossed.toml $$1 --corner $$0 --out build/crossed/$$0-$$1 > build/crossed/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim corners/crossed.toml $$1 --corner $$0 --samples 0 -j 1 --out build/crossed/$$0-$$1 > build/crossed/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	@for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
 	  echo "== $$corner $$bench"; grep -E '^row |: ' build/crossed/$$corner-$$bench.log; done; done | tee build/crossed/summary.txt
 

@@ -141,6 +141,8 @@ xrow pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 
 .control
 set num_threads=1
+* the co-simulated sequencer makes ngspice cut trtol to 1, and a run at tt gave the same figures at 7
+set xtrtol=7
 tran 50p $&tstop
 let half = supply/2
 

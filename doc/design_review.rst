@@ -146,3 +146,135 @@ simulation.
        low.
      - a transistor bench with an early trigger that stays high into the window
      - Fixed in launch. No transistor bench applies an early trigger yet (listed).
+
+Review of the first whole-row runs
+----------------------------------
+
+The first whole-row runs were read block by block, with the waveforms and the simulation time of a
+typical row run, and eight more faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 16 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - In lock the pump leaves a net charge on vctrl each period, which the loop cancels with a
+       phase error of that charge over the pump current. At two thirds of a starver current (about
+       3 uA at 12 ns) about 1 fC left the line 348 ps short at tt and 514 ps at ff_hot, and at
+       ss_cold and 4 ns the UP source left saturation (116 ps).
+     - lock and phase error fail at 9 of 10 points
+     - Pump current four replica starver currents, steered between vctrl and an idle node held at
+       vctrl by a diode of four starvers, unit devices throughout, stacked precharge, loop capacitor
+       resized.
+     - dll bench at 4 and 12 ns at every corner; pump bench (pump_offset, 20 ps)
+     - @D1@
+   * - D2
+     - The loop gain was taken from ratios of successive errors around the period, so a loop that
+       settled to an offset printed a gain of -2e-9.
+     - wrong budget figure
+     - Gain from the settling toward the final delay, left out when the line does not settle.
+     - unit tests with a geometric settle to an offset of either sign
+     - Fixed. The tests pass, and the dll bench prints 0.076 to 0.34 over the corners.
+   * - D3
+     - The taps INL under mismatch reached 0.519 tap in one of 12 samples at ff_cold.
+     - taps_inl_mismatch fails
+     - Every starver is W 3 L 0.7, 2.8 times the area at about the same W/L.
+     - taps_inl_mismatch and taps_dnl_mismatch, 12 samples at tt and ff_cold
+     - @D3@
+   * - D4
+     - The whole-row run took 30 CPU minutes alone and 44 to 69 inside CI, which took 83 minutes
+       of wall time.
+     - CI refused
+     - xtrtol of 7 once a run at one corner matches the strict run, and the dark frame 20 cycles
+       after the slowest measured lock.
+     - analysis_s of the row bench at every corner; CI wall time
+     - @D4@
+   * - D5
+     - Stop floated high for up to three taps before its selected tap, 2.25 ns at 12 ns, and leakage
+       or coupling could droop it.
+     - signal lost at long periods
+     - Stop is held by an off PMOS to vdd and sensed by a low-threshold inverter, which returns the
+       photodiode reset and finishes the Stop fall.
+     - trigger bench at 12 ns at ff_hot and ss_cold (recorded), reset_interlock at 4 ns
+     - Fixed. At 12 ns the waiting Stop stays at or above vdd, IN does not rise after the reset
+       returns, and the last pixels' step is 86.5 mV at ff_hot (54.4 mV at 4 ns).
+   * - D6
+     - The static error moved by 14 ps between integration methods and the tap spacing by 1.8 ps
+       between trtol 1 and 7.
+     - rows decided by numerics
+     - One method for every bench, a pump whose offset does not rest on switch charge, and one dll
+       run at half the step ceiling.
+     - the strict and relaxed row runs at tt; a half-step dll run
+     - @D6@
+   * - D7
+     - The captured profile peaks about 0.17 ns after the window centres taken from the gate edges.
+     - peak error margin at ss_cold
+     - Find the cause and give t0 at every corner.
+     - capture_peak at every corner; the taps bench prints t0_ns
+     - @D7@
+   * - D8
+     - Half of the dark step on RN is the feedthrough of the falling Acc gate, which a model built
+       from IN and the barrier alone would miss.
+     - model agreement fails
+     - The model carries the feedthrough as its own term.
+     - model bench at every corner
+     - Open. The model is not built (listed).
+
+Review of the revised plan
+--------------------------
+
+The revised plan was read against the netlists and the recorded runs, and five more cases were
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 16 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - A harmonic guard that samples the reference with a late master tap sees the high phase both
+       at minimum delay and at two periods, and would restart every normal lock.
+     - the DLL never locks
+     - The guard flop is clocked by master tap 5, and a trip holds until vctrl is back above every
+       lock point.
+     - dll_guard_quiet at 4 and 12 ns at every corner; dll_reference_step
+     - @V1@
+   * - V2
+     - A model with windows at the gate edges misses the captured profile by 0.17 ns, 11% of full
+       signal on the steepest pixel.
+     - model agreement fails
+     - Window edges from an aperture run.
+     - model bench
+     - Open. The model is not built (listed).
+   * - V3
+     - A model bench with its own full frame, and a model fault that reruns it, bring CI to 65 to
+       92 minutes.
+     - CI past its budget
+     - The model bench reads RN after the 16th shot, and every long bench prints its time.
+     - analysis_s of every long bench; CI wall time
+     - Open. The model bench is not built. The row bench prints analysis_s.
+   * - V4
+     - Acc gated by tap 20 opens 0.1 to 0.6 ns before the last Stop has fallen when the trigger is
+       late in shot cycle 0.
+     - wrong data without a flag
+     - Acc waits for a copy of the last Stop gate in the row driver, driven from tap 20 by one
+       starved Stop leg and read at the Stop sense threshold.
+     - trigger bench, trigger 3.5 ns into shot cycle 0 (late_trigger_overlap, late_trigger_transfer)
+     - @V4@
+   * - V5
+     - The drawn row has a dummy pixel at each end that the schematic lacks.
+     - LVS fails
+     - Both dummies are in spice/pixel_row.sp with their switches tied off.
+     - lvs of pixel_row
+     - Fixed. LVS matches and DRC is clean in Magic and KLayout.

@@ -16,8 +16,8 @@ WINDOW_TAPS = 4
 FULL_SIGNAL_V = 0.4
 
 # trig to the time stamp of pixel i is TIME_OFFSET_NS + (i + 1 + w/2) * T/16, where the offset is
-# tap 1 less one tap in the taps bench at tt (tap 1 at 1.13 ns after trig)
-TIME_OFFSET_NS = 0.88
+# the launch offset t0 of the taps bench at tt (0.932 ns), fixed by the design
+TIME_OFFSET_NS = 0.93
 PULSE_PEAK_NS = 3.0
 
 

@@ -11,8 +11,9 @@ CMOS Technology", SENSORCOMM 2011, sections II and III).
 
 ```
  ref_clk -> refbuf -+-----------------> pfd -> charge_pump -> vctrl (MIM loop capacitor)
- dll_en --> retime -+                    ^        ^ pump current from a replica starving NMOS
+ dll_en --> retime -+                    ^        ^ steered pump, 4 replica starver currents
                     master_line: 16 x vcdl_stage, each tap loaded like a mirror tap
+                    harmonic guard: master tap 5 samples the reference, a low sample restarts
                                                               |
  trig --> launch (edge flop, window of shot cycle 0) --> mirror_line: 20 x vcdl_stage
                                          | taps 1..20 (starved tap buffers)
@@ -70,11 +71,18 @@ machine of this project's kind, two commands do all the set-up and running:
 
 | Command | What it does |
 |---|---|
-| `make typ` | installs the Python packages that the measurements import, builds the sequencer for co-simulation and runs the whole row at the typical corner: DLL lock, a dark and a light frame of 16 shots at 50 MHz, readout; prints tap delays, captured FWHM and V_RN per shot |
-| `bash .ci/run` | installs what the tests use, builds from source, runs the measurement tests, the sequencer testbench and `signoff run` on every configuration in signoff/, and prints the pending list and the wall time |
+| `make typ` | installs the Python packages that the measurements import, builds the sequencer for co-simulation and runs the whole row at the typical corner on the schematic: DLL lock, a dark and a light frame of 16 shots at 50 MHz, readout; prints tap delays, captured FWHM and V_RN per shot |
+| `bash .ci/run` | installs what the tests use, builds from source, draws the pixel row, runs the measurement tests, the sequencer testbench and `signoff run` on every configuration in signoff/, and prints the row bench's analysis time at each corner, the pending list and the wall time |
 
-`make test` is the test command that `.ci/run` calls. `make corners` runs the row at every corner
-and `make mc` under fixed-seed mismatch at typical; both write their results under build/.
+`make test` is the test command that `.ci/run` calls. `make typ PEX=1` runs the same whole row on
+the extracted pixel row. `make corners` runs the row at every corner and `make mc` under
+fixed-seed mismatch at typical, both on the extracted row. `make layout` draws the pixel row
+(build/layout/pixel_row.gds) and `make layout-picture` renders doc/pixel_row.png from it.
+`make crossed` runs each block's shortest bench at the crossed corners of corners/crossed.toml,
+outside CI. Every target writes its results under build/.
+
+The sign-off command needs Magic, netgen and KLayout for the drawn row, and `$PYTHON_EXE` must
+name a Python with the klayout module.
 
 ## Sign-off
 
@@ -90,23 +98,43 @@ everything that failed is on the pending list, signoff/pending, which CI prints 
 |---|---|---|
 | vcdl_stage | spice/vcdl_stage.sp | two inverters in series, each pull-down starved by an NMOS on vctrl, both starved nodes equally loaded |
 | master_line | spice/master_line.sp | 16 stages, each tap loaded as a mirror tap with its buffer, driver and dummy pixel gates |
-| pfd | spice/pfd.sp | static CMOS three-state phase-frequency detector |
-| charge_pump | spice/charge_pump.sp | UP and DN sources mirrored from a replica starving NMOS on vctrl, precharge to vdd while disabled |
-| dll | spice/dll.sp | reference buffer, enable retiming, master line, PFD, charge pump and MIM loop capacitor |
+| pfd | spice/pfd.sp | static CMOS three-state phase-frequency detector with buffered inputs |
+| charge_pump | spice/charge_pump.sp | UP and DN currents of four replica starver currents, each steered between vctrl and an idle node held at vctrl by a diode of four starvers, stacked precharge to vdd while disabled |
+| dll | spice/dll.sp | reference buffer, enable retiming, master line, PFD, charge pump, harmonic guard on master tap 5 and MIM loop capacitor |
 | launch | spice/launch.sp | edge-triggered flop clocked by trig, with window as data, cleared while arm is low |
 | mirror_line | spice/mirror_line.sp | 20 stages with starved tap buffers and an end dummy |
-| window_select | spice/window_select.sp | one pixel's 4:1 tap mux on win[1:0], its starved Start and Stop drivers and the pull-up that holds Stop while it waits |
+| window_decode | spice/window_decode.sp | win[1:0] decoded once for the row |
+| window_select | spice/window_select.sp | one pixel's 4:1 tap mux on win[1:0], its starved Start and Stop drivers, the pull-up that holds Stop while it waits, and the Stop sense that returns Start and finishes the Stop fall |
 | pixel | spice/pixel.sp | Start, Stop, C_IN, Acc, C_RN, RN reset, source follower, select |
 | column_sink | spice/column_sink.sp | NMOS sink mirrored from the bias, on while sel is high |
-| pixel_row | spice/pixel_row.sp | 16 pixels and 16 column sinks |
+| pixel_row | spice/pixel_row.sp, layout/pixel_row.py | 16 pixels, a dummy pixel at each end and 16 column sinks, the drawn core |
 | row_driver | spice/row_driver.sp | Acc driver on the vacc rail, gated by a copy of the last pixel's Stop gate driven from tap 20, RN reset and select drivers, fired flag |
 | bias | spice/bias.sp | ibias diode and the column sink reference |
-| streak_row | spice/streak_row.sp | the analog top |
+| streak_control | spice/streak_row.sp | DLL, launch, mirror line, window decode and selects, row driver and bias |
+| streak_row | spice/streak_row.sp | the analog top, streak_control and pixel_row |
 | sequencer | rtl/sequencer.sv | frame control, co-simulated in ngspice through d_cosim and Icarus |
 
 Only nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1 are used. Every bias is mirrored from
-ibias or taken from vctrl, so the IP has no self-biased block and no feedback amplifier. The DLL
-loop is its one feedback system, and the dll bench shows its start-up and lock at every corner.
+ibias or taken from vctrl, so the IP has no self-biased block and no feedback amplifier. The pump's
+idle node is held near vctrl by a diode of starvers, not by a buffer amplifier. The DLL loop is the
+one feedback system, and the dll bench shows its start-up and lock at every corner.
+
+## Layout
+
+![pixel row](doc/pixel_row.png)
+
+The pixel row is drawn by layout/pixel_row.py with klayout.db (`make layout`). One pixel cell of
+8.4 by 13.0 um is placed 18 times at one pitch in one orientation, 16 pixels and a dummy pixel at
+each end whose photodiode, Start and Stop are tied to vss. The 16 column sinks sit in a row of
+8.4 by 6.6 um cells below, and the whole row is 151.2 by 19.6 um (2963.5 um2). The row lines (acc_g,
+rst_b, sel_g, vbn, vrpd, vdd, vss) run the length of the row, pd, Start and Stop enter each pixel
+from above and each column leaves it below on met2, and every port is labelled on metal in the top
+cell. C_IN and C_RN are cap_mim_m3_1, drawn alike in every pixel, each top plate reached by one
+via3. The 16 um select device is drawn as four fingers of 4 um. Magic and KLayout find no DRC
+error, netgen matches the layout with spice/pixel_row.sp, and the extraction (capacitance only)
+adds 1.5 fF at IN and 4.1 fF at RN at tt. signoff/pixel_row.toml judges the extracted row alone on
+its transfer bench, and in signoff/streak_row.toml every bench that holds pixel_row simulates the
+extracted row.
 
 ## Ports
 
@@ -132,8 +160,13 @@ loop is its one feedback system, and the dll bench shows its start-up and lock a
 
 While dll_en is low, vctrl is held at vdd (minimum delay) and the PFD is in reset. The enable
 is retimed to the reference, so the first edge that the PFD compares is the delayed copy of the
-edge that released it. The line starts shorter than one period and only lengthens, so it cannot
-settle on two periods. Frames start once the DLL has had 200 reference cycles to lock.
+edge that released it. The line starts shorter than one period and only lengthens. A reference
+that changes its period while the loop runs can still leave the line on two periods, so a harmonic
+guard, a flop clocked by master tap 5, samples the retimed reference and restarts the loop through
+the enable sequence on a low sample. Tap 5 sees the high phase of the reference during a normal
+lock from minimum delay and the low phase for a line of 1.6 to 3.2 periods. A trip holds until
+vctrl is back above every lock point. Frames start once the DLL has had 200 reference cycles to
+lock after enable or after a change of period.
 
 A frame at a 4 ns reference and a 5-cycle shot period runs as follows.
 
