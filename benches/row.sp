@@ -141,7 +141,8 @@ xrow pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 
 .control
 set num_threads=1
-* the co-simulated sequencer makes ngspice cut trtol to 1, and a run at tt gave the same figures at 7
+* the co-simulated sequencer makes ngspice cut trtol to 1; at tt, 7 moved FWHM and signal by under
+* 0.2%, the peak by 0.046 tap and the mean tap spacing by 0.3 ps
 set xtrtol=7
 tran 50p $&tstop
 let half = supply/2

@@ -160,6 +160,14 @@ Static error at 4 ns at the hot corners
    that difference in edge shape is the first thing to check. ff_hot at 4 ns stays 0.4 ps above the
    40 ps limit.
 
+Lock point against the step ceiling
+   The dll bench at tt and 4 ns was run once at half its step ceiling (25 ps against 50 ps). The lock
+   came one cycle earlier (38 against 39), the loop gain moved from 0.142 to 0.155, and the line
+   settled 10.2 ps short against 3.5 ps (0.99746 against 0.99912 periods), so the phase error over
+   the last 32 cycles went from 9.2 to 10.2 ps. The lock point still moves by about 7 ps with the
+   integrator, against 14 ps with the first pump, so figures within about 10 ps of a limit are
+   decided partly by numerics. Every bench keeps the 50 ps ceiling and the trapezoidal rule.
+
 Device bypass freezes the loop
    ngspice's device bypass option left the 4 ns loop 257 ps short after 66 cycles against 31 ps
    without it, because it skips the slow integration of vctrl. No bench uses bypass.
@@ -221,6 +229,17 @@ Strong pull-up on a waiting Stop
    that both loads stay equal. The larger droop came from coupling rather than leakage. While Stop
    drove the Start gates, the falling Start pulled the waiting Stop down by 93 mV at ff_hot and
    12 ns. The Stop sense output does not move while Stop waits, and Stop now stays at or above vdd.
+
+Whole-row run time
+   The row bench took 30 CPU minutes alone at tt and 44 to 69 inside CI. Its time step sits at the
+   50 ps ceiling almost everywhere, so the cost is the device count times the simulated time, and
+   the co-simulated sequencer makes ngspice cut trtol from 7 to 1. The dark frame now starts 20
+   cycles after the slowest lock of the dll bench (68 cycles from enable, ss_hot at 4 ns) instead of
+   120, which cuts the simulated time from 1.32 to 1.19 us. With the reworked pump a strict run and
+   a run at xtrtol 7 were made at tt on the extracted row, side by side on a loaded machine. FWHM
+   moved by 0.03% (2.141 ns), the signal by 0.17% (436.7 mV), the peak error by 0.046 tap (0.221 to
+   0.175), the mean tap spacing by 0.32 ps (248.8 ps) and no tap by more than 7 ps, and the analysis
+   time went from 3917 to 2467 s. The bench now sets xtrtol to 7 before its transient.
 
 Simulation cost
    The first window_select had 56 devices, so the whole row held about 1940 transistors and the

@@ -27,14 +27,14 @@ First review
      - Pump current mirrored from a replica of the starving NMOS on vctrl, so the loop gain per
        cycle stays within 0.05 to 0.5.
      - dll bench at 4 and 12 ns, every corner; prints loop_gain
-     - Built. Loop gain 0.091 at tt and 4 ns. The loop does not settle within 40 ps at 12 ns or at the 4 ns corners (dll_lock and dll_phase_error open).
+     - Built. Pump current of four replica starver currents. Loop gain 0.076 (ss_hot, 4 ns) to 0.336 (ff_cold, 12 ns), so ss_hot at 4 ns sits below the 0.1 of the budget and locks in 68 cycles. ff_hot at 4 ns settles 40.4 ps short and has no lock figure (listed).
    * - R2
      - Below the zero-temperature point the starving current rises with temperature, so ff_hot is
        the fastest corner at low vctrl, and 750 ps per stage there needs vctrl near 0.28 V.
      - lock fails at 12 ns, ff_hot
      - Stage sized so that 750 ps is reached at ff_hot with vctrl of 0.5 V or more.
      - dll bench at 12 ns, ff_hot; prints vctrl_v
-     - Built. vctrl 0.72 V at ff_hot and 12 ns. The line is 0.957 periods there, held short by the pump's static error.
+     - Met. 750 ps per stage at ff_hot is reached at vctrl = 0.646 V with 0.10 V of overdrive (a stage run), and the dll bench at ff_hot and 12 ns locks there in 26 cycles with 8.2 ps of phase error.
    * - R3
      - Only pull-downs are starved, so rising and falling edges see different loads and the low
        phase of the reference vanishes within 8 to 16 stages.
@@ -48,7 +48,7 @@ First review
      - phase error margin lost
      - Stage of 170 ps or less at vctrl = vdd at ss_cold, PFD reset pulse of 150 ps or less.
      - dll bench at 4 ns, ss_cold; prints vctrl_v
-     - Open. Stage 179 ps at vctrl = vdd at ss_cold (budget 170 ps), and 116 ps of static error at ss_cold and 4 ns.
+     - Mostly met. A stage at vctrl = vdd takes 168.9 ps rising and 170.9 ps falling at ss_cold (a stage run), and ss_cold at 4 ns locks with vctrl at 0.917 V (vdd less 0.70 V) and 18.0 ps of phase error. The phase detector's reset pulse is 200 to 450 ps against 150 ps (listed).
    * - R5
      - Nothing between trig and the pixel switches tracked the lock. Six to nine plain gates add
        0.6 ns at ss_cold and the peak error reaches 1.7 taps.
@@ -94,7 +94,7 @@ First review
      - DLL rows at 4 and 12 ns only, 12 mismatch samples at two corners, faults on short benches,
        the whole-circuit run timed at ss_cold.
      - CI wall time printed by the CI script; row bench CPU time in the README
-     - Open. The whole-row bench takes 44 to 69 CPU minutes a corner (48 at ss_cold), so CI takes well over its 30 minute aim. The taps bench waits 100 lock cycles instead of 200, and window_select was cut to 22 devices.
+     - Open. The whole-row bench takes 1385 to 2337 s of analysis time a corner inside CI (ff_cold the slowest), so CI stays well over its 30 minute aim (listed). The taps bench waits 100 lock cycles instead of 200, and window_select was cut to 22 devices.
 
 Second review
 -------------
@@ -129,7 +129,7 @@ simulation.
      - Start is a NAND of its opening tap and the pixel's own Stop gate node, so the reset can only
        return after Stop has fallen.
      - row bench at 4 ns; a run of the pixels at a 12 ns reference
-     - Fixed in window_select. Start rises about 220 ps after Stop has fallen at 12 ns in a block run. No pixel run at 12 ns yet (listed).
+     - Fixed in window_select, and Start now waits for the sensed Stop. The trigger bench at 12 ns (ff_hot, ss_cold and tt, recorded in the design notes) shows IN does not rise after the reset returns, and reset_interlock holds it at 4 ns at every corner.
    * - S3
      - A reference that steps from 12 to 4 ns while the DLL is enabled loses an edge in the PFD and
        can settle on two periods (500 ps taps). Start at minimum delay only protects a fresh enable.
@@ -137,7 +137,7 @@ simulation.
      - Detect a line delay above about 1.5 periods from the master taps and restart through the
        enable sequence.
      - dll bench with a 12 to 4 ns reference step
-     - Open (listed). No over-delay detector yet.
+     - Built. A harmonic guard on master tap 5 restarts the loop. On the dll_step bench at tt the line is back on one period 95 cycles after a step from 12 to 4 ns, and the guard does not trip during a lock from enable at any corner or period (dll_guard_quiet).
    * - S4
      - A latch set by trig while window is high fires on the window's own edge when trig is already
        high, so a trigger that rose 0.5 ns early launches the line two taps late and counts as fired.
@@ -145,7 +145,7 @@ simulation.
      - launch is an edge-triggered flop clocked by trig, with window as data, cleared while arm is
        low.
      - a transistor bench with an early trigger that stays high into the window
-     - Fixed in launch. No transistor bench applies an early trigger yet (listed).
+     - Fixed and run. On the trigger bench the early shot launches nothing, fired stays low and missed is raised (early_trigger rows).
 
 Review of the first whole-row runs
 ----------------------------------
@@ -173,7 +173,7 @@ typical row run, and eight more faults were found.
        vctrl by a diode of four starvers, unit devices throughout, stacked precharge, loop capacitor
        resized.
      - dll bench at 4 and 12 ns at every corner; pump bench (pump_offset, 20 ps)
-     - @D1@
+     - Met at nine of ten points. Phase error 3.2 to 32.2 ps and lock in 18 to 68 cycles, pump offset 2.4 to 15.6 ps. ff_hot at 4 ns settles 40.35 ps short (listed, one recorded attempt).
    * - D2
      - The loop gain was taken from ratios of successive errors around the period, so a loop that
        settled to an offset printed a gain of -2e-9.
@@ -186,7 +186,7 @@ typical row run, and eight more faults were found.
      - taps_inl_mismatch fails
      - Every starver is W 3 L 0.7, 2.8 times the area at about the same W/L.
      - taps_inl_mismatch and taps_dnl_mismatch, 12 samples at tt and ff_cold
-     - @D3@
+     - Met. Worst mismatch sample 0.301 tap INL and 20.3% DNL at ff_cold, 0.259 tap and 21.1% at tt, in 23 of 24 samples of one CI run.
    * - D4
      - The whole-row run took 30 CPU minutes alone and 44 to 69 inside CI, which took 83 minutes
        of wall time.
@@ -194,7 +194,7 @@ typical row run, and eight more faults were found.
      - xtrtol of 7 once a run at one corner matches the strict run, and the dark frame 20 cycles
        after the slowest measured lock.
      - analysis_s of the row bench at every corner; CI wall time
-     - @D4@
+     - Partly met. xtrtol 7 matched the strict run at tt (design notes). Inside CI the row took 1385 to 1559 s at four corners and 2337 s at ff_cold, over the 1800 s budget (listed).
    * - D5
      - Stop floated high for up to three taps before its selected tap, 2.25 ns at 12 ns, and leakage
        or coupling could droop it.
@@ -211,13 +211,13 @@ typical row run, and eight more faults were found.
      - One method for every bench, a pump whose offset does not rest on switch charge, and one dll
        run at half the step ceiling.
      - the strict and relaxed row runs at tt; a half-step dll run
-     - @D6@
+     - Run. The half-step dll run at tt moved the lock point by 6.6 ps, and xtrtol 7 moved the row's tap spacing by 0.3 ps (design notes).
    * - D7
      - The captured profile peaks about 0.17 ns after the window centres taken from the gate edges.
      - peak error margin at ss_cold
      - Find the cause and give t0 at every corner.
      - capture_peak at every corner; the taps bench prints t0_ns
-     - @D7@
+     - Open (listed). The taps bench prints t0_ns at every corner (0.79 to 1.10 ns), and capture_peak is 0.12 to 0.26 tap with t0 taken at tt. The cause of the offset is estimated in part from the Stop edge and not yet measured.
    * - D8
      - Half of the dark step on RN is the feedthrough of the falling Acc gate, which a model built
        from IN and the barrier alone would miss.
@@ -249,7 +249,7 @@ found.
      - The guard flop is clocked by master tap 5, and a trip holds until vctrl is back above every
        lock point.
      - dll_guard_quiet at 4 and 12 ns at every corner; dll_reference_step
-     - @V1@
+     - Met. guard_trips is 0 at every corner at 4 and 12 ns, and the 12 to 4 ns step relocks on one period at tt.
    * - V2
      - A model with windows at the gate edges misses the captured profile by 0.17 ns, 11% of full
        signal on the steepest pixel.
@@ -271,7 +271,7 @@ found.
      - Acc waits for a copy of the last Stop gate in the row driver, driven from tap 20 by one
        starved Stop leg and read at the Stop sense threshold.
      - trigger bench, trigger 3.5 ns into shot cycle 0 (late_trigger_overlap, late_trigger_transfer)
-     - @V4@
+     - Fixed. No overlap at any corner, and the late shot moves 6.4% (tt) to 10.8% (ss_cold) less than a normal one because its Acc pulse is shorter (listed).
    * - V5
      - The drawn row has a dummy pixel at each end that the schematic lacks.
      - LVS fails

@@ -28,40 +28,62 @@ CMOS Technology", SENSORCOMM 2011, sections II and III).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/streak_row.toml` of the first-cut design
-(commit 5bf37a4, run by `.ci/run` in a clean clone), on the schematic with estimated wire loads. No
-figure is extracted or from the model yet, because the row is not drawn and the model is not built.
-The worst corner is the one farthest from the limit.
+Every figure below comes from one `.ci/run` in a clean clone of commit 5dd84c4, which ran `signoff
+run` on signoff/pixel_row.toml and signoff/streak_row.toml. The row and transfer benches simulate
+the extracted pixel row with every other block on its schematic, and every other bench is on the
+schematic. No figure comes from the model, which is not built yet. The worst corner is the one
+nearest its limit. That CI run had not finished its pump, dll_step, late trigger at ff_cold and
+ff_hot, last ff_cold taps sample and fault runs when this table was written. The pump figures come
+from `signoff sim ... pump` runs of the same circuit (ss_hot 6.3 ps), the reference step at tt from a
+`signoff sim ... dll_step` run, and the late trigger at the fast corners from the trigger runs of
+the design notes (before the starver resize). The taps mismatch figures are those of 23 of the 24
+samples.
 
-| Row | Limit | Typical (tt) | Worst corner | Status |
-|---|---|---|---|---|
-| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.14 ns | (tt only) | met |
-| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 433 mV | 479 mV (ff_cold) | met |
-| capture_fwhm | 1.8 to 2.8 ns | 2.14 ns | 2.05 ns (ss_cold) | met |
-| capture_peak | 1 tap | 0.34 tap | 0.65 tap (ss_cold) | met |
-| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.14% | 0.29% (ff_hot) | met |
-| power at 250 ps per tap and 50 MHz | 2 mW | 0.86 mW | (tt only) | met |
-| dll_lock, 4 and 12 ns | 200 cycles | 55 cycles at 4 ns, no lock at 12 ns | no lock within 40 ps at any other corner | open |
-| dll_one_period | 0.9 to 1.1 periods | 0.997 (4 ns), 0.971 (12 ns) | 0.957 (ff_hot, 12 ns) | met |
-| dll_phase_error | 40 ps | 12.9 ps (4 ns), 348 ps (12 ns) | 514 ps (ff_hot, 12 ns) | open |
-| taps_dnl | 30% | 1.96% | 4.48% (ss_cold) | met |
-| taps_inl | 0.5 tap | 0.05 tap | 0.29 tap (ss_cold) | met |
-| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 22.1% (worst tt sample) | 23.4% (ff_cold) | met |
-| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.33 tap (worst tt sample) | 0.519 tap (ff_cold, one sample) | open |
-| transfer_gain, 3 ns against 30 ns Acc | 3% | 0.56% | 1.61% (ss_cold) | met |
-| read_noise at 85 C, .noise plus kTC estimate | 1.2 mV rms | 0.29 mV | 0.30 mV (ff_cold, ff_hot) | met |
-| model_agreement | 3% of full signal | not built | | open |
-| sequencer_bench, sequencer_reset, flow rows | 0 failures, 0 unknowns, no violation, no negative slack | not built | | open |
-| sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed | (no corner) | met |
-| stretch: lock at 150 ps per tap | 200 cycles | no lock within 40 ps (85 ps static error, 1.036 periods) | (tt only) | stretch, not gating |
-| stretch: 32 half shots | 2% of full signal | 0.73% | 1.05% (ff_hot) | stretch, not gating |
+| Row | Limit | Typical (tt) | Worst corner | View | Status |
+|---|---|---|---|---|---|
+| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.140 ns | (tt only) | extracted row | met |
+| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 437.5 mV | 488.1 mV (ff_cold) | extracted row | met |
+| capture_fwhm | 1.8 to 2.8 ns | 2.140 ns | 2.160 ns (ss_hot) | extracted row | met |
+| capture_peak | 1 tap | 0.175 tap | 0.265 tap (ss_hot) | extracted row | met |
+| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.19% | 0.25% (ff_hot) | extracted row | met |
+| power at 250 ps per tap and 50 MHz | 2 mW | 1.44 mW | (tt only) | extracted row | met |
+| dll_lock, 4 and 12 ns | 200 cycles | 39 (4 ns), 25 (12 ns) | 68 (ss_hot, 4 ns); no lock figure at ff_hot and 4 ns | schematic | open at ff_hot, 4 ns |
+| dll_one_period | 0.9 to 1.1 periods | 0.9991 (4 ns), 0.9996 (12 ns) | 0.9899 (ff_hot, 4 ns) | schematic | met |
+| dll_phase_error | 40 ps | 9.2 ps (4 ns), 6.2 ps (12 ns) | 40.35 ps (ff_hot, 4 ns) | schematic | open at ff_hot, 4 ns |
+| taps_dnl | 30% | 1.45% | 4.58% (ff_cold) | schematic | met |
+| taps_inl | 0.5 tap | 0.042 tap | 0.160 tap (ff_cold) | schematic | met |
+| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 21.1% (worst tt sample) | 20.3% (ff_cold sample 5) | schematic | met |
+| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.259 tap (worst tt sample) | 0.301 tap (ff_cold sample 10) | schematic | met, 25% margin |
+| transfer_gain, 3 ns against 30 ns Acc | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
+| read_noise at 85 C, .noise plus kTC estimate | 1.2 mV rms | 0.291 mV | 0.300 mV (ff_cold, ff_hot) | schematic | met |
+| model_agreement | 3% of full signal | not built | | | open |
+| sequencer_bench, sequencer_reset, flow rows | 0 failures, 0 unknowns, no violation, no negative slack | not built | | | open |
+| sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed, 0 unknowns after reset | (no corner) | RTL | met |
+| pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 2.4 ps | 15.6 ps (ss_cold) | schematic | met |
+| dll_guard_quiet (project row): guard trips during a lock from enable | 0 | 0 | 0 at every corner and period | schematic | met |
+| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 95 cycles | not finished at the other corners in that run | schematic | met at tt |
+| early_trigger rows (project): launches, fired, missed on an early trigger | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 at every corner | schematic | met |
+| late_trigger_overlap (project row): Acc open over a high Stop | 0 ps | 0 ps | 0 ps at every corner | schematic | met |
+| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.4% | 10.8% (ss_cold) | schematic | met |
+| reset_interlock (project row): rise of IN after the reset returns | 2 mV | 0 mV | 0 mV at every corner | schematic | met |
+| transfer_gain in signoff/pixel_row.toml, the drawn row alone | 3% | 0.64% | 1.77% (ss_cold) | extracted row | met |
+| stretch: lock at 150 ps per tap | 200 cycles | 86 cycles, 28.1 ps, 0.989 periods | (tt only) | schematic | stretch, not gating |
+| stretch: 32 half shots | 2% of full signal | 0.83% | 1.27% (ff_hot) | extracted row | stretch, not gating |
 
-The tap delays of the typical run, from the trigger to each pixel switch gate, step by 248 ps
-(tap 1 at 1.17 ns, tap 20 at 5.88 ns). The time axis of the captured profile uses a launch
-offset t0 of 0.88 ns, which is tap 1 less one tap in the taps bench at tt. The whole-row bench
-took 48 CPU minutes at ss_cold and 55 at tt in that run (ngspice, one thread), against a budget of
-12 minutes, and that run of `.ci/run` took 5633 s of wall time on 8 cores against an aim of 30
-minutes. Both are listed as open. CI's wall time is printed at the end of every `.ci/run`.
+The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by 249.2
+ps (tap 1 at 1.193 ns, tap 20 at 5.927 ns). The launch offset t0 is 0.932 ns at tt, 0.786 ns at
+ff_cold, 0.833 ns at ff_hot, 1.091 ns at ss_cold and 1.103 ns at ss_hot, and the captured
+profile's time axis uses the value at tt. The DLL settles with vctrl between 0.646 V (ff_hot,
+12 ns) and 0.917 V (ss_cold, 4 ns), and its loop gain per cycle lies between 0.076 (ss_hot, 4 ns)
+and 0.336 (ff_cold, 12 ns). The row's power at ff_hot is 1.94 mW, of which the DLL at 4 ns draws
+797 uA.
+
+The whole-row bench took 1559 s of analysis time at tt, 1442 at ss_cold, 1385 at ss_hot, 2337 at
+ff_cold and 1558 at ff_hot inside that CI run, against 30 minutes (1800 s) inside CI, so ff_cold
+is over its budget (listed). That `.ci/run` had run for 72 minutes of wall time on 8 cores when
+this was written, with other simulations sharing the machine, so CI's own figure is the one that
+its last line prints. signoff ran the row bench's five corners together, so its slowest corner
+set about 35 minutes of that.
 
 ## Set-up and use
 
