@@ -186,7 +186,7 @@ typical row run, and eight more faults were found.
      - taps_inl_mismatch fails
      - Every starver is W 3 L 0.7, 2.8 times the area at about the same W/L.
      - taps_inl_mismatch and taps_dnl_mismatch, 12 samples at tt and ff_cold
-     - Met. Worst mismatch sample 0.301 tap INL and 20.3% DNL at ff_cold, 0.259 tap and 21.1% at tt, in 23 of 24 samples of one CI run.
+     - Met. Worst mismatch sample 0.301 tap INL and 20.3% DNL at ff_cold, 0.259 tap and 21.1% at tt, over the 24 samples of one CI run.
    * - D4
      - The whole-row run took 30 CPU minutes alone and 44 to 69 inside CI, which took 83 minutes
        of wall time.
