@@ -32,11 +32,9 @@ Every figure below comes from one `.ci/run` in a clean clone of commit 5dd84c4, 
 run` on signoff/pixel_row.toml and signoff/streak_row.toml. The row and transfer benches simulate
 the extracted pixel row with every other block on its schematic, and every other bench is on the
 schematic. No figure comes from the model, which is not built yet. The worst corner is the one
-nearest its limit. That CI run had not finished its pump at ss_hot, dll_step, late trigger at ff_cold and
-ff_hot, and fault runs when this table was written. The pump at ss_hot (6.3 ps) comes from a
-`signoff sim ... pump` run of the same circuit, the reference step at tt from a `signoff sim ...
-dll_step` run, and the late trigger at the fast corners from the trigger runs of the design notes
-(before the starver resize).
+nearest its limit. That CI run had not finished its pump at ss_hot, dll_step and fault runs when this table was
+written. The pump at ss_hot (6.3 ps) and the reference step come from `signoff sim` runs of the
+same commit at each corner.
 
 | Row | Limit | Typical (tt) | Worst corner | View | Status |
 |---|---|---|---|---|---|
@@ -60,7 +58,7 @@ dll_step` run, and the late trigger at the fast corners from the trigger runs of
 | sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed, 0 unknowns after reset | (no corner) | RTL | met |
 | pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 2.4 ps | 15.6 ps (ss_cold); 8.7 ff_cold, 7.6 ff_hot, 6.3 ss_hot | schematic | met |
 | dll_guard_quiet (project row): guard trips during a lock from enable | 0 | 0 | 0 at every corner and period | schematic | met |
-| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 95 cycles | not finished at the other corners in that run | schematic | met at tt |
+| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 95 cycles | 143 cycles (ss_hot), 111 (ff_cold), 98 (ss_cold); ff_hot settles 40.5 ps short as from enable | schematic | open at ff_hot |
 | early_trigger rows (project): launches, fired, missed on an early trigger | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 at every corner | schematic | met |
 | late_trigger_overlap (project row): Acc open over a high Stop | 0 ps | 0 ps | 0 ps at every corner | schematic | met |
 | late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.4% | 10.8% (ss_cold) | schematic | met |
