@@ -249,7 +249,7 @@ found.
      - The guard flop is clocked by master tap 5, and a trip holds until vctrl is back above every
        lock point.
      - dll_guard_quiet at 4 and 12 ns at every corner; dll_reference_step
-     - Met. guard_trips is 0 at every corner at 4 and 12 ns, and the 12 to 4 ns step relocks on one period at tt.
+     - Met. guard_trips is 0 at every corner at 4 and 12 ns, and after a 12 to 4 ns step the line is back on one period at every corner, within 95 to 143 cycles at four of them (ff_hot settles 40.5 ps short, as from enable).
    * - V2
      - A model with windows at the gate edges misses the captured profile by 0.17 ns, 11% of full
        signal on the steepest pixel.
