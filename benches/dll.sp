@@ -19,8 +19,9 @@ XDLL ref_clk dll_en vctrl vdd 0 dll
 * the 206 starvers of the mirror line and its 16 window selects are lumped in one gate, as they sit idle
 XMIRROR 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=618 l=0.7 ad=179.22 as=179.22 pd=1236.58 ps=1236.58 ; 206 starvers of 3 by 0.7
 
-* the 50 ps step ceiling keeps the interpolated edge times within a few ps and resolves the pump pulses
-.tran 50p {cycles*tref}
+* a 25 ps step ceiling resolves the pump switch edges, which take about 20 ps at ff_hot
+* at 50 ps the ff_hot loop settled 40 ps short at 4 ns, against 7 ps long at 25 ps and 8 ps short at 12.5 ps
+.tran 25p {cycles*tref}
 .options klu
 .save v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) v(xdll.guard) i(vdd)
 

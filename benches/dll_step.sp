@@ -21,7 +21,8 @@ XDLL ref_clk dll_en vctrl vdd 0 dll
 * mirror load on vctrl, as in the dll bench
 XMIRROR 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=618 l=0.7 ad=179.22 as=179.22 pd=1236.58 ps=1236.58 ; 206 starvers of 3 by 0.7
 
-.tran 50p {step+fast_cycles*4n}
+* step ceiling as in the dll bench
+.tran 25p {step+fast_cycles*4n}
 .options klu
 .save v(vdd) v(dll_en) v(vctrl) v(xdll.guard) v(xdll.line_in) v(xdll.xline.t4) v(xdll.xline.t8) v(xdll.xline.t12) v(xdll.xline.t16)
 
