@@ -160,6 +160,24 @@ Static error at 4 ns at the hot corners
    that difference in edge shape is the first thing to check. ff_hot at 4 ns stays 0.4 ps above the
    40 ps limit.
 
+Pump switch edges against the step ceiling
+   In lock at ff_hot and 4 ns the feedback edge reached the phase detector 43.5 ps ahead of the
+   reference edge. DN rose 42.9 ps before UP (273 ps against 218 ps, with a 208 ps reset pulse), and
+   the current through the pump switches summed to -0.02 fC a period. The reference and last tap
+   buffers differed by 0.7 ps and the detector's input buffers by 2.5 ps, and the line delay agreed
+   with the detector's input edges within 3 ps at 30, 50 and 70% of vdd, so neither the two paths
+   nor the measure account for the error. Vctrl sat at 0.780 V with 0.8 mV of ripple. The same
+   detector and pump on vctrl held at 0.78 V left +7.5 ps on coincident edges and -42 ps with DN 43
+   ps ahead, and the pump bench gave the same offsets at a 4 ns period as at 12 ns, so the pump is
+   linear and the loop should settle near +7 ps. The error follows the step ceiling instead. The
+   pump switch gates swing in 14 to 21 ps at ff_hot (20 to 80%), so a 50 ps ceiling gives each edge
+   one or two points, and the loop balanced on about 5 fC a period of integration error (50 ps at
+   100 uA of pump current). The same loop settled 7.1 ps long with a 25 ps ceiling and 7.8 ps short
+   with 12.5 ps. At tt the detector inputs were 2.1 ps apart at 50 ps. The dll and dll_step benches
+   now run at 25 ps, which takes 1.3 times as long as 50 ps at 4 ns (12.5 ps takes 2.2 times), and
+   the spread of about 15 ps between 25 and 12.5 ps still decides figures near a limit. No circuit
+   changed.
+
 Lock point against the step ceiling
    The dll bench at tt and 4 ns was run once at half its step ceiling (25 ps against 50 ps). The lock
    came one cycle earlier (38 against 39), the loop gain moved from 0.142 to 0.155, and the line
