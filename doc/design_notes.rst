@@ -176,7 +176,9 @@ Pump switch edges against the step ceiling
    with 12.5 ps. At tt the detector inputs were 2.1 ps apart at 50 ps. The dll and dll_step benches
    now run at 25 ps, which takes 1.3 times as long as 50 ps at 4 ns (12.5 ps takes 2.2 times), and
    the spread of about 15 ps between 25 and 12.5 ps still decides figures near a limit. No circuit
-   changed.
+   changed. At 25 ps the loop locks at every corner at 4 and 12 ns in 17 to 63 cycles with 2.1 to
+   10.2 ps of phase error, 7.1 ps at ff_hot and 5.3 ps at ss_hot and 4 ns, and the reference step
+   settles in 89 cycles at ff_hot and 139 at ss_hot.
 
 Lock point against the step ceiling
    The dll bench at tt and 4 ns was run once at half its step ceiling (25 ps against 50 ps). The lock
