@@ -241,6 +241,20 @@ Whole-row run time
    0.175), the mean tap spacing by 0.32 ps (248.8 ps) and no tap by more than 7 ps, and the analysis
    time went from 3917 to 2467 s. The bench now sets xtrtol to 7 before its transient.
 
+Row bench slower at ff_cold
+   At ff_cold the row bench took 2538 s of analysis time against 1735 s at tt, with both corners
+   running at once beside up to six other simulations on eight cores. The time step is not the
+   cause. ff_cold accepts 31902 time points against 29538 and rejects 2588 against 2191, and its
+   extra points lie 0.9 to 1.3 ns after each rising reference edge, where the phase detector resets.
+   The Newton iterations make the difference. ff_cold needs 8.3 for each accepted point against 5.6
+   at tt, and the ratio is the same in the lock, both frames and the readout. Short runs of the
+   first 30 reference cycles at ff_cold kept 8.4 to 8.6 iterations a point without the pixel row,
+   the sequencer, the window selects, the mirror line, the launch, or the row driver and bias. The
+   dll alone in the row deck gave 8.4 at ff_cold and 5.6 at tt, and 6.9 at ff_cold with the dll held
+   disabled, when no point was rejected. A damped trapezoidal rule (xmu 0.49) left the count
+   unchanged. The node inside the dll that needs the extra iterations has not been found, and the
+   bench is unchanged.
+
 Simulation cost
    The first window_select had 56 devices, so the whole row held about 1940 transistors and the
    row bench did not finish within 40 CPU minutes. The window length is decoded once for the row
