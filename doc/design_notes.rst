@@ -155,10 +155,8 @@ Acquisition from vdd at ss_hot
 Static error at 4 ns at the hot corners
    The detector and pump alone, on coincident edges, leave +4.6 ps at ss_hot and +6.2 ps at ff_hot
    and 4 ns, but the loop settles 32 ps (ss_hot) and 40 ps (ff_hot) short there, against 3.5 ps at
-   tt and 18 ps long at ss_cold. The difference is not explained yet. The line input is driven by a
-   stage whose own input is the sharp reference, while the last tap is driven by a stage edge, and
-   that difference in edge shape is the first thing to check. ff_hot at 4 ns stays 0.4 ps above the
-   40 ps limit.
+   tt and 18 ps long at ss_cold, all with a 50 ps step ceiling. ff_hot at 4 ns stayed 0.4 ps above
+   the 40 ps limit. The cause was the step ceiling, not the circuit (next entry).
 
 Pump switch edges against the step ceiling
    In lock at ff_hot and 4 ns the feedback edge reached the phase detector 43.5 ps ahead of the
@@ -186,7 +184,8 @@ Lock point against the step ceiling
    settled 10.2 ps short against 3.5 ps (0.99746 against 0.99912 periods), so the phase error over
    the last 32 cycles went from 9.2 to 10.2 ps. The lock point still moves by about 7 ps with the
    integrator, against 14 ps with the first pump, so figures within about 10 ps of a limit are
-   decided partly by numerics. Every bench keeps the 50 ps ceiling and the trapezoidal rule.
+   decided partly by numerics. Every bench keeps the trapezoidal rule. The dll and dll_step benches
+   later moved to a 25 ps ceiling (previous entry).
 
 Device bypass freezes the loop
    ngspice's device bypass option left the 4 ns loop 257 ps short after 66 cycles against 31 ps
@@ -194,8 +193,10 @@ Device bypass freezes the loop
 
 Coarse time steps
    A step ceiling of T/80 (150 ps at 12 ns) gave spurious jumps of 80 ps in the measured line
-   delay and resolved the PFD reset pulse with one or two points. Every bench of the timing path
-   and the row bench keep a 50 ps ceiling.
+   delay and resolved the PFD reset pulse with one or two points. The dll and dll_step benches run
+   at 25 ps, and the taps, trigger and row benches keep 50 ps. Their figures are tap spacings,
+   window edges and charges on a line that is already locked, and 40 ps of line error at ff_hot
+   would be 2.5 ps a tap (1% of a tap step), an estimate that no run at 25 ps has checked.
 
 Start edge slower than Stop
    The pull-up stack of the first Start driver hung about 6 fF of inner nodes on its output. Start

@@ -173,7 +173,7 @@ typical row run, and eight more faults were found.
        vctrl by a diode of four starvers, unit devices throughout, stacked precharge, loop capacitor
        resized.
      - dll bench at 4 and 12 ns at every corner; pump bench (pump_offset, 20 ps)
-     - Met at nine of ten points. Phase error 3.2 to 32.2 ps and lock in 18 to 68 cycles, pump offset 2.4 to 15.6 ps. ff_hot at 4 ns settles 40.35 ps short (listed, one recorded attempt).
+     - Met at every corner and period. At the 25 ps step ceiling the phase error is 2.1 to 10.2 ps and the lock takes 17 to 63 cycles, and the pump offset is 2.4 to 15.6 ps. At 50 ps ff_hot and 4 ns had settled 40.35 ps short, an integration error on the pump switch edges (design notes).
    * - D2
      - The loop gain was taken from ratios of successive errors around the period, so a loop that
        settled to an offset printed a gain of -2e-9.
@@ -194,7 +194,7 @@ typical row run, and eight more faults were found.
      - xtrtol of 7 once a run at one corner matches the strict run, and the dark frame 20 cycles
        after the slowest measured lock.
      - analysis_s of the row bench at every corner; CI wall time
-     - Partly met. xtrtol 7 matched the strict run at tt (design notes). Inside CI the row took 1385 to 1559 s at four corners and 2337 s at ff_cold, over the 1800 s budget (listed).
+     - Partly met. xtrtol 7 matched the strict run at tt (design notes). Inside CI the row took 1385 to 1559 s at four corners and 2337 s at ff_cold, over the 1800 s budget, and beside six other simulations 1735 s at tt and 2538 s at ff_cold, over the 1200 s for a run alone (listed). ff_cold needs half as many Newton iterations again as tt at every time point, in the dll (design notes).
    * - D5
      - Stop floated high for up to three taps before its selected tap, 2.25 ns at 12 ns, and leakage
        or coupling could droop it.
@@ -211,7 +211,7 @@ typical row run, and eight more faults were found.
      - One method for every bench, a pump whose offset does not rest on switch charge, and one dll
        run at half the step ceiling.
      - the strict and relaxed row runs at tt; a half-step dll run
-     - Run. The half-step dll run at tt moved the lock point by 6.6 ps, and xtrtol 7 moved the row's tap spacing by 0.3 ps (design notes).
+     - Run. The half-step dll run at tt moved the lock point by 6.6 ps, and xtrtol 7 moved the row's tap spacing by 0.3 ps. At ff_hot and 4 ns the lock point moved from 40 ps short at 50 ps to 7 ps long at 25 ps and 8 ps short at 12.5 ps, so the dll and dll_step benches run at 25 ps (design notes).
    * - D7
      - The captured profile peaks about 0.17 ns after the window centres taken from the gate edges.
      - peak error margin at ss_cold
@@ -249,7 +249,7 @@ found.
      - The guard flop is clocked by master tap 5, and a trip holds until vctrl is back above every
        lock point.
      - dll_guard_quiet at 4 and 12 ns at every corner; dll_reference_step
-     - Met. guard_trips is 0 at every corner at 4 and 12 ns, and after a 12 to 4 ns step the line is back on one period at every corner, within 95 to 143 cycles at four of them (ff_hot settles 40.5 ps short, as from enable).
+     - Met. guard_trips is 0 at every corner at 4 and 12 ns, and after a 12 to 4 ns step the line is back on one period at every corner, within 89 (ff_hot) to 139 cycles (ss_hot) at the 25 ps ceiling.
    * - V2
      - A model with windows at the gate edges misses the captured profile by 0.17 ns, 11% of full
        signal on the steepest pixel.

@@ -33,8 +33,10 @@ run` on signoff/pixel_row.toml and signoff/streak_row.toml. The row and transfer
 the extracted pixel row with every other block on its schematic, and every other bench is on the
 schematic. No figure comes from the model, which is not built yet. The worst corner is the one
 nearest its limit. That CI run had not finished its pump at ss_hot, dll_step and fault runs when this table was
-written. The pump at ss_hot (6.3 ps) and the reference step come from `signoff sim` runs of the
-same commit at each corner.
+written. The pump at ss_hot (6.3 ps) comes from a `signoff sim` run of the same commit. The dll and
+dll_step benches now run at a 25 ps step ceiling (design notes, "Pump switch edges against the step
+ceiling"), and their rows below come from `signoff sim` runs of commit af9d43e at each corner,
+where the circuit is that of 5dd84c4.
 
 | Row | Limit | Typical (tt) | Worst corner | View | Status |
 |---|---|---|---|---|---|
@@ -44,9 +46,9 @@ same commit at each corner.
 | capture_peak | 1 tap | 0.175 tap | 0.265 tap (ss_hot) | extracted row | met |
 | accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.19% | 0.25% (ff_hot) | extracted row | met |
 | power at 250 ps per tap and 50 MHz | 2 mW | 1.44 mW | (tt only) | extracted row | met |
-| dll_lock, 4 and 12 ns | 200 cycles | 39 (4 ns), 25 (12 ns) | 68 (ss_hot, 4 ns); no lock figure at ff_hot and 4 ns | schematic | open at ff_hot, 4 ns |
-| dll_one_period | 0.9 to 1.1 periods | 0.9991 (4 ns), 0.9996 (12 ns) | 0.9899 (ff_hot, 4 ns) | schematic | met |
-| dll_phase_error | 40 ps | 9.2 ps (4 ns), 6.2 ps (12 ns) | 40.35 ps (ff_hot, 4 ns) | schematic | open at ff_hot, 4 ns |
+| dll_lock, 4 and 12 ns | 200 cycles | 38 (4 ns), 25 (12 ns) | 63 (ss_hot, 4 ns) | schematic | met |
+| dll_one_period | 0.9 to 1.1 periods | 0.9975 (4 ns), 0.9998 (12 ns) | 0.9975 (tt, 4 ns) | schematic | met |
+| dll_phase_error | 40 ps | 10.2 ps (4 ns), 2.1 ps (12 ns) | 10.2 ps (tt, 4 ns); 9.8 ps (ff_cold, 12 ns), 7.1 ps (ff_hot, 4 ns) | schematic | met |
 | taps_dnl | 30% | 1.45% | 4.58% (ff_cold) | schematic | met |
 | taps_inl | 0.5 tap | 0.042 tap | 0.160 tap (ff_cold) | schematic | met |
 | taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 21.1% (worst tt sample) | 20.3% (ff_cold sample 5) | schematic | met |
@@ -58,21 +60,21 @@ same commit at each corner.
 | sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed, 0 unknowns after reset | (no corner) | RTL | met |
 | pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 2.4 ps | 15.6 ps (ss_cold); 8.7 ff_cold, 7.6 ff_hot, 6.3 ss_hot | schematic | met |
 | dll_guard_quiet (project row): guard trips during a lock from enable | 0 | 0 | 0 at every corner and period | schematic | met |
-| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 95 cycles | 143 cycles (ss_hot), 111 (ff_cold), 98 (ss_cold); ff_hot settles 40.5 ps short as from enable | schematic | open at ff_hot |
+| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 95 cycles (50 ps ceiling) | 139 cycles (ss_hot), 89 (ff_hot); 111 (ff_cold) and 98 (ss_cold) at the 50 ps ceiling | schematic | met |
 | early_trigger rows (project): launches, fired, missed on an early trigger | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 at every corner | schematic | met |
 | late_trigger_overlap (project row): Acc open over a high Stop | 0 ps | 0 ps | 0 ps at every corner | schematic | met |
 | late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.4% | 10.8% (ss_cold) | schematic | met |
 | reset_interlock (project row): rise of IN after the reset returns | 2 mV | 0 mV | 0 mV at every corner | schematic | met |
 | transfer_gain in signoff/pixel_row.toml, the drawn row alone | 3% | 0.64% | 1.77% (ss_cold) | extracted row | met |
-| stretch: lock at 150 ps per tap | 200 cycles | 86 cycles, 28.1 ps, 0.989 periods | (tt only) | schematic | stretch, not gating |
+| stretch: lock at 150 ps per tap | 200 cycles | 73 cycles, 10.4 ps | (tt only) | schematic | stretch, not gating |
 | stretch: 32 half shots | 2% of full signal | 0.83% | 1.27% (ff_hot) | extracted row | stretch, not gating |
 
 The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by 249.2
 ps (tap 1 at 1.193 ns, tap 20 at 5.927 ns). The launch offset t0 is 0.932 ns at tt, 0.786 ns at
 ff_cold, 0.833 ns at ff_hot, 1.091 ns at ss_cold and 1.103 ns at ss_hot, and the captured
 profile's time axis uses the value at tt. The DLL settles with vctrl between 0.646 V (ff_hot,
-12 ns) and 0.917 V (ss_cold, 4 ns), and its loop gain per cycle lies between 0.076 (ss_hot, 4 ns)
-and 0.336 (ff_cold, 12 ns). The row's power at ff_hot is 1.94 mW, of which the DLL at 4 ns draws
+12 ns) and 0.918 V (ss_cold, 4 ns), and its loop gain per cycle lies between 0.080 (ss_hot, 4 ns)
+and 0.330 (ff_cold, 12 ns). The row's power at ff_hot is 1.94 mW, of which the DLL at 4 ns draws
 797 uA.
 
 The whole-row bench took 1559 s of analysis time at tt, 1442 at ss_cold, 1385 at ss_hot, 2337 at
@@ -81,6 +83,33 @@ is over its budget (listed). That `.ci/run` had run for 72 minutes of wall time 
 this was written, with other simulations sharing the machine, so CI's own figure is the one that
 its last line prints. signoff ran the row bench's five corners together, so its slowest corner
 set about 35 minutes of that.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench (pump, dll, taps, trigger, transfer, noise) once
+at the crossings of the specification's ranges that the locked corners do not name, outside CI.
+The results below come from `signoff sim corners/crossed.toml BENCH --corner C --samples 0 -j 1`
+runs of commits 5dd84c4 (pump, taps, trigger, transfer and noise, whose circuits and benches are
+unchanged since) and af9d43e (dll, at the 25 ps step ceiling). Transfer is on the extracted row,
+the rest on the schematic.
+
+| Corner | Process, vdd, temperature, passives | DLL lock, 4 / 12 ns | Phase error, worst | Pump offset | Taps DNL, INL | Transfer, 32 half shots | Late trigger | Read noise |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | ss, 1.98 V, -40 C, high | 32 / 21 cycles | 11.2 ps | 2.7 ps | 1.86%, 0.089 tap | 1.06%, 0.53% | 8.0% | 0.283 mV |
+| ff_hot_lv | ff, 1.62 V, 85 C, low | 42 / 29 cycles | 9.5 ps | 3.4 ps | 2.30%, 0.059 tap | 0.70%, 10.3% | 6.2% | 0.300 mV |
+| sf | sf, 1.8 V, 27 C, typical | 35 / 21 cycles | 7.9 ps | 3.4 ps | 3.38%, 0.030 tap | 0.39%, 0.94% | 6.6% | 0.292 mV |
+| fs | fs, 1.8 V, 27 C, typical | 41 / 30 cycles | 7.8 ps | 6.4 ps | 3.99%, 0.036 tap | 0.98%, 0.74% | 7.5% | 0.290 mV |
+| ss_cold_low_rc | ss, 1.62 V, -40 C, low | 33 / 16 cycles | 6.4 ps | 15.6 ps | 1.16%, 0.008 tap | 1.56%, 0.54% | 9.9% | 0.301 mV |
+| ff_hot_high_rc | ff, 1.98 V, 85 C, high | 43 / 29 cycles | 7.1 ps | 7.6 ps | 4.57%, 0.144 tap | 0.63%, 1.15% | 5.8% | 0.282 mV |
+
+Every gating row holds at every crossing: the line stays on one period, the guard never trips,
+an early trigger never launches and sets missed, no Acc pulse overlaps a high Stop, and the
+photodiode reset leaves IN unchanged. Two stretch rows miss (listed). At ff_hot_lv the 32 half
+shots swing RN by 1.15 V from its 1.62 V reset level and lose 10.3% of full signal. At
+ss_cold_low_rc the line had not come down to one period at 2.4 ns after 200 cycles (1.164
+periods, vctrl at 1.36 V), and the cause has not been looked for. That stretch row is judged at
+tt alone in the locked corners. The first dll runs at the 50 ps
+ceiling had left ff_hot_high_rc 40.5 ps short at 4 ns, as at ff_hot.
 
 ## Set-up and use
 
@@ -98,7 +127,7 @@ the extracted pixel row. `make corners` runs the row at every corner and `make m
 fixed-seed mismatch at typical, both on the extracted row. `make layout` draws the pixel row
 (build/layout/pixel_row.gds) and `make layout-picture` renders doc/pixel_row.png from it.
 `make crossed` runs each block's shortest bench at the crossed corners of corners/crossed.toml,
-outside CI. Every target writes its results under build/.
+outside CI (see above). Every target writes its results under build/.
 
 The sign-off command needs Magic, netgen and KLayout for the drawn row, and `$PYTHON_EXE` must
 name a Python with the klayout module.
