@@ -11,7 +11,7 @@ LAYOUT := build/layout/pixel_row.gds
 
 include rtl/rtl.mk
 
-.PHONY: typ test unit signoff corners mc crossed deps layout layout-picture clean
+.PHONY: typ test unit signoff corners mc crossed aperture deps layout layout-picture clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -77,6 +77,17 @@ crossed: sequencer-cosim layout
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim corners/crossed.toml $$1 --corner $$0 --samples 0 -j 1 --out build/crossed/$$0-$$1 > build/crossed/$$0-$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	@for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
 	  echo "== $$corner $$bench"; grep -E '^row |: ' build/crossed/$$corner-$$bench.log; done; done | tee build/crossed/summary.txt
+
+# aperture of a pixel at each locked corner, one run at a time, outside CI
+# the bench holds no pixel_row, so the schematic flag only keeps signoff from asking for the drawn row
+aperture: deps
+	@mkdir -p build/aperture
+	@for corner in $(CORNERS); do \
+	  signoff sim corners/aperture.toml aperture --corner $$corner --samples 0 -j 1 --schematic \
+	    --out build/aperture/$$corner > build/aperture/$$corner.log 2>&1; echo "$$corner exit $$?"; \
+	done
+	@for corner in $(CORNERS); do echo "== $$corner"; grep -E ' = ' build/aperture/$$corner.log; done | \
+	  tee build/aperture/summary.txt
 
 clean:
 	rm -rf build
