@@ -230,6 +230,56 @@ Strong pull-up on a waiting Stop
    drove the Start gates, the falling Start pulled the waiting Stop down by 93 mV at ff_hot and
    12 ns. The Stop sense output does not move while Stop waits, and Stop now stays at or above vdd.
 
+Aperture of a pixel
+   The captured profile of the row bench peaked about 0.17 ns after the window centres taken from
+   the switch-gate edges. The aperture bench (corners/aperture.toml, make aperture) lights three
+   pixels on the locked line at 4 ns with probes of 1.5 fC and 30 ps FWHM, one a shot and pixel,
+   stepped by 30 ps over the Start edge of pixel 7 and the Stop edges of pixels 8 and 9. Each
+   edge is taken at half of the charge that IN keeps, against that pixel's own gate edge at
+   vdd/2, and the aperture is pixel 7's gate window with those two offsets. Pixel 9 also gets a
+   7 fC pedestal before its Stop edge, which holds IN near 0.14 V there, as in the row's
+   brightest pixel. In the run at tt the aperture opens 199 ps before Start crosses vdd/2 and
+   closes 122 ps before Stop does, so it is 1.076 ns wide and its centre lies 161 ps before the
+   centre of the gate edges. In the bright pixel the Stop edge closes only 28 ps early, and the
+   centre lies 113 ps early.
+
+   The switches stop conducting well above vdd/2, while the starved gates fall slowly. Half of a
+   probe is kept with Start at 1.52 V, 1.12 V above vrpd, and with Stop at 1.24 V, 0.88 V above
+   IN (0.97 V and 0.83 V in the bright pixel). At tt Start takes 419 ps and Stop 441 ps from 80
+   to 20% of vdd (170 and 180 ps from 0.9 to 0.5 V), so every 0.1 V between that level and vdd/2
+   moves an edge by about 35 ps. Start sits higher because its switch must drain the photodiode
+   and IN together, about 32 fF (1.5 fC moves IN by 47.4 mV), while Stop only has to finish the
+   sharing between the photodiode and IN, whose series capacitance is about a quarter of that.
+   The Stop edge follows IN, so a brighter pixel closes later. Start and Stop fall alike, so the
+   earlier estimate from a Stop fall of 133 ps against 25 ps for Start does not hold for these
+   drivers. The bench, like the row bench, drives an ideal photocurrent into the kit's junction,
+   so no diffusion in the photodiode is modelled.
+
+   The offset is the aperture's own. With windows exactly at the gate edges, a parabola through
+   three pixels of the 2 ns FWHM pulse peaks within 0.004 tap of the pulse (measure.capture on the
+   computed profile), so the fit adds nothing measurable. The row's time axis adds a second term,
+   because it takes t0 from the taps bench (0.93 ns) while pixel 7's gate edges centre here at
+   3.495 ns, 65 ps after its axis point. The taps bench carries no wire estimate on the gate
+   lines, and that difference has not been isolated. The bright aperture then centres 49 ps
+   before the axis point, which puts the row's peak 0.20 tap late at tt, against 0.175 to 0.221
+   tap measured on the extracted row.
+
+   The figures below come from ``signoff sim corners/aperture.toml aperture --corner CORNER
+   --samples 0 -j 1 --schematic`` at 4 ns, the command that make aperture runs. Offsets are in ps
+   from the gate edge at vdd/2 (negative is early), and the gate levels are those at half charge.
+
+   =======  ==========  ==========  ======  ======  ======  ======  ======  ===========  ========
+   Corner   Start (ns)  Stop (ns)   Open    Close   Centre  Bright  Bright  Start, Stop  Analysis
+                                                            close   centre  (V)          (s)
+   =======  ==========  ==========  ======  ======  ======  ======  ======  ===========  ========
+   tt       2.995       3.995       -199    -122    -161    -28     -113    1.52, 1.24   803
+   ss_cold  3.123       4.131       -178    -132    -155    -83     -131    1.58, 1.41   699
+   =======  ==========  ==========  ======  ======  ======  ======  ======  ===========  ========
+
+   Start and Stop are the gate edges after the trigger. No circuit was changed. The row's time
+   axis and the model must take each window from these aperture edges rather than the gate edges,
+   and steeper final gate falls would shrink the offset, which has not been tried.
+
 Whole-row run time
    The row bench took 30 CPU minutes alone at tt and 44 to 69 inside CI. Its time step sits at the
    50 ps ceiling almost everywhere, so the cost is the device count times the simulated time, and
