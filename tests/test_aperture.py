@@ -11,12 +11,12 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.8
 SHOT = 16e-9
 FIRST = 2e-9
-OFFSETS = np.round(np.arange(-0.33, 0.4201, 0.03), 2) * 1e-9
 
-# gate edges after the trigger, and the 80 ps ramps of the synthetic aperture
+# probe delays of benches/aperture.sp, gate edges after the trigger, and the 80 ps ramps of the synthetic aperture
+OFFSETS = np.round(np.arange(27) * 0.03, 2) * 1e-9
+SCANNED = {7: 2.40e-9, 8: 3.79e-9, 9: 4.10e-9}
 START = {7: 2.94e-9, 8: 3.19e-9, 9: 3.44e-9}
 STOP = {7: 3.93e-9, 8: 4.18e-9, 9: 4.43e-9}
-SCANNED = {7: START[7], 8: STOP[8], 9: STOP[9]}
 RAMP = 80e-12
 STEP_V = 0.05
 DARK_V = 0.01
@@ -32,7 +32,8 @@ def captured(delay, edge, rising):
     return STEP_V * (level if rising else 1 - level)
 
 
-def bench_table(open_ps=-40.0, close_ps=60.0, bright_ps=110.0, offsets=OFFSETS, dark=None):
+def bench_table(open_ps=-40.0, close_ps=60.0, bright_ps=110.0, offsets=OFFSETS, dark=None, stop7=STOP[7]):
+    stops = {**STOP, 7: stop7}
     shots = len(offsets)
     time = np.round(np.arange(0, FIRST + shots * SHOT - SHOT / 2, 5e-12), 15)
     table = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(trig)": np.zeros_like(time)}
@@ -51,7 +52,7 @@ def bench_table(open_ps=-40.0, close_ps=60.0, bright_ps=110.0, offsets=OFFSETS, 
         for pixel in (7, 8, 9):
             delay = SCANNED[pixel] + offset
             table[f"v(light{pixel})"][inside] = np.clip(1 - np.abs(local - delay) / 30e-12, 0, None) * 0.05
-            for name, edge in (("start", START[pixel]), ("stop", STOP[pixel])):
+            for name, edge in (("start", START[pixel]), ("stop", stops[pixel])):
                 table[f"v({name}{pixel})"][inside] = VDD * (ramp(local, edge, False) + ramp(local, 9e-9, True))
             edge, rising = aperture_edges[pixel]
             level = DARK_V + captured(delay, edge, rising)
@@ -77,6 +78,15 @@ def test_trapezoid_edges_within_2ps():
     assert values["shots"] == len(OFFSETS)
 
 
+def test_edges_of_the_typical_run():
+    values = aperture.figures(bench_table(open_ps=-199, close_ps=-122, bright_ps=-28))
+    assert values["open_offset_ps"] == pytest.approx(-199, abs=2)
+    assert values["close_offset_ps"] == pytest.approx(-122, abs=2)
+    assert values["bright_close_offset_ps"] == pytest.approx(-28, abs=2)
+    assert values["offset_ps"] == pytest.approx(-160.5, abs=2)
+    assert values["bright_offset_ps"] == pytest.approx(-113.5, abs=2)
+
+
 def test_offset_sign_follows_the_aperture():
     early = aperture.figures(bench_table(open_ps=-80, close_ps=-60, bright_ps=-60))
     late = aperture.figures(bench_table(open_ps=60, close_ps=100, bright_ps=100))
@@ -92,20 +102,20 @@ def test_gate_level_at_the_half_level_instant():
 
 
 def test_edge_of_a_linear_ramp():
-    delays = 2.94e-9 + OFFSETS
-    for edge in (2.87e-9, 2.905e-9, 3.01e-9):
+    delays = SCANNED[7] + OFFSETS
+    for edge in (2.57e-9, 2.796e-9, 3.01e-9):
         assert aperture.edge(delays, captured(delays, edge, True), True)[0] == pytest.approx(edge, abs=2e-12)
         assert aperture.edge(delays, captured(delays, edge, False), False)[0] == pytest.approx(edge, abs=2e-12)
 
 
 def test_reversed_curve_fails():
-    delays = 2.94e-9 + OFFSETS
+    delays = SCANNED[7] + OFFSETS
     with pytest.raises(aperture.MeasureError):
-        aperture.edge(delays, captured(delays, 2.95e-9, False), True)
+        aperture.edge(delays, captured(delays, 2.80e-9, False), True)
     with pytest.raises(aperture.MeasureError):
-        aperture.edge(delays, captured(delays, 2.95e-9, True), False)
+        aperture.edge(delays, captured(delays, 2.80e-9, True), False)
     with pytest.raises(aperture.MeasureError):
-        aperture.edge(delays[::-1], captured(delays, 2.95e-9, True)[::-1], True)
+        aperture.edge(delays[::-1], captured(delays, 2.80e-9, True)[::-1], True)
 
 
 def test_swapped_edges_fail():
@@ -113,16 +123,17 @@ def test_swapped_edges_fail():
         aperture.window(3.99e-9, 2.90e-9, 2.94e-9, 3.93e-9)
     with pytest.raises(aperture.MeasureError):
         aperture.window(2.90e-9, 3.99e-9, 3.93e-9, 2.94e-9)
-    # an aperture that closes before it opens, from the offsets of the bench scans
-    with pytest.raises(aperture.MeasureError):
-        aperture.figures(bench_table(open_ps=400, close_ps=-330, bright_ps=0))
+    # pixel 7's Stop only 60 ps after its Start, so the close offset of pixel 8 lands before the open
+    with pytest.raises(aperture.MeasureError, match="closes before it opens"):
+        aperture.figures(bench_table(open_ps=-40, close_ps=-122, bright_ps=0, stop7=3.00e-9))
 
 
+@pytest.mark.parametrize("pixel", [7, 8, 9])
 @pytest.mark.parametrize("shot", [0, 1, len(OFFSETS) - 2, len(OFFSETS) - 1])
-def test_scan_end_inside_the_edge_fails(shot):
-    # one end sample moved by a fifth of the step, at each end of each scan direction
-    table = bench_table(dark=lambda pixel, index: 0.2 * STEP_V if index == shot else 0.0)
-    with pytest.raises(aperture.MeasureError):
+def test_scan_end_inside_the_edge_fails(pixel, shot):
+    # one end sample of one scan moved by a fifth of the step, at the dark and at the plateau end
+    table = bench_table(dark=lambda lit, index: 0.2 * STEP_V if (lit, index) == (pixel, shot) else 0.0)
+    with pytest.raises(aperture.MeasureError, match="not flat"):
         aperture.figures(table)
 
 
