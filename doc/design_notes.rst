@@ -247,9 +247,10 @@ Aperture of a pixel
    probe is kept with Start at 1.52 V, 1.12 V above vrpd, and with Stop at 1.24 V, 0.88 V above
    IN (0.97 V and 0.83 V in the bright pixel). At tt Start takes 419 ps and Stop 441 ps from 80
    to 20% of vdd (170 and 180 ps from 0.9 to 0.5 V), so every 0.1 V between that level and vdd/2
-   moves an edge by about 35 ps. Start sits higher because its switch must drain the photodiode
-   and IN together, about 32 fF (1.5 fC moves IN by 47.4 mV), while Stop only has to finish the
-   sharing between the photodiode and IN, whose series capacitance is about a quarter of that.
+   moves an edge by about 35 ps. Start's level is the higher one, as expected, because its switch
+   must drain the photodiode and IN together, about 32 fF (1.5 fC moves IN by 47.4 mV), while
+   Stop only has to finish the sharing between the photodiode and IN, whose series capacitance
+   is about a quarter of that.
    The Stop edge follows IN, so a brighter pixel closes later. Start and Stop fall alike, so the
    earlier estimate from a Stop fall of 133 ps against 25 ps for Start does not hold for these
    drivers. The bench, like the row bench, drives an ideal photocurrent into the kit's junction,
@@ -261,8 +262,8 @@ Aperture of a pixel
    because it takes t0 from the taps bench (0.93 ns) while pixel 7's gate edges centre here at
    3.495 ns, 65 ps after its axis point. The taps bench carries no wire estimate on the gate
    lines, and that difference has not been isolated. The bright aperture then centres 49 ps
-   before the axis point, which puts the row's peak 0.20 tap late at tt, against 0.175 to 0.221
-   tap measured on the extracted row.
+   before the axis point, which puts the row's peak 0.20 tap late at tt on the schematic, against
+   a peak error of 0.175 to 0.221 tap measured on the extracted row.
 
    The figures below come from ``signoff sim corners/aperture.toml aperture --corner CORNER
    --samples 0 -j 1 --schematic`` at 4 ns, the command that make aperture runs. Offsets are in ps
