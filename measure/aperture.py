@@ -142,24 +142,30 @@ def figures(table):
     for name, (pixel, gate, rising) in SCANS.items():
         rows = shots(table, pixel)
         trigger, delays, captured, starts, stops = rows.T
-        half_level, dark, step = edge(delays, captured, rising)
         edges = starts if gate == "start" else stops
+
+        # the line's timing moves from shot to shot at some corners, so each probe is placed
+        # against its own shot's gate edge
+        relative = delays - edges
+        order = np.argsort(relative, kind="stable")
+        offset, dark, step = edge(relative[order], captured[order], rising)
+        last = int(np.argmax(delays))
         found[name] = {
-            "pixel": pixel, "at": half_level, "gate": float(np.mean(edges)), "spread": float(np.ptp(edges)),
+            "pixel": pixel, "offset": offset, "spread": float(np.ptp(edges)),
             "start": float(np.mean(starts)), "stop": float(np.mean(stops)), "step": step, "dark": dark,
-            "trigger": trigger[-1],
+            "trigger": trigger[last], "at": edges[last] + offset,
         }
 
     # pixel 7's own gate edges, with each edge's offset from the pixel that scanned it
-    opening = found["open"]["at"]
     start, stop = found["open"]["start"], found["open"]["stop"]
-    result = window(opening, stop + found["close"]["at"] - found["close"]["gate"], start, stop)
-    bright = window(opening, stop + found["bright_close"]["at"] - found["bright_close"]["gate"], start, stop)
+    opening = start + found["open"]["offset"]
+    result = window(opening, stop + found["close"]["offset"], start, stop)
+    bright = window(opening, stop + found["bright_close"]["offset"], start, stop)
     result["bright_close_offset_ps"] = bright["close_offset_ps"]
     result["bright_offset_ps"] = bright["offset_ps"]
     result["bright_width_ns"] = bright["aperture_width_ns"]
 
-    # gate and IN levels at the half-level instants, on the last shot, whose probes come after them
+    # gate and IN levels at the half-level instants, on the shot with the latest probe, which comes after them
     for name, gate in (("open", "start"), ("close", "stop"), ("bright_close", "stop")):
         scan = found[name]
         pixel, instant = scan["pixel"], scan["trigger"] + scan["at"]

@@ -32,7 +32,7 @@ def captured(delay, edge, rising):
     return STEP_V * (level if rising else 1 - level)
 
 
-def bench_table(open_ps=-40.0, close_ps=60.0, bright_ps=110.0, offsets=OFFSETS, dark=None, stop7=STOP[7]):
+def bench_table(open_ps=-40.0, close_ps=60.0, bright_ps=110.0, offsets=OFFSETS, dark=None, stop7=STOP[7], jitter=None):
     stops = {**STOP, 7: stop7}
     shots = len(offsets)
     time = np.round(np.arange(0, FIRST + shots * SHOT - SHOT / 2, 5e-12), 15)
@@ -46,6 +46,7 @@ def bench_table(open_ps=-40.0, close_ps=60.0, bright_ps=110.0, offsets=OFFSETS, 
                       9: (STOP[9] + bright_ps * 1e-12, False)}
     for shot, offset in enumerate(offsets):
         trigger = FIRST + shot * SHOT
+        moved = 0.0 if jitter is None else jitter[shot]
         inside = (time >= trigger - 1e-9) & (time < trigger + SHOT - 1e-9)
         local = time[inside] - trigger
         table["v(trig)"][inside] = VDD * (ramp(local, 0, True) - ramp(local, 2e-9, True))
@@ -53,9 +54,9 @@ def bench_table(open_ps=-40.0, close_ps=60.0, bright_ps=110.0, offsets=OFFSETS, 
             delay = SCANNED[pixel] + offset
             table[f"v(light{pixel})"][inside] = np.clip(1 - np.abs(local - delay) / 30e-12, 0, None) * 0.05
             for name, edge in (("start", START[pixel]), ("stop", stops[pixel])):
-                table[f"v({name}{pixel})"][inside] = VDD * (ramp(local, edge, False) + ramp(local, 9e-9, True))
+                table[f"v({name}{pixel})"][inside] = VDD * (ramp(local, edge + moved, False) + ramp(local, 9e-9, True))
             edge, rising = aperture_edges[pixel]
-            level = DARK_V + captured(delay, edge, rising)
+            level = DARK_V + captured(delay, edge + moved, rising)
             if dark is not None:
                 level += dark(pixel, shot)
             table[f"in{pixel}"][inside] = 0.4 - level * ramp(local, 5e-9, True) * ramp(local, 9.5e-9, False)
@@ -85,6 +86,16 @@ def test_edges_of_the_typical_run():
     assert values["bright_close_offset_ps"] == pytest.approx(-28, abs=2)
     assert values["offset_ps"] == pytest.approx(-160.5, abs=2)
     assert values["bright_offset_ps"] == pytest.approx(-113.5, abs=2)
+
+
+def test_line_moving_from_shot_to_shot():
+    # the whole line, and each aperture with its gates, moves by up to 40 ps between shots
+    jitter = np.random.default_rng(7).uniform(-20e-12, 20e-12, len(OFFSETS))
+    values = aperture.figures(bench_table(open_ps=-160, close_ps=-65, bright_ps=75, jitter=jitter))
+    assert values["open_offset_ps"] == pytest.approx(-160, abs=2)
+    assert values["close_offset_ps"] == pytest.approx(-65, abs=2)
+    assert values["bright_close_offset_ps"] == pytest.approx(75, abs=2)
+    assert values["edge_spread_ps"] == pytest.approx(1e12 * np.ptp(jitter), abs=1)
 
 
 def test_offset_sign_follows_the_aperture():
