@@ -238,14 +238,14 @@ Aperture of a pixel
    edge is taken at half of the charge that IN keeps, against that pixel's own gate edge at
    vdd/2, and the aperture is pixel 7's gate window with those two offsets. Pixel 9 also gets a
    7 fC pedestal before its Stop edge, which holds IN near 0.14 V there, as in the row's
-   brightest pixel. In the run at tt the aperture opens 199 ps before Start crosses vdd/2 and
-   closes 122 ps before Stop does, so it is 1.076 ns wide and its centre lies 161 ps before the
-   centre of the gate edges. In the bright pixel the Stop edge closes only 28 ps early, and the
-   centre lies 113 ps early.
+   brightest pixel. In the run at tt the aperture opens 197 ps before Start crosses vdd/2 and
+   closes 124 ps before Stop does, so it is 1.073 ns wide and its centre lies 161 ps before the
+   centre of the gate edges. In the bright pixel the Stop edge closes only 32 ps early, and the
+   centre lies 115 ps early.
 
    The switches stop conducting well above vdd/2, while the starved gates fall slowly. Half of a
-   probe is kept with Start at 1.52 V, 1.12 V above vrpd, and with Stop at 1.24 V, 0.88 V above
-   IN (0.97 V and 0.83 V in the bright pixel). At tt Start takes 419 ps and Stop 441 ps from 80
+   probe is kept with Start at 1.51 V, 1.11 V above vrpd, and with Stop at 1.25 V, 0.89 V above
+   IN (0.99 V and 0.85 V in the bright pixel). At tt Start takes 419 ps and Stop 441 ps from 80
    to 20% of vdd (170 and 180 ps from 0.9 to 0.5 V), so every 0.1 V between that level and vdd/2
    moves an edge by about 35 ps. Start's level is the higher one, as expected, because its switch
    must drain the photodiode and IN together, about 32 fF (1.5 fC moves IN by 47.4 mV), while
@@ -261,7 +261,7 @@ Aperture of a pixel
    computed profile), so the fit adds nothing measurable. The row's time axis adds a second term,
    because it takes t0 from the taps bench (0.93 ns) while pixel 7's gate edges centre here at
    3.495 ns, 65 ps after its axis point. The taps bench carries no wire estimate on the gate
-   lines, and that difference has not been isolated. The bright aperture then centres 49 ps
+   lines, and that difference has not been isolated. The bright aperture then centres 50 ps
    before the axis point, which puts the row's peak 0.20 tap late at tt on the schematic, against
    a peak error of 0.175 to 0.221 tap measured on the extracted row.
 
@@ -273,11 +273,15 @@ Aperture of a pixel
    Corner   Start (ns)  Stop (ns)   Open    Close   Centre  Bright  Bright  Start, Stop  Analysis
                                                             close   centre  (V)          (s)
    =======  ==========  ==========  ======  ======  ======  ======  ======  ===========  ========
-   tt       2.995       3.995       -199    -122    -161    -28     -113    1.52, 1.24   803
-   ss_cold  3.123       4.131       -178    -132    -155    -83     -131    1.58, 1.41   699
+   tt       2.995       3.995       -197    -124    -161    -32     -115    1.51, 1.25   803
+   ss_cold  3.123       4.131       -178    -129    -154    -80     -129    1.58, 1.39   699
+   ff_hot   2.926       3.912       -166    -65     -116    75      -46     1.40, 1.14   895
    =======  ==========  ==========  ======  ======  ======  ======  ======  ===========  ========
 
-   Start and Stop are the gate edges after the trigger. No circuit was changed. The row's time
+   Start and Stop are the gate edges after the trigger. At ff_hot the gate edges moved by up to
+   55 ps from shot to shot, every tap with them, so each probe is placed against the gate edges of
+   its own shot. That movement has not been traced; ff_hot at 4 ns is also the point where the DLL
+   never stays within its 40 ps lock window. No circuit was changed. The row's time
    axis and the model must take each window from these aperture edges rather than the gate edges,
    and steeper final gate falls would shrink the offset, which has not been tried.
 
