@@ -276,17 +276,20 @@ Aperture of a pixel
    tt       2.995       3.995       -197    -124    -161    -32     -115    1.51, 1.25   803
    ss_cold  3.123       4.131       -178    -129    -154    -80     -129    1.58, 1.39   699
    ss_hot   3.161       4.164       -214    -149    -181    -86     -150    1.58, 1.33   736
+   ff_cold  2.901       3.885       -159    -80     -120    43      -58     1.43, 1.20   1355
    ff_hot   2.926       3.912       -166    -65     -116    75      -46     1.40, 1.14   895
    =======  ==========  ==========  ======  ======  ======  ======  ======  ===========  ========
 
    Start and Stop are the gate edges after the trigger. With the row's axis fixed at tt, the same
-   estimate puts the row's peak 0.27 tap early at ss_cold, 0.33 tap early at ss_hot and 0.23 tap
-   late at ff_hot, where the gate edges centre 197, 233 and -11 ps from the axis point. The
-   recorded capture_peak figures on the extracted row are 0.175 tap at tt and 0.265 tap at worst
-   (ss_hot). At ff_hot the gate edges moved by up to
-   55 ps from shot to shot, every tap with them, so each probe is placed against the gate edges of
-   its own shot. That movement has not been traced; ff_hot at 4 ns is also the point where the DLL
-   never stays within its 40 ps lock window. No circuit was changed. The row's time
+   estimate puts the row's peak 0.27 tap early at ss_cold, 0.33 tap early at ss_hot, 0.38 tap late
+   at ff_cold and 0.23 tap late at ff_hot, where the gate edges centre 197, 233, -37 and -11 ps
+   from the axis point. The recorded capture_peak figures on the extracted row are 0.175 tap at
+   tt and 0.265 tap at worst (ss_hot), so the estimate is close at tt and too large at ff_cold,
+   which has not been explained. The gate edges of one pixel moved from shot to shot by 11 ps at
+   tt, 14 ps at ss_cold, 30 ps at ss_hot, 55 ps at ff_hot and 75 ps at ff_cold, every tap with them,
+   so each probe is placed against the gate edges of its own shot. That movement has not been
+   traced; ff_hot at 4 ns is also the point where the DLL never stays within its 40 ps lock
+   window. No circuit was changed. The row's time
    axis and the model must take each window from these aperture edges rather than the gate edges,
    and steeper final gate falls would shrink the offset, which has not been tried.
 
