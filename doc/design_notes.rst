@@ -244,17 +244,16 @@ Aperture of a pixel
    centre lies 115 ps early.
 
    The switches stop conducting well above vdd/2, while the starved gates fall slowly. Half of a
-   probe is kept with Start at 1.51 V, 1.11 V above vrpd, and with Stop at 1.25 V, 0.89 V above
-   IN (0.99 V and 0.85 V in the bright pixel). At tt Start takes 419 ps and Stop 441 ps from 80
-   to 20% of vdd (170 and 180 ps from 0.9 to 0.5 V), so every 0.1 V between that level and vdd/2
-   moves an edge by about 35 ps. Start's level is the higher one, as expected, because its switch
-   must drain the photodiode and IN together, about 32 fF (1.5 fC moves IN by 47.4 mV), while
-   Stop only has to finish the sharing between the photodiode and IN, whose series capacitance
-   is about a quarter of that.
-   The Stop edge follows IN, so a brighter pixel closes later. Start and Stop fall alike, so the
-   earlier estimate from a Stop fall of 133 ps against 25 ps for Start does not hold for these
-   drivers. The bench, like the row bench, drives an ideal photocurrent into the kit's junction,
-   so no diffusion in the photodiode is modelled.
+   probe is kept with Start at 1.51 V, 1.11 V above vrpd, and with Stop at 1.25 V, 0.89 V above IN
+   (0.99 V and 0.85 V in the bright pixel). At tt Start takes 419 ps and Stop 441 ps from 80 to 20%
+   of vdd (170 and 180 ps from 0.9 to 0.5 V), so every 0.1 V between that level and vdd/2 moves an
+   edge by about 35 ps. Start's level is the higher one, as expected, because its switch must drain
+   the photodiode and IN together, about 32 fF (1.5 fC moves IN by 47.4 mV), while Stop only has to
+   finish the sharing between the photodiode and IN, whose series capacitance is about a quarter of
+   that. The Stop edge follows IN, so a brighter pixel closes later. Start and Stop fall alike, so
+   the earlier estimate from a Stop fall of 133 ps against 25 ps for Start does not hold for these
+   drivers. The bench, like the row bench, drives an ideal photocurrent into the kit's junction, so
+   no diffusion in the photodiode is modelled.
 
    The offset is the aperture's own. With windows exactly at the gate edges, a parabola through
    three pixels of the 2 ns FWHM pulse peaks within 0.004 tap of the pulse (measure.capture on the
@@ -283,15 +282,15 @@ Aperture of a pixel
    Start and Stop are the gate edges after the trigger. With the row's axis fixed at tt, the same
    estimate puts the row's peak 0.27 tap early at ss_cold, 0.33 tap early at ss_hot, 0.38 tap late
    at ff_cold and 0.23 tap late at ff_hot, where the gate edges centre 197, 233, -37 and -11 ps
-   from the axis point. The recorded capture_peak figures on the extracted row are 0.175 tap at
-   tt and 0.265 tap at worst (ss_hot), so the estimate is close at tt and too large at ff_cold,
-   which has not been explained. The gate edges of one pixel moved from shot to shot by 11 ps at
-   tt, 14 ps at ss_cold, 30 ps at ss_hot, 55 ps at ff_hot and 75 ps at ff_cold, every tap with them,
-   so each probe is placed against the gate edges of its own shot. That movement has not been
-   traced; ff_hot at 4 ns is also the point where the DLL never stays within its 40 ps lock
-   window. No circuit was changed. The row's time
-   axis and the model must take each window from these aperture edges rather than the gate edges,
-   and steeper final gate falls would shrink the offset, which has not been tried.
+   from the axis point. The recorded capture_peak figures on the extracted row are 0.175 tap at tt
+   and 0.265 tap at worst (ss_hot), so the estimate is close at tt and too large at ff_cold, which
+   has not been explained. The gate edges of one pixel moved from shot to shot by 11 ps at tt, 14
+   ps at ss_cold, 30 ps at ss_hot, 55 ps at ff_hot and 75 ps at ff_cold, every tap with them, so
+   each probe is placed against the gate edges of its own shot. That movement has not been traced.
+   ff_hot at 4 ns is also the point where the DLL never stays within its 40 ps lock window. No
+   circuit was changed. The row's time axis and the model must take each window from these aperture
+   edges rather than the gate edges, and steeper final gate falls would shrink the offset, which
+   has not been tried.
 
 Whole-row run time
    The row bench took 30 CPU minutes alone at tt and 44 to 69 inside CI. Its time step sits at the
