@@ -251,6 +251,68 @@ Strong pull-up on a waiting Stop
    drove the Start gates, the falling Start pulled the waiting Stop down by 93 mV at ff_hot and
    12 ns. The Stop sense output does not move while Stop waits, and Stop now stays at or above vdd.
 
+Aperture of a pixel
+   The captured profile of the row bench peaked about 0.17 ns after the window centres taken from
+   the switch-gate edges. The aperture bench (corners/aperture.toml, make aperture) lights three
+   pixels on the locked line at 4 ns with probes of 1.5 fC and 30 ps FWHM, one a shot and pixel,
+   stepped by 30 ps over the Start edge of pixel 7 and the Stop edges of pixels 8 and 9. Each
+   edge is taken at half of the charge that IN keeps, against that pixel's own gate edge at
+   vdd/2, and the aperture is pixel 7's gate window with those two offsets. Pixel 9 also gets a
+   7 fC pedestal before its Stop edge, which holds IN near 0.14 V there, as in the row's
+   brightest pixel. In the run at tt the aperture opens 197 ps before Start crosses vdd/2 and
+   closes 124 ps before Stop does, so it is 1.073 ns wide and its centre lies 161 ps before the
+   centre of the gate edges. In the bright pixel the Stop edge closes only 32 ps early, and the
+   centre lies 115 ps early.
+
+   The switches stop conducting well above vdd/2, while the starved gates fall slowly. Half of a
+   probe is kept with Start at 1.51 V, 1.11 V above vrpd, and with Stop at 1.25 V, 0.89 V above IN
+   (0.99 V and 0.85 V in the bright pixel). At tt Start takes 419 ps and Stop 441 ps from 80 to 20%
+   of vdd (170 and 180 ps from 0.9 to 0.5 V), so every 0.1 V between that level and vdd/2 moves an
+   edge by about 35 ps. Start's level is the higher one, as expected, because its switch must drain
+   the photodiode and IN together, about 32 fF (1.5 fC moves IN by 47.4 mV), while Stop only has to
+   finish the sharing between the photodiode and IN, whose series capacitance is about a quarter of
+   that. The Stop edge follows IN, so a brighter pixel closes later. Start and Stop fall alike, so
+   the earlier estimate from a Stop fall of 133 ps against 25 ps for Start does not hold for these
+   drivers. The bench, like the row bench, drives an ideal photocurrent into the kit's junction, so
+   no diffusion in the photodiode is modelled.
+
+   The offset is the aperture's own. With windows exactly at the gate edges, a parabola through
+   three pixels of the 2 ns FWHM pulse peaks within 0.004 tap of the pulse (measure.capture on the
+   computed profile), so the fit adds nothing measurable. The row's time axis adds a second term,
+   because it takes t0 from the taps bench (0.93 ns) while pixel 7's gate edges centre here at
+   3.495 ns, 65 ps after its axis point. The taps bench carries no wire estimate on the gate
+   lines, and that difference has not been isolated. The bright aperture then centres 50 ps
+   before the axis point, which puts the row's peak 0.20 tap late at tt on the schematic, against
+   a peak error of 0.175 to 0.221 tap measured on the extracted row.
+
+   The figures below come from ``signoff sim corners/aperture.toml aperture --corner CORNER
+   --samples 0 -j 1 --schematic`` at 4 ns, the command that make aperture runs. Offsets are in ps
+   from the gate edge at vdd/2 (negative is early), and the gate levels are those at half charge.
+
+   =======  ==========  ==========  ======  ======  ======  ======  ======  ===========  ========
+   Corner   Start (ns)  Stop (ns)   Open    Close   Centre  Bright  Bright  Start, Stop  Analysis
+                                                            close   centre  (V)          (s)
+   =======  ==========  ==========  ======  ======  ======  ======  ======  ===========  ========
+   tt       2.995       3.995       -197    -124    -161    -32     -115    1.51, 1.25   803
+   ss_cold  3.123       4.131       -178    -129    -154    -80     -129    1.58, 1.39   699
+   ss_hot   3.161       4.164       -214    -149    -181    -86     -150    1.58, 1.33   736
+   ff_cold  2.901       3.885       -159    -80     -120    43      -58     1.43, 1.20   1355
+   ff_hot   2.926       3.912       -166    -65     -116    75      -46     1.40, 1.14   895
+   =======  ==========  ==========  ======  ======  ======  ======  ======  ===========  ========
+
+   Start and Stop are the gate edges after the trigger. With the row's axis fixed at tt, the same
+   estimate puts the row's peak 0.27 tap early at ss_cold, 0.33 tap early at ss_hot, 0.38 tap late
+   at ff_cold and 0.23 tap late at ff_hot, where the gate edges centre 197, 233, -37 and -11 ps
+   from the axis point. The recorded capture_peak figures on the extracted row are 0.175 tap at tt
+   and 0.265 tap at worst (ss_hot), so the estimate is close at tt and too large at ff_cold, which
+   has not been explained. The gate edges of one pixel moved from shot to shot by 11 ps at tt, 14
+   ps at ss_cold, 30 ps at ss_hot, 55 ps at ff_hot and 75 ps at ff_cold, every tap with them, so
+   each probe is placed against the gate edges of its own shot. That movement has not been traced.
+   ff_hot at 4 ns is also the point where the DLL never stays within its 40 ps lock window. No
+   circuit was changed. The row's time axis and the model must take each window from these aperture
+   edges rather than the gate edges, and steeper final gate falls would shrink the offset, which
+   has not been tried.
+
 Whole-row run time
    The row bench took 30 CPU minutes alone at tt and 44 to 69 inside CI. Its time step sits at the
    50 ps ceiling almost everywhere, so the cost is the device count times the simulated time, and
