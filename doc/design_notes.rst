@@ -104,7 +104,7 @@ Tap mismatch of the first starver
    sample 11.9% and 0.244 tap.
 
 Up source out of headroom in a steered pump
-   A PMOS steering pair holds its source node at about |Vtp| plus overdrive, 1.3 V at tt and 1.45 V
+   A PMOS steering pair holds its source node at about the PMOS threshold plus overdrive, 1.3 V at tt and 1.45 V
    at ss_cold, because its gate only goes down to vss. The up mirror then had 0.2 to 0.5 V across it,
    and at ss_cold and vctrl = 0.9 V the up current was 63% below the down current. The mirror
    reference now has a copy of the up switch under its diode, so the reference and the up source
@@ -308,8 +308,9 @@ Aperture of a pixel
    has not been explained. The gate edges of one pixel moved from shot to shot by 11 ps at tt, 14
    ps at ss_cold, 30 ps at ss_hot, 55 ps at ff_hot and 75 ps at ff_cold, every tap with them, so
    each probe is placed against the gate edges of its own shot. That movement has not been traced.
-   ff_hot at 4 ns is also the point where the DLL never stays within its 40 ps lock window. No
-   circuit was changed. The row's time axis and the model must take each window from these aperture
+   The bench's DLL runs at the 50 ps step ceiling, at which the dll bench settled 40 ps short at
+   ff_hot and 4 ns, and whether the movement is numerical has not been checked. No circuit was
+   changed. The row's time axis and the model must take each window from these aperture
    edges rather than the gate edges, and steeper final gate falls would shrink the offset, which
    has not been tried.
 

@@ -217,7 +217,7 @@ typical row run, and eight more faults were found.
      - peak error margin at ss_cold
      - Find the cause and give t0 at every corner.
      - capture_peak at every corner; the taps bench prints t0_ns
-     - Open (listed). The taps bench prints t0_ns at every corner (0.79 to 1.10 ns), and capture_peak is 0.12 to 0.26 tap with t0 taken at tt. The cause of the offset is estimated in part from the Stop edge and not yet measured.
+     - Cause found. The aperture bench at the five corners shows the switches cutting off well above vdd/2 on slow starved gate falls, so the aperture centres 116 to 181 ps before the gate-edge centre (46 to 150 ps in a bright pixel), and the profile fit adds nothing (design notes). The taps bench prints t0_ns (0.79 to 1.10 ns) and capture_peak is 0.12 to 0.26 tap. The estimate from the aperture is too large at ff_cold and the gate edges move 11 to 75 ps from shot to shot, neither explained yet (listed).
    * - D8
      - Half of the dark step on RN is the feedthrough of the falling Acc gate, which a model built
        from IN and the barrier alone would miss.

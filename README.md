@@ -127,7 +127,9 @@ the extracted pixel row. `make corners` runs the row at every corner and `make m
 fixed-seed mismatch at typical, both on the extracted row. `make layout` draws the pixel row
 (build/layout/pixel_row.gds) and `make layout-picture` renders doc/pixel_row.png from it.
 `make crossed` runs each block's shortest bench at the crossed corners of corners/crossed.toml,
-outside CI (see above). Every target writes its results under build/.
+outside CI (see above). `make aperture` runs the aperture bench of corners/aperture.toml at each
+locked corner, outside CI (design notes, "Aperture of a pixel"). Every target writes its results
+under build/.
 
 The sign-off command needs Magic, netgen and KLayout for the drawn row, and `$PYTHON_EXE` must
 name a Python with the klayout module.
