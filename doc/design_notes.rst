@@ -339,6 +339,27 @@ Row bench slower at ff_cold
    unchanged. The node inside the dll that needs the extra iterations has not been found, and the
    bench is unchanged.
 
+   Cut-down 30-cycle decks of the dll alone (the row bench's corner headers, 50 ps ceiling, one
+   ngspice at a time) place most of the difference on the four switch gates of the charge pump.
+   The deck needs 8.54 iterations a point at ff_cold and 5.61 at tt, with 248 and 171 rejected
+   points. With the pump's requests held off and vctrl replayed from that run, ff_cold needs 6.45
+   and rejects 2 points, as with the pump removed (6.46, and 5.19 at tt). Holding only the down
+   request gives 7.25 and only the up request 7.86. Letting run follow dll_en past the guard,
+   feeding the ratioed preset gate or the idle node from the replayed vctrl, and wire loads on the
+   pump's source nodes (10 fF) or the phase detector (1 fF) move the count by less than 0.1. A
+   load of 10 fF on up_gate, up_idle_gate, down_gate and down_idle_gate alone brings ff_cold to
+   6.90 (21000 iterations against 26734) and leaves tt at 5.57. Counted cycle by cycle in lock
+   (cycles 20 to 29) the deck needs 8.16 against 5.52, and 5.89 against 4.92 with the pump held,
+   so the pump takes 1.7 of the 2.6 iterations and the delay stages the rest, which also show with
+   the dll held disabled (6.96 against 5.41). The rejected points are truncation rejections at the
+   pump's switch edges. An itl4 of 20 left every count unchanged, a 25 ps ceiling needs 30977
+   iterations against 26734, and no option was found that removes the gap. Wire loads that a
+   layout adds anyway, 2 fF on each pump driver and switch gate and 1 fF on each stage's dummy
+   output, save 9.7% of the iterations at ff_cold and 3.5% at tt and move vctrl by at most
+   3.6 mV, which would be about 250 s of the row bench's 2538 s at ff_cold. The 10 fF load would
+   save about a fifth at ff_cold but slows the switch edges that set the pump's on-times, so it is
+   a circuit change. Neither has been run on the row bench.
+
 Simulation cost
    The first window_select had 56 devices, so the whole row held about 1940 transistors and the
    row bench did not finish within 40 CPU minutes. The window length is decoded once for the row
