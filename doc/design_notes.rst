@@ -331,13 +331,13 @@ Row bench slower at ff_cold
    cause. ff_cold accepts 31902 time points against 29538 and rejects 2588 against 2191, and its
    extra points lie 0.9 to 1.3 ns after each rising reference edge, where the phase detector resets.
    The Newton iterations make the difference. ff_cold needs 8.3 for each accepted point against 5.6
-   at tt, and the ratio is the same in the lock, both frames and the readout. Short runs of the
-   first 30 reference cycles at ff_cold kept 8.4 to 8.6 iterations a point without the pixel row,
-   the sequencer, the window selects, the mirror line, the launch, or the row driver and bias. The
-   dll alone in the row deck gave 8.4 at ff_cold and 5.6 at tt, and 6.9 at ff_cold with the dll held
-   disabled, when no point was rejected. A damped trapezoidal rule (xmu 0.49) left the count
-   unchanged. The node inside the dll that needs the extra iterations has not been found, and the
-   bench is unchanged.
+   at tt, and the ratio is the same in the lock, both frames and the readout. The dll alone in the
+   row deck gave 8.4 at ff_cold and 5.6 at tt over the first 30 reference cycles, and 6.9 at
+   ff_cold with the dll held disabled, when no point was rejected. Runs of those 30 cycles without
+   the pixel row, the sequencer, the window selects, the mirror line, the launch, or the row driver
+   and bias kept 8.4 to 8.6, but those blocks sit idle before the trigger at cycle 90, so these runs
+   do not clear them. A damped trapezoidal rule (xmu 0.49) left the count unchanged. The bench is
+   unchanged.
 
    Cut-down 30-cycle decks of the dll alone (the row bench's corner headers, 50 ps ceiling, one
    ngspice at a time) place most of the difference on the four switch gates of the charge pump.
