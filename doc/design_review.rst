@@ -194,7 +194,7 @@ typical row run, and eight more faults were found.
      - xtrtol of 7 once a run at one corner matches the strict run, and the dark frame 20 cycles
        after the slowest measured lock.
      - analysis_s of the row bench at every corner; CI wall time
-     - Partly met. xtrtol 7 matched the strict run at tt (design notes). Inside CI the row took 1385 to 1559 s at four corners and 2337 s at ff_cold, over the 1800 s budget, and beside six other simulations 1735 s at tt and 2538 s at ff_cold, over the 1200 s for a run alone (listed). ff_cold needs half as many Newton iterations again as tt at every time point, in the dll (design notes).
+     - Partly met. xtrtol 7 matched the strict run at tt (design notes). In the last clean-clone CI run the row took 1636 to 1889 s at four corners and 2760 s at ff_cold against the 1800 s budget, and CI 6611 s, and beside six other simulations the row took 1735 s at tt and 2538 s at ff_cold, over the 1200 s for a run alone (listed). ff_cold needs half as many Newton iterations again as tt at every time point, in the dll (design notes).
    * - D5
      - Stop floated high for up to three taps before its selected tap, 2.25 ns at 12 ns, and leakage
        or coupling could droop it.

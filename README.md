@@ -28,15 +28,13 @@ CMOS Technology", SENSORCOMM 2011, sections II and III).
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 5dd84c4, which ran `signoff
-run` on signoff/pixel_row.toml and signoff/streak_row.toml. The row and transfer benches simulate
-the extracted pixel row with every other block on its schematic, and every other bench is on the
-schematic. No figure comes from the model, which is not built yet. The worst corner is the one
-nearest its limit. That CI run had not finished its pump at ss_hot, dll_step and fault runs when this table was
-written. The pump at ss_hot (6.3 ps) comes from a `signoff sim` run of the same commit. The dll and
-dll_step benches now run at a 25 ps step ceiling (design notes, "Pump switch edges against the step
-ceiling"), and their rows below come from `signoff sim` runs of commit af9d43e at each corner,
-where the circuit is that of 5dd84c4.
+Every figure below comes from one `.ci/run` in a clean clone of commit 6735bef, which ran `signoff
+run` on signoff/pixel_row.toml and signoff/streak_row.toml and ended SIGNOFF PASS for pixel_row and
+SIGNOFF OPEN for streak_row, with only the rows of the pending list open. The row and transfer
+benches simulate the extracted pixel row with every other block on its schematic, and every other
+bench is on the schematic. No figure comes from the model, which is not built yet. The worst
+corner is the one nearest its limit. The dll and dll_step benches run at a 25 ps step ceiling
+(design notes, "Pump switch edges against the step ceiling").
 
 | Row | Limit | Typical (tt) | Worst corner | View | Status |
 |---|---|---|---|---|---|
@@ -60,13 +58,13 @@ where the circuit is that of 5dd84c4.
 | sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed, 0 unknowns after reset | (no corner) | RTL | met |
 | pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 2.4 ps | 15.6 ps (ss_cold); 8.7 ff_cold, 7.6 ff_hot, 6.3 ss_hot | schematic | met |
 | dll_guard_quiet (project row): guard trips during a lock from enable | 0 | 0 | 0 at every corner and period | schematic | met |
-| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 95 cycles (50 ps ceiling) | 139 cycles (ss_hot), 89 (ff_hot); 111 (ff_cold) and 98 (ss_cold) at the 50 ps ceiling | schematic | met |
+| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 94 cycles | 139 cycles (ss_hot); 97 (ss_cold), 89 (ff_hot), 61 (ff_cold) | schematic | met |
 | early_trigger rows (project): launches, fired, missed on an early trigger | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 at every corner | schematic | met |
 | late_trigger_overlap (project row): Acc open over a high Stop | 0 ps | 0 ps | 0 ps at every corner | schematic | met |
 | late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.4% | 10.8% (ss_cold) | schematic | met |
 | reset_interlock (project row): rise of IN after the reset returns | 2 mV | 0 mV | 0 mV at every corner | schematic | met |
 | transfer_gain in signoff/pixel_row.toml, the drawn row alone | 3% | 0.64% | 1.77% (ss_cold) | extracted row | met |
-| stretch: lock at 150 ps per tap | 200 cycles | 73 cycles, 10.4 ps | (tt only) | schematic | stretch, not gating |
+| stretch: lock at 150 ps per tap | 200 cycles | 73 cycles, 10.4 ps, 0.996 periods | (tt only) | schematic | stretch, not gating |
 | stretch: 32 half shots | 2% of full signal | 0.83% | 1.27% (ff_hot) | extracted row | stretch, not gating |
 
 The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by 249.2
@@ -77,12 +75,15 @@ profile's time axis uses the value at tt. The DLL settles with vctrl between 0.6
 and 0.330 (ff_cold, 12 ns). The row's power at ff_hot is 1.94 mW, of which the DLL at 4 ns draws
 797 uA.
 
-The whole-row bench took 1559 s of analysis time at tt, 1442 at ss_cold, 1385 at ss_hot, 2337 at
-ff_cold and 1558 at ff_hot inside that CI run, against 30 minutes (1800 s) inside CI, so ff_cold
-is over its budget (listed). That `.ci/run` had run for 72 minutes of wall time on 8 cores when
-this was written, with other simulations sharing the machine, so CI's own figure is the one that
-its last line prints. signoff ran the row bench's five corners together, so its slowest corner
-set about 35 minutes of that.
+The whole-row bench took 1855 s of analysis time at tt, 1725 at ss_cold, 1636 at ss_hot, 2760 at
+ff_cold and 1889 at ff_hot inside that CI run, against 30 minutes (1800 s) inside CI, so tt, ff_cold
+and ff_hot are over that budget (listed). The `.ci/run` took 6611 s of wall time on 8 cores, with
+one other simulation at low priority sharing the machine for its first 75 minutes. signoff keeps
+eight runs going across the benches, and `.ci/run` prints the span of each bench from the first to
+the last file that its runs wrote: row 2768 s, taps (five corners and 24 mismatch samples) 3023 s,
+dll 4146 s (its eleven runs spread over the whole run), trigger 1138 s, dll_step 932 s, pump 470 s
+and transfer 130 s. The planted fault then reruns the trigger bench at every corner, which took
+923 s. The design notes ("Row bench slower at ff_cold") give where the row bench spends its time.
 
 ## Crossed corners
 
