@@ -1,14 +1,13 @@
 """Effective aperture of a pixel from the light scans of the aperture bench."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure.dll import crossings
-from measure.row import RecordError, analysis_seconds
-from measure.table import TableError, read_table
+from measure.post import run
+from measure.row import analysis_seconds
+from measure.table import read_table
 
 # scan name: pixel, switch gate, edge direction of the captured charge
 SCANS = {
@@ -184,19 +183,12 @@ def figures(table):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("aperture: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        result = figures(read_table(Path(folder) / "aperture.dat", COLUMNS))
-        result["analysis_s"] = analysis_seconds(Path(folder) / "run.log")
-    except (MeasureError, TableError, RecordError, ValueError) as error:
-        print(f"aperture: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    def compute(folder):
+        result = figures(read_table(folder / "aperture.dat", COLUMNS))
+        result["analysis_s"] = analysis_seconds(folder / "run.log")
+        return result
+
+    return run("aperture", compute)
 
 
 if __name__ == "__main__":

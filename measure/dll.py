@@ -20,13 +20,12 @@ once. The step is the first reference edge after which the period falls below
 the mean of the first and last periods, and lock is counted from it.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.table import TableError, read_table
+from measure.post import run
+from measure.table import read_table
 
 LOCK_WINDOW = 40e-12
 TAIL_CYCLES = 32
@@ -192,25 +191,19 @@ def main(arguments=None):
     if arguments and not step:
         print(f"dll: unknown arguments {' '.join(arguments)}", file=sys.stderr)
         return 2
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
+
+    def compute(folder):
         if step:
-            values = step_figures(read_table(Path(directory) / "dll_step.dat", ["time"] + STEP_COLUMNS))
+            values = step_figures(read_table(folder / "dll_step.dat", ["time"] + STEP_COLUMNS))
         else:
-            values = figures(read_table(Path(directory) / "dll.dat", ["time"] + COLUMNS))
-    except (TableError, MeasureError, ValueError) as error:
-        print(f"dll: {error}", file=sys.stderr)
-        return 1
-    if "lock_cycles" not in values:
-        print("dll: the line is outside the lock window over the last cycles, no lock figure", file=sys.stderr)
-    if "loop_gain" not in values:
-        print("dll: no loop gain, the line has not settled or too few cycles settle", file=sys.stderr)
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+            values = figures(read_table(folder / "dll.dat", ["time"] + COLUMNS))
+        if "lock_cycles" not in values:
+            print("dll: the line is outside the lock window over the last cycles, no lock figure", file=sys.stderr)
+        if "loop_gain" not in values:
+            print("dll: no loop gain, the line has not settled or too few cycles settle", file=sys.stderr)
+        return values
+
+    return run("dll", compute)
 
 
 if __name__ == "__main__":

@@ -6,11 +6,11 @@ noise around the readout operating point, not a noise transient of the clocked p
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.table import TableError, read_table
+from measure.post import run
+from measure.table import read_table
 
 BOLTZMANN = 1.380649e-23
 
@@ -67,28 +67,17 @@ def read_noise(temperature_c, c_rn, c_in, frequency, output_density, input_densi
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    temperature = os.environ.get("SIGNOFF_TEMP")
-    if not folder or temperature is None:
-        print("noise: SIGNOFF_DIR and SIGNOFF_TEMP must be set", file=sys.stderr)
-        return 2
-    folder = Path(folder)
-    try:
-        temperature_c = float(temperature)
+    def compute(folder):
+        temperature = os.environ.get("SIGNOFF_TEMP")
+        if temperature is None:
+            raise NoiseError("SIGNOFF_TEMP is not set")
         c_rn = capacitance(read_table(folder / "noise_crn.txt", ["frequency", "current_a"]), "noise_crn.txt")
         c_in = capacitance(read_table(folder / "noise_cin.txt", ["frequency", "current_a"]), "noise_cin.txt")
         density = read_table(folder / "noise_density.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"])
-        results = read_noise(temperature_c, c_rn, c_in, density["frequency"],
-                             density["onoise_spectrum"], density["inoise_spectrum"])
-    except (TableError, NoiseError, ValueError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        if not math.isfinite(value):
-            print(f"noise: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+        return read_noise(float(temperature), c_rn, c_in, density["frequency"],
+                          density["onoise_spectrum"], density["inoise_spectrum"])
+
+    return run("noise", compute)
 
 
 if __name__ == "__main__":

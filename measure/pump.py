@@ -12,14 +12,13 @@ between 4 and 12 ns, widened by 10% at both ends. offset_ps is the largest
 |net charge / I_cp| over the levels in the lock range.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure.dll import crossings
-from measure.table import TableError, read_table
+from measure.post import run
+from measure.table import read_table
 
 LEVELS = [round(0.6 + 0.04 * k, 2) for k in range(11)]
 STAGES = 16
@@ -116,19 +115,7 @@ def figures(table):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        table = read_table(Path(directory) / "pump.dat", ["time"] + columns())
-        values = figures(table)
-    except (TableError, MeasureError, ValueError) as error:
-        print(f"pump: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("pump", lambda folder: figures(read_table(folder / "pump.dat", ["time"] + columns())))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Figures of the whole-row bench, from the record that benches/row.sp writes."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 
 from measure import capture, power
 from measure.linefit import line_error
+from measure.post import run
 from measure.table import read_table
 
 PIXELS = 16
@@ -153,20 +153,13 @@ def analysis_seconds(log):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("row: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        supplies = read_table(Path(folder) / "supply.txt", ["time", "i(vsupply)", "i(vacc_rail)", "i(vrpd_rail)"])
-        result = figures(read_record(Path(folder) / "row.txt"), supplies)
-        result["analysis_s"] = analysis_seconds(Path(folder) / "run.log")
-    except (RecordError, ValueError) as error:
-        print(f"row: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    def compute(folder):
+        supplies = read_table(folder / "supply.txt", ["time", "i(vsupply)", "i(vacc_rail)", "i(vrpd_rail)"])
+        result = figures(read_record(folder / "row.txt"), supplies)
+        result["analysis_s"] = analysis_seconds(folder / "run.log")
+        return result
+
+    return run("row", compute)
 
 
 if __name__ == "__main__":

@@ -11,14 +11,13 @@ launch delay is go against trig. The launch offset t0 is the line's time at
 tap 0 after trig, so pixel i is stamped t0 + (i + 1 + w/2) T/16.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure.dll import crossings
-from measure.table import TableError, read_table
+from measure.post import run
+from measure.table import read_table
 
 TAPS = 20
 
@@ -85,20 +84,8 @@ def figures(table):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        table = read_table(Path(directory) / "taps.dat",
-                           ["time", "v(vdd)", "v(ref_clk)", "v(trig)", "v(go)"] + tap_columns())
-        values = figures(table)
-    except (TableError, MeasureError, ValueError) as error:
-        print(f"taps: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    names = ["time", "v(vdd)", "v(ref_clk)", "v(trig)", "v(go)"] + tap_columns()
+    return run("taps", lambda folder: figures(read_table(folder / "taps.dat", names)))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 """Transfer bench: per-shot gain at two Acc widths, overexposure, 32 half shots and column settling."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure.linefit import fit_line, line_error
-from measure.table import TableError, read_table
+from measure.post import run
+from measure.table import read_table
 
 PIXELS = 16
 FULL_SIGNAL_V = 0.4
@@ -154,25 +153,10 @@ def figures(table):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("transfer: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
     columns = ["time", "acc_gate", "rn_reset_b", "select"]
     for prefix in ("rn", "in", "col"):
         columns += [f"{prefix}{pixel}" for pixel in range(PIXELS)]
-    try:
-        table = read_table(Path(folder) / "transfer.txt", columns)
-        results = figures(table)
-    except (TableError, TransferError, ValueError) as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        if not np.isfinite(value):
-            print(f"transfer: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("transfer", lambda folder: figures(read_table(folder / "transfer.txt", columns)))
 
 
 if __name__ == "__main__":

@@ -19,14 +19,13 @@ driver's input, before the Acc gate moves. Stop waits from the fall of its
 own Start gate until its selected tap (tap j + 5) rises through vdd/4.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure.dll import crossings
-from measure.table import TableError, read_table
+from measure.post import run
+from measure.table import read_table
 
 PIXELS = (12, 13, 14, 15)
 SHOTS = 3
@@ -158,19 +157,7 @@ def figures(table):
 
 
 def main():
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        table = read_table(Path(directory) / "trigger.dat", columns())
-        values = figures(table)
-    except (TableError, MeasureError, ValueError) as error:
-        print(f"trigger: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("trigger", lambda folder: figures(read_table(folder / "trigger.dat", columns())))
 
 
 if __name__ == "__main__":
