@@ -187,6 +187,21 @@ Lock point against the step ceiling
    decided partly by numerics. Every bench keeps the trapezoidal rule. The dll and dll_step benches
    later moved to a 25 ps ceiling (previous entry).
 
+Pump without wire loads
+   The specification simulates schematics with estimated wire loads, and the charge pump had none:
+   its driver outputs and switch gate lines were loaded by gates alone, so the switch gates swung
+   in 14 to 21 ps at ff_hot. Each of the eight driver and switch gate nets now carries 2 fF (about
+   20 um of metal 1 over its switch units), and each delay stage's dummy output 1 fF like its other
+   two nodes. With the loads alone the pump bench (signoff sim, one run at each corner) moved from
+   2.4 to 3.0 ps at tt, 15.6 to 17.9 ps at ss_cold, 8.7 to 15.8 ps at ff_cold, 6.3 to 6.7 ps at
+   ss_hot and 7.6 to 7.1 ps at ff_hot. Both cold corners went more negative (down ahead of up),
+   because the up switch conducts only near the bottom of its gate swing and a slower fall of its
+   gate shortens its window more than the down switch's. The down driver's weak pull-up, whose
+   slow rise starts the down window, went from W 3 to W 2.5 to shorten that window, and the pump
+   then leaves 3.2 ps at tt, 14.4 ps at ss_cold, 12.9 ps at ff_cold, 9.5 ps at ss_hot and 7.7 ps
+   at ff_hot, 14.4 ps at worst against 15.6 before. The cold corners grow more negative and the hot ones more positive
+   with vctrl, so no single pull-up centres both ends.
+
 Device bypass freezes the loop
    ngspice's device bypass option left the 4 ns loop 257 ps short after 66 cycles against 31 ps
    without it, because it skips the slow integration of vctrl. No bench uses bypass.
@@ -360,10 +375,40 @@ Row bench slower at ff_cold
    save about a fifth at ff_cold but slows the switch edges that set the pump's on-times, so it is
    a circuit change. Neither has been run on the row bench.
 
+   A 25-cycle cut of the taps deck (the dll, the mirror line and the window selects, launched at
+   cycle 26) needed 28267 iterations over 3550 points at ff_cold against 16724 over 3175 at tt.
+   Tolerances that the benches leave at their defaults changed the ff_cold count by 7% at most:
+   abstol 1e-10 gave 28071, vntol 1e-4 gave 27317, reltol 2e-3 gave 27943, chgtol 1e-13 gave 27761
+   (3109 points, 72 rejected against 274), and the gear method 26225 (4540 points). None was
+   adopted.
+
 Simulation cost
    The first window_select had 56 devices, so the whole row held about 1940 transistors and the
    row bench did not finish within 40 CPU minutes. The window length is decoded once for the row
    (window_decode) and each window_select has 22 devices.
+
+Where CI's time goes
+   The clean-clone CI run of 6735bef spent about 45300 CPU seconds in its simulations, counted
+   from the time each run's deck was written to the time its log was last written: taps 17590 s
+   (29 runs, of which the 13 at ff_cold took 10315 s), row 9899 s, dll 6273 s, dll_step 3343 s,
+   trigger 3210 s, the planted fault's five trigger reruns 3268 s, pump 1375 s and transfer 311 s.
+   Eight cores need at least 94 minutes for that much, so 45 minutes of wall time would need the
+   simulations cut to less than half. The fault reruns its bench after every other run has ended,
+   so its slowest corner (920 s at ff_cold) adds to the wall time whole. ff_cold alone is about a
+   third of the total, because every deck that holds the dll needs about 1.5 times the Newton
+   iterations there (entry "Row bench slower at ff_cold").
+
+   The cost of a time point is set by the device count. A 25-cycle cut of the taps deck holds
+   1550 transistors (dll 581, mirror line 397, window selects 480) and 8683 circuit equations,
+   because the kit's transistor models carry body resistors (rbodymod 1). At tt it accepted 3000
+   points and rejected 175, with 5.3 Newton iterations a point, and 78% of its 72 s went into
+   loading the devices, about 15 us a device a point. The architecture's time budgets (taps
+   1.5 minutes, dll 3 minutes at 12 ns, pump 1 minute) assume far fewer device points: the taps
+   bench runs 106 reference cycles with 1550 devices, and took 430 to 790 s a run inside CI.
+
+   The taps launch and the trigger bench's frame request waited about twice the typical lock time
+   (96.7 and 95 cycles after enable). Both now follow the rule of the row bench, 20 cycles after
+   the slowest lock that the dll bench measured (88 cycles after enable).
 
 Sequencer
 ---------

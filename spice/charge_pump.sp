@@ -54,11 +54,22 @@ XPUD up_idle_gate up_2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.7
 XNDA down_1 dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives a large final inverter
 XPDA down_1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives a large final inverter
 XNDB down_gate down_1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sharp edges on the switch gates
-XPDB down_gate down_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; slow rise, so the down window is as long as the up window
+XPDB down_gate down_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; slow rise, so the down window is as long as the up window with 2 fF on each gate line
 XNDC down_2 down_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives a large final inverter
 XPDC down_2 down_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives a large final inverter
 XNDD down_idle_gate down_2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sharp edges on the switch gates
 XPDD down_idle_gate down_2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; sharp edges on the switch gates
+
+* wire estimates
+* each driver output and switch gate line runs over its switch units, about 20 um of metal 1
+Cwire_up_1 up_1 vss 2f
+Cwire_up_2 up_2 vss 2f
+Cwire_up_gate up_gate vss 2f
+Cwire_up_idle_gate up_idle_gate vss 2f
+Cwire_down_1 down_1 vss 2f
+Cwire_down_2 down_2 vss 2f
+Cwire_down_gate down_gate vss 2f
+Cwire_down_idle_gate down_idle_gate vss 2f
 
 * precharge to vdd while disabled
 XPPRE1 precharge en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stacked and long, leaks little into vctrl in lock

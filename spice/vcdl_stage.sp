@@ -16,7 +16,8 @@ XPD dummy mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XND dummy mid sd vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as XN1
 XSD sd vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XS1
 
-* wire estimates, one for each node so both stay equal
+* wire estimates, one for each node so both stay equal, and one on the dummy as on the tap buffer input
 Cwire_mid mid vss 1f
 Cwire_out out vss 1f
+Cwire_dummy dummy vss 1f
 .ends

@@ -90,18 +90,20 @@ and transfer 130 s. The planted fault then reruns the trigger bench at every cor
 `make crossed` runs each block's shortest bench (pump, dll, taps, trigger, transfer, noise) once
 at the crossings of the specification's ranges that the locked corners do not name, outside CI.
 The results below come from `signoff sim corners/crossed.toml BENCH --corner C --samples 0 -j 1`
-runs of commits 5dd84c4 (pump, taps, trigger, transfer and noise, whose circuits and benches are
-unchanged since) and af9d43e (dll, at the 25 ps step ceiling). Transfer is on the extracted row,
-the rest on the schematic.
+runs of commits 5dd84c4 (taps, trigger, transfer and noise) and af9d43e (dll, at the 25 ps step
+ceiling), and the pump column from runs of the pump with its wire estimates (design notes, "Pump
+without wire loads"), made before the commit that added them. The dll, taps and trigger columns
+were not rerun after that change, which moves the pump's edges and the stages' dummy loads.
+Transfer is on the extracted row, the rest on the schematic.
 
 | Corner | Process, vdd, temperature, passives | DLL lock, 4 / 12 ns | Phase error, worst | Pump offset | Taps DNL, INL | Transfer, 32 half shots | Late trigger | Read noise |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | ss, 1.98 V, -40 C, high | 32 / 21 cycles | 11.2 ps | 2.7 ps | 1.86%, 0.089 tap | 1.06%, 0.53% | 8.0% | 0.283 mV |
-| ff_hot_lv | ff, 1.62 V, 85 C, low | 42 / 29 cycles | 9.5 ps | 3.4 ps | 2.30%, 0.059 tap | 0.70%, 10.3% | 6.2% | 0.300 mV |
-| sf | sf, 1.8 V, 27 C, typical | 35 / 21 cycles | 7.9 ps | 3.4 ps | 3.38%, 0.030 tap | 0.39%, 0.94% | 6.6% | 0.292 mV |
-| fs | fs, 1.8 V, 27 C, typical | 41 / 30 cycles | 7.8 ps | 6.4 ps | 3.99%, 0.036 tap | 0.98%, 0.74% | 7.5% | 0.290 mV |
-| ss_cold_low_rc | ss, 1.62 V, -40 C, low | 33 / 16 cycles | 6.4 ps | 15.6 ps | 1.16%, 0.008 tap | 1.56%, 0.54% | 9.9% | 0.301 mV |
-| ff_hot_high_rc | ff, 1.98 V, 85 C, high | 43 / 29 cycles | 7.1 ps | 7.6 ps | 4.57%, 0.144 tap | 0.63%, 1.15% | 5.8% | 0.282 mV |
+| ss_cold_hv | ss, 1.98 V, -40 C, high | 32 / 21 cycles | 11.2 ps | 3.7 ps | 1.86%, 0.089 tap | 1.06%, 0.53% | 8.0% | 0.283 mV |
+| ff_hot_lv | ff, 1.62 V, 85 C, low | 42 / 29 cycles | 9.5 ps | 5.2 ps | 2.30%, 0.059 tap | 0.70%, 10.3% | 6.2% | 0.300 mV |
+| sf | sf, 1.8 V, 27 C, typical | 35 / 21 cycles | 7.9 ps | 4.7 ps | 3.38%, 0.030 tap | 0.39%, 0.94% | 6.6% | 0.292 mV |
+| fs | fs, 1.8 V, 27 C, typical | 41 / 30 cycles | 7.8 ps | 2.5 ps | 3.99%, 0.036 tap | 0.98%, 0.74% | 7.5% | 0.290 mV |
+| ss_cold_low_rc | ss, 1.62 V, -40 C, low | 33 / 16 cycles | 6.4 ps | 14.4 ps | 1.16%, 0.008 tap | 1.56%, 0.54% | 9.9% | 0.301 mV |
+| ff_hot_high_rc | ff, 1.98 V, 85 C, high | 43 / 29 cycles | 7.1 ps | 7.7 ps | 4.57%, 0.144 tap | 0.63%, 1.15% | 5.8% | 0.282 mV |
 
 Every gating row holds at every crossing: the line stays on one period, the guard never trips,
 an early trigger never launches and sets missed, no Acc pulse overlaps a high Stop, and the
