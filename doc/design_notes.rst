@@ -382,6 +382,17 @@ Row bench slower at ff_cold
    (3109 points, 72 rejected against 274), and the gear method 26225 (4540 points). None was
    adopted.
 
+   The pump's wire estimates (entry "Pump without wire loads") brought the same 25-cycle deck to
+   25370 iterations at ff_cold (10.2% fewer) and 16148 at tt (3.4% fewer). In the clean-clone CI
+   run of a8d5312, with nothing else on the machine, the row bench took 2283 s at ff_cold, 1545 s
+   at ff_hot, 1490 s at tt, 1358 s at ss_cold and 1293 s at ss_hot, against 2760, 1889, 1855, 1725
+   and 1636 s in the run of 6735bef, which shared the machine with one more simulation for its
+   first 75 minutes. How much of that fall the loads made and how much the quieter machine made
+   was not separated; the iteration counts put the loads' share near a tenth at ff_cold. ff_cold
+   stays over the 1800 s inside CI. A run of the same bench at ff_cold alone on the machine
+   (signoff sim, after that CI run) took 2400 s against the 1200 s for a run alone, with the same
+   figures to the last digit.
+
 Simulation cost
    The first window_select had 56 devices, so the whole row held about 1940 transistors and the
    row bench did not finish within 40 CPU minutes. The window length is decoded once for the row
@@ -408,7 +419,17 @@ Where CI's time goes
 
    The taps launch and the trigger bench's frame request waited about twice the typical lock time
    (96.7 and 95 cycles after enable). Both now follow the rule of the row bench, 20 cycles after
-   the slowest lock that the dll bench measured (88 cycles after enable).
+   the slowest lock that the dll bench measured (88 cycles after enable), which takes 8% off the
+   taps bench's simulated time and 6% off the trigger bench's.
+
+   The clean-clone CI run of a8d5312, which also carries the pump's wire estimates, took 4962 s
+   of wall time on a machine with nothing else running, against 6611 s for 6735bef. Its
+   simulations took about 35200 CPU seconds by the same count: taps 14178 s (7876 s in the 13 runs
+   at ff_cold), row 7998 s, dll 4854 s, dll_step 2329 s, trigger 2451 s, the fault's reruns 1885 s
+   (501 s at ff_cold), pump 1208 s and transfer 313 s. The dll and dll_step benches, whose decks did
+   not change, fell by 23% and 30%, so most of the difference is the quieter machine; by the simulated
+   time and the iteration counts the shorter waits and the loads account for about a tenth. At about 35000 CPU seconds eight cores need at
+   least 73 minutes, so 45 minutes is out of reach of these benches as they stand.
 
 Sequencer
 ---------

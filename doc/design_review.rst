@@ -173,7 +173,7 @@ typical row run, and eight more faults were found.
        vctrl by a diode of four starvers, unit devices throughout, stacked precharge, loop capacitor
        resized.
      - dll bench at 4 and 12 ns at every corner; pump bench (pump_offset, 20 ps)
-     - Met at every corner and period. At the 25 ps step ceiling the phase error is 2.1 to 10.2 ps and the lock takes 17 to 63 cycles, and the pump offset is 2.4 to 15.6 ps. At 50 ps ff_hot and 4 ns had settled 40.35 ps short, an integration error on the pump switch edges (design notes).
+     - Met at every corner and period. In the CI run of a8d5312, with wire estimates on the pump, the phase error is 0.1 to 10.6 ps at the 25 ps step ceiling, the lock takes 18 to 64 cycles, and the pump offset is 3.2 to 14.4 ps. At 50 ps ff_hot and 4 ns had settled 40.35 ps short, an integration error on the pump switch edges (design notes).
    * - D2
      - The loop gain was taken from ratios of successive errors around the period, so a loop that
        settled to an offset printed a gain of -2e-9.
@@ -186,7 +186,7 @@ typical row run, and eight more faults were found.
      - taps_inl_mismatch fails
      - Every starver is W 3 L 0.7, 2.8 times the area at about the same W/L.
      - taps_inl_mismatch and taps_dnl_mismatch, 12 samples at tt and ff_cold
-     - Met. Worst mismatch sample 0.301 tap INL and 20.3% DNL at ff_cold, 0.259 tap and 21.1% at tt, over the 24 samples of one CI run.
+     - Met. Worst mismatch sample 0.347 tap INL and 20.6% DNL at ff_cold, 0.267 tap and 21.2% at tt, over the 24 samples of the CI run of a8d5312.
    * - D4
      - The whole-row run took 30 CPU minutes alone and 44 to 69 inside CI, which took 83 minutes
        of wall time.
@@ -194,7 +194,7 @@ typical row run, and eight more faults were found.
      - xtrtol of 7 once a run at one corner matches the strict run, and the dark frame 20 cycles
        after the slowest measured lock.
      - analysis_s of the row bench at every corner; CI wall time
-     - Partly met. xtrtol 7 matched the strict run at tt (design notes). In the last clean-clone CI run the row took 1636 to 1889 s at four corners and 2760 s at ff_cold against the 1800 s budget, and CI 6611 s, and beside six other simulations the row took 1735 s at tt and 2538 s at ff_cold, over the 1200 s for a run alone (listed). ff_cold needs half as many Newton iterations again as tt at every time point, in the dll (design notes).
+     - Partly met. xtrtol 7 matched the strict run at tt (design notes). In the clean-clone CI run of a8d5312 the row took 1293 to 1545 s at four corners and 2283 s at ff_cold against the 1800 s budget inside CI, and CI took 4962 s against 45 minutes (both listed). ff_cold needs half as many Newton iterations again as tt at every time point, in the dll. Three attempts are recorded in the design notes: xtrtol and the dark-frame start, the simulator's tolerances and method, and wire estimates on the pump (about a tenth fewer iterations at ff_cold).
    * - D5
      - Stop floated high for up to three taps before its selected tap, 2.25 ns at 12 ns, and leakage
        or coupling could droop it.
@@ -271,7 +271,7 @@ found.
      - Acc waits for a copy of the last Stop gate in the row driver, driven from tap 20 by one
        starved Stop leg and read at the Stop sense threshold.
      - trigger bench, trigger 3.5 ns into shot cycle 0 (late_trigger_overlap, late_trigger_transfer)
-     - Fixed. No overlap at any corner, and the late shot moves 6.4% (tt) to 10.8% (ss_cold) less than a normal one because its Acc pulse is shorter (listed).
+     - Fixed. No overlap at any corner, and the late shot moves 6.5% (tt) to 10.7% (ss_cold) less than a normal one because its Acc pulse is shorter (listed).
    * - V5
      - The drawn row has a dummy pixel at each end that the schematic lacks.
      - LVS fails

@@ -28,7 +28,7 @@ CMOS Technology", SENSORCOMM 2011, sections II and III).
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 6735bef, which ran `signoff
+Every figure below comes from one `.ci/run` in a clean clone of commit a8d5312, which ran `signoff
 run` on signoff/pixel_row.toml and signoff/streak_row.toml and ended SIGNOFF PASS for pixel_row and
 SIGNOFF OPEN for streak_row, with only the rows of the pending list open. The row and transfer
 benches simulate the extracted pixel row with every other block on its schematic, and every other
@@ -38,52 +38,56 @@ corner is the one nearest its limit. The dll and dll_step benches run at a 25 ps
 
 | Row | Limit | Typical (tt) | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.140 ns | (tt only) | extracted row | met |
-| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 437.5 mV | 488.1 mV (ff_cold) | extracted row | met |
-| capture_fwhm | 1.8 to 2.8 ns | 2.140 ns | 2.160 ns (ss_hot) | extracted row | met |
-| capture_peak | 1 tap | 0.175 tap | 0.265 tap (ss_hot) | extracted row | met |
+| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.141 ns | (tt only) | extracted row | met |
+| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 438.2 mV | 494.4 mV (ff_cold); 402.2 mV (ss_cold) at the low end | extracted row | met |
+| capture_fwhm | 1.8 to 2.8 ns | 2.141 ns | 2.095 ns (ff_cold) | extracted row | met |
+| capture_peak | 1 tap | 0.147 tap | 0.309 tap (ff_cold) | extracted row | met |
 | accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.19% | 0.25% (ff_hot) | extracted row | met |
-| power at 250 ps per tap and 50 MHz | 2 mW | 1.44 mW | (tt only) | extracted row | met |
-| dll_lock, 4 and 12 ns | 200 cycles | 38 (4 ns), 25 (12 ns) | 63 (ss_hot, 4 ns) | schematic | met |
-| dll_one_period | 0.9 to 1.1 periods | 0.9975 (4 ns), 0.9998 (12 ns) | 0.9975 (tt, 4 ns) | schematic | met |
-| dll_phase_error | 40 ps | 10.2 ps (4 ns), 2.1 ps (12 ns) | 10.2 ps (tt, 4 ns); 9.8 ps (ff_cold, 12 ns), 7.1 ps (ff_hot, 4 ns) | schematic | met |
-| taps_dnl | 30% | 1.45% | 4.58% (ff_cold) | schematic | met |
-| taps_inl | 0.5 tap | 0.042 tap | 0.160 tap (ff_cold) | schematic | met |
-| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 21.1% (worst tt sample) | 20.3% (ff_cold sample 5) | schematic | met |
-| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.259 tap (worst tt sample) | 0.301 tap (ff_cold sample 10) | schematic | met, 25% margin |
+| power at 250 ps per tap and 50 MHz | 2 mW | 1.48 mW | (tt only) | extracted row | met |
+| dll_lock, 4 and 12 ns | 200 cycles | 38 (4 ns), 26 (12 ns) | 64 (ss_hot, 4 ns) | schematic | met |
+| dll_one_period | 0.9 to 1.1 periods | 0.9977 (4 ns), 0.9995 (12 ns) | 1.0023 (ss_cold, 4 ns) | schematic | met |
+| dll_phase_error | 40 ps | 9.1 ps (4 ns), 5.8 ps (12 ns) | 10.6 ps (ss_hot, 12 ns); 9.8 ps (ff_hot, 12 ns), 9.2 ps (ss_cold, 4 ns) | schematic | met |
+| taps_dnl | 30% | 1.79% | 4.96% (ff_hot) | schematic | met |
+| taps_inl | 0.5 tap | 0.049 tap | 0.144 tap (ff_cold) | schematic | met |
+| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 21.2% (worst tt sample, 5) | 20.6% (ff_cold sample 5) | schematic | met |
+| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.267 tap (worst tt sample, 12) | 0.347 tap (ff_cold sample 12) | schematic | met, 31% margin |
 | transfer_gain, 3 ns against 30 ns Acc | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
 | read_noise at 85 C, .noise plus kTC estimate | 1.2 mV rms | 0.291 mV | 0.300 mV (ff_cold, ff_hot) | schematic | met |
 | model_agreement | 3% of full signal | not built | | | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 failures, 0 unknowns, no violation, no negative slack | not built | | | open |
 | sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed, 0 unknowns after reset | (no corner) | RTL | met |
-| pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 2.4 ps | 15.6 ps (ss_cold); 8.7 ff_cold, 7.6 ff_hot, 6.3 ss_hot | schematic | met |
+| pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 3.2 ps | 14.4 ps (ss_cold); 12.9 ff_cold, 9.5 ss_hot, 7.7 ff_hot | schematic | met |
 | dll_guard_quiet (project row): guard trips during a lock from enable | 0 | 0 | 0 at every corner and period | schematic | met |
-| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 94 cycles | 139 cycles (ss_hot); 97 (ss_cold), 89 (ff_hot), 61 (ff_cold) | schematic | met |
+| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 95 cycles | 140 cycles (ss_hot); 99 (ss_cold), 89 (ff_hot), 61 (ff_cold) | schematic | met |
 | early_trigger rows (project): launches, fired, missed on an early trigger | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 at every corner | schematic | met |
 | late_trigger_overlap (project row): Acc open over a high Stop | 0 ps | 0 ps | 0 ps at every corner | schematic | met |
-| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.4% | 10.8% (ss_cold) | schematic | met |
+| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.5% | 10.7% (ss_cold) | schematic | met |
 | reset_interlock (project row): rise of IN after the reset returns | 2 mV | 0 mV | 0 mV at every corner | schematic | met |
-| transfer_gain in signoff/pixel_row.toml, the drawn row alone | 3% | 0.64% | 1.77% (ss_cold) | extracted row | met |
-| stretch: lock at 150 ps per tap | 200 cycles | 73 cycles, 10.4 ps, 0.996 periods | (tt only) | schematic | stretch, not gating |
+| transfer_gain in signoff/pixel_row.toml, the drawn row alone | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
+| stretch: lock at 150 ps per tap | 200 cycles | 75 cycles, 10.2 ps, 0.996 periods | (tt only) | schematic | stretch, not gating |
 | stretch: 32 half shots | 2% of full signal | 0.83% | 1.27% (ff_hot) | extracted row | stretch, not gating |
 
-The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by 249.2
-ps (tap 1 at 1.193 ns, tap 20 at 5.927 ns). The launch offset t0 is 0.932 ns at tt, 0.786 ns at
-ff_cold, 0.833 ns at ff_hot, 1.091 ns at ss_cold and 1.103 ns at ss_hot, and the captured
-profile's time axis uses the value at tt. The DLL settles with vctrl between 0.646 V (ff_hot,
-12 ns) and 0.918 V (ss_cold, 4 ns), and its loop gain per cycle lies between 0.080 (ss_hot, 4 ns)
-and 0.330 (ff_cold, 12 ns). The row's power at ff_hot is 1.94 mW, of which the DLL at 4 ns draws
-797 uA.
+The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by 248.9
+ps (tap 1 at 1.191 ns, tap 20 at 5.920 ns). The launch offset t0 is 0.929 ns at tt, 0.799 ns at
+ff_cold, 0.852 ns at ff_hot, 1.114 ns at ss_cold and 1.116 ns at ss_hot, and the captured
+profile's time axis uses the value at tt. The DLL settles with vctrl between 0.645 V (ff_hot,
+12 ns) and 0.917 V (ss_cold, 4 ns), and its loop gain per cycle lies between 0.079 (ss_hot, 4 ns)
+and 0.325 (ff_cold, 12 ns). The row's power at ff_hot is 1.98 mW, and the dll bench's DLL at ff_hot
+and 4 ns draws 805 uA.
 
-The whole-row bench took 1855 s of analysis time at tt, 1725 at ss_cold, 1636 at ss_hot, 2760 at
-ff_cold and 1889 at ff_hot inside that CI run, against 30 minutes (1800 s) inside CI, so tt, ff_cold
-and ff_hot are over that budget (listed). The `.ci/run` took 6611 s of wall time on 8 cores, with
-one other simulation at low priority sharing the machine for its first 75 minutes. signoff keeps
-eight runs going across the benches, and `.ci/run` prints the span of each bench from the first to
-the last file that its runs wrote: row 2768 s, taps (five corners and 24 mismatch samples) 3023 s,
-dll 4146 s (its eleven runs spread over the whole run), trigger 1138 s, dll_step 932 s, pump 470 s
-and transfer 130 s. The planted fault then reruns the trigger bench at every corner, which took
-923 s. The design notes ("Row bench slower at ff_cold") give where the row bench spends its time.
+main_corners stands at 494.4 mV at ff_cold against its 500 mV ceiling (488.1 mV in the run of
+6735bef, before the pump's wire estimates), so its margin there is 1.1%.
+
+The whole-row bench took 1490 s of analysis time at tt, 1358 at ss_cold, 1293 at ss_hot, 2283 at
+ff_cold and 1545 at ff_hot inside that CI run, against 30 minutes (1800 s) inside CI, so ff_cold is
+over that budget, and a run at ff_cold alone on the machine afterwards took 2400 s against 20
+minutes (both listed). The `.ci/run` took 4962 s of wall time on 8 cores, with nothing else
+running beside it. signoff keeps eight runs going across the benches, and `.ci/run` prints the span
+of each bench from the first to the last file that its runs wrote: row 2289 s, taps (five corners
+and 24 mismatch samples) 2478 s, dll 3374 s (its eleven runs spread over the whole run), trigger
+855 s, dll_step 697 s, pump 364 s and transfer 150 s. The planted fault then reruns the trigger
+bench at every corner, which took 503 s. The design notes ("Row bench slower at ff_cold", "Where
+CI's time goes") give where the time goes.
 
 ## Crossed corners
 
