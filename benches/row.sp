@@ -2,8 +2,9 @@ whole row at one corner: lock, a dark and a light frame of 16 shots, readout
 
 .param tref=4n
 .param vacc_level=1.2 vrpd_level=0.4 ibias_level=7.5u photo_peak=7.3u
-* the dark frame starts 20 cycles after the slowest lock of the dll bench (68 cycles from enable,
-* ss_hot at 4 ns), and the light frame once the dark frame has been read out
+* the dark frame starts 20 cycles after the slowest lock of the dll bench (68 cycles from enable
+* at ss_hot and 4 ns with a 50 ps ceiling, 64 at 25 ps), and the light frame once the dark frame
+* has been read out
 .param frame_dark=93 frame_light={frame_dark + 105}
 .param light0={(frame_light + 2.5)*tref} sigma={2n/2.3548}
 

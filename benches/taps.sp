@@ -4,8 +4,9 @@ taps of the mirror line at the pixel switch gates
 .include $ROOT/spice/dll.sp
 .param tref_ns=4
 .param tref={tref_ns*1n}
-* the launch comes 20 cycles after the slowest lock of the dll bench (68 cycles from enable,
-* ss_hot at 4 ns), as the row bench's dark frame does; the enable rises 4.3 cycles in
+* the launch comes 20 cycles after the slowest lock of the dll bench (68 cycles from enable at
+* ss_hot and 4 ns with a 50 ps ceiling, 64 at 25 ps), as the row bench's dark frame does; the
+* enable rises 4.3 cycles in
 .param lock_cycles=92
 .param shot={(lock_cycles+1)*tref+200p}
 

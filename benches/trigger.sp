@@ -8,8 +8,9 @@ normal, early and late triggers in one frame, on the locked line with the last f
 .param tref_ns=4
 .param tref={tref_ns*1n}
 .param vacc_level=1.2 vrpd_level=0.4 photo_peak=7.3u sigma={2n/2.3548}
-* the frame is requested 20 cycles after the slowest lock of the dll bench (68 cycles from enable,
-* ss_hot at 4 ns), as in the row bench; the enable rises 5 cycles in
+* the frame is requested 20 cycles after the slowest lock of the dll bench (68 cycles from enable
+* at ss_hot and 4 ns with a 50 ps ceiling, 64 at 25 ps), as in the row bench; the enable rises 5
+* cycles in
 .param frame_cycle=93
 * shot k opens its window on reference edge frame_cycle + 2 + 5k, at (n + 0.5) tref
 .param shot0={(frame_cycle + 2.5)*tref} shot1={shot0 + 5*tref} shot2={shot1 + 5*tref}
