@@ -189,17 +189,17 @@ Lock point against the step ceiling
 
 Pump without wire loads
    The specification simulates schematics with estimated wire loads, and the charge pump had none:
-   its driver outputs and switch gate lines were loaded by gates alone, so the switch gates swung
-   in 14 to 21 ps at ff_hot. Each of the eight driver and switch gate nets now carries 2 fF (about
-   20 um of metal 1 over its switch units), and each delay stage's dummy output 1 fF like its other
-   two nodes. With the loads alone the pump bench (signoff sim, one run at each corner) moved from
-   2.4 to 3.0 ps at tt, 15.6 to 17.9 ps at ss_cold, 8.7 to 15.8 ps at ff_cold, 6.3 to 6.7 ps at
-   ss_hot and 7.6 to 7.1 ps at ff_hot. Both cold corners went more negative (down ahead of up),
-   because the up switch conducts only near the bottom of its gate swing and a slower fall of its
-   gate shortens its window more than the down switch's. The down driver's weak pull-up, whose
-   slow rise starts the down window, went from W 3 to W 2.5 to shorten that window, and the pump
-   then leaves 3.2 ps at tt, 14.4 ps at ss_cold, 12.9 ps at ff_cold, 9.5 ps at ss_hot and 7.7 ps
-   at ff_hot, 14.4 ps at worst against 15.6 before. The cold corners grow more negative and the hot ones more positive
+   its driver outputs and switch gate lines were loaded by gates alone, so the switch gates swung in
+   14 to 21 ps at ff_hot. Each of the eight driver and switch gate nets now carries 2 fF (about 20
+   um of metal 1 over its switch units), and each delay stage's dummy output 1 fF like its other two
+   nodes. With the loads alone the pump bench (signoff sim, one run at each corner) moved from 2.4
+   to 3.0 ps at tt, 15.6 to 17.9 ps at ss_cold, 8.7 to 15.8 ps at ff_cold, 6.3 to 6.7 ps at ss_hot
+   and 7.6 to 7.1 ps at ff_hot. Both cold corners went more negative (down ahead of up), because the
+   up switch conducts only near the bottom of its gate swing and a slower fall of its gate shortens
+   its window more than the down switch's. The down driver's weak pull-up, whose slow rise starts
+   the down window, went from W 3 to W 2.5 to shorten that window, and the pump then leaves 3.2 ps
+   at tt, 14.4 ps at ss_cold, 12.9 ps at ff_cold, 9.5 ps at ss_hot and 7.7 ps at ff_hot, 14.4 ps at
+   worst against 15.6 before. The cold corners grow more negative and the hot ones more positive
    with vctrl, so no single pull-up centres both ends.
 
 Device bypass freezes the loop
@@ -409,27 +409,28 @@ Where CI's time goes
    third of the total, because every deck that holds the dll needs about 1.5 times the Newton
    iterations there (entry "Row bench slower at ff_cold").
 
-   The cost of a time point is set by the device count. A 25-cycle cut of the taps deck holds
-   1550 transistors (dll 581, mirror line 397, window selects 480) and 8683 circuit equations,
-   because the kit's transistor models carry body resistors (rbodymod 1). At tt it accepted 3000
-   points and rejected 175, with 5.3 Newton iterations a point, and 78% of its 72 s went into
-   loading the devices, about 15 us a device a point. The architecture's time budgets (taps
-   1.5 minutes, dll 3 minutes at 12 ns, pump 1 minute) assume far fewer device points: the taps
-   bench runs 106 reference cycles with 1550 devices, and took 430 to 790 s a run inside CI.
+   The cost of a time point is set by the device count. A 25-cycle cut of the taps deck holds 1550
+   transistors (dll 581, mirror line 397, window selects 480) and 8683 circuit equations, because
+   the kit's transistor models carry body resistors (rbodymod 1). At tt it accepted 3000 points and
+   rejected 175, with 5.3 Newton iterations a point, and 78% of its 72 s went into loading the
+   devices, about 15 us a device a point. The architecture's time budgets (taps 1.5 minutes, dll 3
+   minutes at 12 ns, pump 1 minute) assume far fewer device points: the taps bench ran 106 reference
+   cycles with 1550 devices, and took 430 to 790 s a run inside that CI run.
 
    The taps launch and the trigger bench's frame request waited about twice the typical lock time
    (96.7 and 95 cycles after enable). Both now follow the rule of the row bench, 20 cycles after
    the slowest lock that the dll bench measured (88 cycles after enable), which takes 8% off the
    taps bench's simulated time and 6% off the trigger bench's.
 
-   The clean-clone CI run of a8d5312, which also carries the pump's wire estimates, took 4962 s
-   of wall time on a machine with nothing else running, against 6611 s for 6735bef. Its
-   simulations took about 35200 CPU seconds by the same count: taps 14178 s (7876 s in the 13 runs
-   at ff_cold), row 7998 s, dll 4854 s, dll_step 2329 s, trigger 2451 s, the fault's reruns 1885 s
-   (501 s at ff_cold), pump 1208 s and transfer 313 s. The dll and dll_step benches, whose decks did
-   not change, fell by 23% and 30%, so most of the difference is the quieter machine; by the simulated
-   time and the iteration counts the shorter waits and the loads account for about a tenth. At about 35000 CPU seconds eight cores need at
-   least 73 minutes, so 45 minutes is out of reach of these benches as they stand.
+   The clean-clone CI run of a8d5312, which also carries the pump's wire estimates, took 4962 s of
+   wall time on a machine with nothing else running, against 6611 s for 6735bef. Its simulations
+   took about 35200 CPU seconds by the same count: taps 14178 s (7876 s in the 13 runs at ff_cold),
+   row 7998 s, dll 4854 s, dll_step 2329 s, trigger 2451 s, the fault's reruns 1885 s (501 s at
+   ff_cold), pump 1208 s and transfer 313 s. The dll and dll_step benches, whose decks did not
+   change and whose circuits gained only the loads, fell by 23% and 30%, so most of the difference
+   is the quieter machine; by the simulated time and the iteration counts the shorter waits and the
+   loads account for about a tenth. At about 35000 CPU seconds eight cores need at least 73 minutes,
+   so 45 minutes is out of reach of these benches as they stand.
 
 Sequencer
 ---------
