@@ -13,6 +13,13 @@ span more than 40 ps, because the loop has not settled, or when fewer than
 three cycles qualify. The supply current is the mean drawn from vdd over the
 last 32 cycles. guard_trips counts the falls of the harmonic guard's output.
 
+A bench that launches the mirror line or starts a frame after its wait reads
+the line at that moment with launch_error: each line input edge is paired with
+the output edge nearest one period later, and the error is the mean delay
+less the period over the last 8 cycles whose output edge comes before the
+launch. A line more than 40 ps off fails the run, because its taps or frame
+would judge an unlocked line.
+
 With --step the table is that of the reference step bench. The line delay is
 then chained through taps 4, 8 and 12, each segment paired with the first edge
 after its input edge, because a line of three periods holds several edges at
@@ -85,6 +92,26 @@ def loop_gain(delays, period):
     if len(ratios) < 3:
         return None
     return 1.0 - float(np.median(ratios))
+
+
+def launch_error(time, line_in, line_out, threshold, at, cycles=8):
+    """Mean master line delay error in s over the cycles just before at, signed."""
+    starts = crossings(time, line_in, threshold)
+    ends = crossings(time, line_out, threshold)
+    if starts.size < cycles + 1 or ends.size == 0:
+        raise MeasureError("too few master line edges before the launch")
+    period = float(np.median(np.diff(starts)))
+    errors = []
+    for start in starts:
+        nearest = ends[np.argmin(np.abs(ends - start - period))]
+        if nearest < at and abs(nearest - start - period) < period / 2:
+            errors.append(nearest - start - period)
+    if len(errors) < cycles:
+        raise MeasureError(f"only {len(errors)} master line cycles before the launch")
+    error = float(np.mean(errors[-cycles:]))
+    if abs(error) > LOCK_WINDOW:
+        raise MeasureError(f"the master line is {1e12 * error:.1f} ps off at the launch")
+    return error
 
 
 def chained_delays(time, segments, threshold):

@@ -199,3 +199,50 @@ def test_step_arguments(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dll.main(["--step"]) != 0
     assert dll.main(["--stop"]) != 0
+
+
+def launch_table(delays, period=PERIOD):
+    cycles = len(delays)
+    time = np.arange(0, (cycles + 3) * period, 5e-12)
+    starts = period * (1 + np.arange(cycles))
+    return time, square(time, starts, period / 2), square(time, starts + np.asarray(delays), period / 2)
+
+
+def test_launch_error_of_a_long_line():
+    time, line_in, line_out = launch_table([PERIOD + 20e-12] * 30)
+    error = dll.launch_error(time, line_in, line_out, VDD / 2, at=25 * PERIOD)
+    assert error == pytest.approx(20e-12, abs=0.5e-12)
+
+
+def test_launch_error_keeps_its_sign():
+    time, line_in, line_out = launch_table([PERIOD - 30e-12] * 30)
+    error = dll.launch_error(time, line_in, line_out, VDD / 2, at=25 * PERIOD)
+    assert error == pytest.approx(-30e-12, abs=0.5e-12)
+
+
+def test_launch_error_reads_only_the_cycles_before_the_launch():
+    # 10 ps for the first 20 cycles, 30 ps after; the launch after output edge 28 sees 8 of the latter
+    delays = [PERIOD + 10e-12] * 20 + [PERIOD + 30e-12] * 10
+    time, line_in, line_out = launch_table(delays)
+    at = 29.5 * PERIOD
+    assert dll.launch_error(time, line_in, line_out, VDD / 2, at=at) == pytest.approx(30e-12, abs=0.5e-12)
+    # a launch four cycles earlier averages four of each
+    at = 25.5 * PERIOD
+    assert dll.launch_error(time, line_in, line_out, VDD / 2, at=at) == pytest.approx(20e-12, abs=0.5e-12)
+
+
+def test_launch_error_fails_off_lock():
+    time, line_in, line_out = launch_table([PERIOD + 45e-12] * 30)
+    with pytest.raises(dll.MeasureError, match="off at the launch"):
+        dll.launch_error(time, line_in, line_out, VDD / 2, at=25 * PERIOD)
+    time, line_in, line_out = launch_table([PERIOD - 45e-12] * 30)
+    with pytest.raises(dll.MeasureError, match="off at the launch"):
+        dll.launch_error(time, line_in, line_out, VDD / 2, at=25 * PERIOD)
+
+
+def test_launch_error_needs_cycles_before_the_launch():
+    time, line_in, line_out = launch_table([PERIOD] * 30)
+    with pytest.raises(dll.MeasureError):
+        dll.launch_error(time, line_in, line_out, VDD / 2, at=5 * PERIOD)
+    with pytest.raises(dll.MeasureError):
+        dll.launch_error(time, line_in, np.zeros_like(time), VDD / 2, at=25 * PERIOD)
