@@ -5,8 +5,7 @@ import sys
 import numpy as np
 
 from measure.dll import crossings
-from measure.post import run
-from measure.row import analysis_seconds
+from measure.post import analysis_seconds, run
 from measure.table import read_table
 
 # scan name: pixel, switch gate, edge direction of the captured charge

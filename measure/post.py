@@ -6,6 +6,24 @@ import sys
 from pathlib import Path
 
 
+class LogError(ValueError):
+    pass
+
+
+def analysis_seconds(log):
+    """CPU time of the transient, as ngspice's rusage prints it."""
+    log = Path(log)
+    if not log.is_file():
+        raise LogError(f"{log}: no simulator log")
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("Total analysis time (seconds) ="):
+            try:
+                return float(line.split("=", 1)[1])
+            except ValueError:
+                break
+    raise LogError(f"{log}: no analysis time")
+
+
 def run(name, compute):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

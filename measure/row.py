@@ -7,7 +7,7 @@ import numpy as np
 
 from measure import capture, power
 from measure.linefit import line_error
-from measure.post import run
+from measure.post import analysis_seconds, run
 from measure.table import read_table
 
 PIXELS = 16
@@ -136,20 +136,6 @@ def figures(record, supplies):
     for pixel in range(PIXELS):
         result[f"pixel{pixel}_mv"] = 1e3 * profile[pixel]
     return result
-
-
-def analysis_seconds(log):
-    """CPU time of the transient, as ngspice's rusage prints it."""
-    log = Path(log)
-    if not log.is_file():
-        raise RecordError(f"{log}: no simulator log")
-    for line in log.read_text(errors="replace").splitlines():
-        if line.startswith("Total analysis time (seconds) ="):
-            try:
-                return float(line.split("=", 1)[1])
-            except ValueError:
-                break
-    raise RecordError(f"{log}: no analysis time")
 
 
 def main():

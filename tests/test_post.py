@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.post import run
+from measure.post import LogError, analysis_seconds, run
 
 
 def test_prints_every_figure_from_the_run_folder(tmp_path, monkeypatch, capsys):
@@ -53,3 +53,14 @@ def test_other_errors_are_not_swallowed(tmp_path, monkeypatch):
 
     with pytest.raises(KeyError):
         run("bench", compute)
+
+
+def test_analysis_time(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\nTotal analysis time (seconds) = 612.5\n")
+    assert analysis_seconds(log) == 612.5
+    log.write_text("Total analysis time (seconds) = soon\n")
+    with pytest.raises(LogError):
+        analysis_seconds(log)
+    with pytest.raises(LogError):
+        analysis_seconds(tmp_path / "absent.log")

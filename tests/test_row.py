@@ -109,14 +109,3 @@ def test_missing_and_garbled_records_fail(tmp_path):
         row.read_record(write_record(tmp_path / "b.txt", garble="start 2 banana"))
     with pytest.raises(row.RecordError):
         row.read_record(write_record(tmp_path / "c.txt", garble="vrn 1 2 3"))
-
-
-def test_analysis_time(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("noise\nTotal analysis time (seconds) = 612.5\n")
-    assert row.analysis_seconds(log) == 612.5
-    log.write_text("Total analysis time (seconds) = soon\n")
-    with pytest.raises(row.RecordError):
-        row.analysis_seconds(log)
-    with pytest.raises(row.RecordError):
-        row.analysis_seconds(tmp_path / "absent.log")
