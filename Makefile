@@ -46,9 +46,10 @@ signoff: sequencer-cosim layout
 	@mkdir -p build
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
+	  echo "signoff run $$config"; started=$$(date +%s); \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; status=$$?; \
 	  tail -n 60 build/signoff-$$(basename $$config .toml).log; \
+	  echo "signoff run $$config took $$(( $$(date +%s) - started )) s of wall time"; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 	@echo "pending rows (signoff/pending):"
