@@ -27,15 +27,22 @@ layout-picture: layout
 
 # the configuration lists pixel_row with its layout, so signoff simulates the extracted row
 # unless --schematic is given
-typ: deps sequencer-cosim
 ifeq ($(PEX),1)
+TYP_OUT := build/typ-extracted
+TYP_VIEW :=
 typ: layout
-	@mkdir -p build
-	signoff sim $(CONFIG) row --corner tt --samples 0 | tee build/typ.log
 else
-	@mkdir -p build
-	signoff sim $(CONFIG) row --corner tt --samples 0 --schematic | tee build/typ.log
+TYP_OUT := build/typ
+TYP_VIEW := --schematic
 endif
+
+# the table is printed even when a row fails, and the target then fails with signoff's status
+typ: deps sequencer-cosim
+	@mkdir -p build
+	@rm -rf $(TYP_OUT)
+	@echo "row bench at tt, about 25 minutes; run folder $(TYP_OUT)/spec/row/tt"
+	@signoff sim $(CONFIG) row --corner tt --samples 0 $(TYP_VIEW) --out $(TYP_OUT) | tee build/typ.log; status=$$?; \
+	  echo; $(PYTHON) -m measure.row_table $(TYP_OUT)/spec/row/tt/post.log | tee -a build/typ.log && exit $$status
 
 test: deps sequencer-cosim unit sequencer-bench layout signoff
 

@@ -1,11 +1,16 @@
 whole row at one corner: lock, a dark and a light frame of 16 shots, readout
 
 .param tref=4n
-.param vacc_level=1.2 vrpd_level=0.4 ibias_level=7.5u photo_peak=7.3u
-* the dark frame starts 20 cycles after the slowest lock of the dll bench (68 cycles from enable
-* at ss_hot and 4 ns with a 50 ps ceiling, 64 at 25 ps), and the light frame once the dark frame
-* has been read out
-.param frame_dark=93 frame_light={frame_dark + 105}
+* photo_peak gives full signal, a 400 mV drop of the peak pixel after 16 shots, at tt on the
+* extracted row
+.param vacc_level=1.2 vrpd_level=0.4 ibias_level=7.5u photo_peak=6.66u
+* the corner's settle_cycles replaces this default, which is the slowest lock of the dll bench
+* (68 cycles from enable at ss_hot and 4 ns with a 50 ps ceiling) plus 20
+.param settle_cycles=88
+* the enable and the dark frame request cross vdd/2 exactly settle_cycles periods apart, the
+* enable crossing being where the dll bench starts its lock count, and the sequencer takes the
+* request on the next reference edge; the light frame follows once the dark frame has been read out
+.param frame_dark={5 + settle_cycles} frame_light={frame_dark + 105}
 .param light0={(frame_light + 2.5)*tref} sigma={2n/2.3548}
 
 .include $ROOT/spice/master_line.sp
@@ -118,7 +123,8 @@ xrow pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 .save v(trig) v(arm) v(missed) v(ready) v(xcontrol.vctrl) v(start0) v(start1) v(start2)
 + v(start3) v(start4) v(start5) v(start6) v(start7) v(start8)
 + v(start9) v(start10) v(start11) v(start12) v(start13) v(start14)
-+ v(start15) v(stop12) v(stop13) v(stop14) v(stop15) v(xrow.xpixel0.rn)
++ v(start15) v(stop0) v(stop1) v(stop2) v(stop3) v(stop4) v(stop5) v(stop6) v(stop7) v(stop8)
++ v(stop9) v(stop10) v(stop11) v(stop12) v(stop13) v(stop14) v(stop15) v(xrow.xpixel0.rn)
 + v(xrow.xpixel1.rn) v(xrow.xpixel2.rn) v(xrow.xpixel3.rn) v(xrow.xpixel4.rn)
 + v(xrow.xpixel5.rn) v(xrow.xpixel6.rn) v(xrow.xpixel7.rn) v(xrow.xpixel8.rn)
 + v(xrow.xpixel9.rn) v(xrow.xpixel10.rn) v(xrow.xpixel11.rn) v(xrow.xpixel12.rn)
@@ -129,6 +135,7 @@ xrow pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + v(xrow.xpixel13.in) v(xrow.xpixel14.in) v(xrow.xpixel15.in) v(col0) v(col1) v(col2)
 + v(col3) v(col4) v(col5) v(col6) v(col7) v(col8) v(col9) v(col10) v(col11) v(col12) v(col13)
 + v(col14) v(col15) i(vsupply) i(vacc_rail) i(vrpd_rail)
++ v(xcontrol.xdll.line_in) v(xcontrol.xdll.xline.t16)
 
 .option klu
 
@@ -194,7 +201,7 @@ foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran edge when v(start{$p})=$&half fall=1 from=$&trigger
   echo "start {$p} $&edge" >> row.txt
 end
-foreach p 12 13 14 15
+foreach p 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let edge = -1
   meas tran edge when v(stop{$p})=$&half fall=1 from=$&trigger
   echo "stop {$p} $&edge" >> row.txt
@@ -255,6 +262,27 @@ wrdata supply.txt i(vsupply) i(vacc_rail) i(vrpd_rail)
 let control = -1
 meas tran control find v(xcontrol.vctrl) at=$&to
 echo "vctrl $&control" >> row.txt
+
+* master line around the dark frame request, the middle of its source ramp
+let request = frame_dark*tref + 50p
+echo "request $&request" >> row.txt
+let from = request - 12*tref
+let to = request + tref
+let first = floor(length(time)*mean(time lt from))
+let last = floor(length(time)*mean(time lt to))
+let line_time = time[$&first,$&last]
+let line_input = v(xcontrol.xdll.line_in)[$&first,$&last]
+let line_output = v(xcontrol.xdll.xline.t16)[$&first,$&last]
+
+* wrdata writes whole vectors against the plot's scale, so the slices go to a plot of their own
+set simulation = $curplot
+setplot new
+let time = {$simulation}.line_time
+let line_in = {$simulation}.line_input
+let line_out = {$simulation}.line_output
+setscale time
+wrdata line.txt line_in line_out
+setplot $simulation
 rusage time
 .endc
 .end

@@ -6,11 +6,13 @@ from pathlib import Path
 import numpy as np
 
 from measure import capture, power
+from measure.dll import launch_error
 from measure.linefit import line_error
 from measure.post import analysis_seconds, run
 from measure.table import read_table
 
 PIXELS = 16
+TAPS_PER_PERIOD = 16
 SHOTS = 16
 WINDOW_TAPS = 4
 FULL_SIGNAL_V = 0.4
@@ -33,7 +35,7 @@ def read_record(path):
     record = {"start": {}, "stop": {}, "vrn": {}, "acc": {}, "col": {}}
     shapes = {
         "tref": 1, "vdd": 1, "trigger": 1, "start": 2, "stop": 2, "vrn": 4, "acc": 3,
-        "col": 3, "status": 4, "supply": 4, "vctrl": 1,
+        "col": 3, "status": 4, "supply": 4, "vctrl": 1, "request": 1,
     }
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
@@ -63,7 +65,7 @@ def read_record(path):
         raise RecordError(f"{path}: missing {', '.join(missing)}")
     expected = {
         "start": set(range(PIXELS)),
-        "stop": set(range(PIXELS - WINDOW_TAPS, PIXELS)),
+        "stop": set(range(PIXELS)),
         "col": set(range(PIXELS)),
         "acc": set(range(PIXELS)),
         "vrn": {(pixel, shot) for pixel in range(PIXELS) for shot in range(SHOTS + 1)},
@@ -85,6 +87,25 @@ def tap_times_ns(record):
     if np.any(taps <= 0):
         raise RecordError("a pixel switch edge was not found after the trigger")
     return taps
+
+
+def window_error_taps(record, window_taps=WINDOW_TAPS):
+    """Worst distance of a pixel's Stop edge from its Start edge against the pin setting, in taps."""
+    trigger = record["trigger"]
+    tap = record["tref"] / TAPS_PER_PERIOD
+    errors = []
+    for pixel in range(PIXELS):
+        start, stop = record["start"][pixel], record["stop"][pixel]
+        if min(start, stop) <= trigger:
+            raise RecordError(f"a switch edge of pixel {pixel} was not found after the trigger")
+        errors.append(abs((stop - start) / tap - window_taps))
+    return max(errors)
+
+
+def line_error_ps(record, line):
+    """Master line error at the dark frame request, mean of the 8 cycles before it, in ps."""
+    error = launch_error(line["time"], line["line_in"], line["line_out"], record["vdd"] / 2, record["request"])
+    return 1e12 * abs(error)
 
 
 def figures(record, supplies):
@@ -128,6 +149,7 @@ def figures(record, supplies):
         "peak_pixel": peak_pixel,
         "peak_ns": peak,
         "vctrl_v": record["vctrl"],
+        "window_error_taps": window_error_taps(record),
     }
     for tap, time in enumerate(tap_times_ns(record), start=1):
         result[f"tap{tap}_ps"] = 1e3 * time
@@ -141,7 +163,9 @@ def figures(record, supplies):
 def main():
     def compute(folder):
         supplies = read_table(folder / "supply.txt", ["time", "i(vsupply)", "i(vacc_rail)", "i(vrpd_rail)"])
-        result = figures(read_record(folder / "row.txt"), supplies)
+        record = read_record(folder / "row.txt")
+        result = figures(record, supplies)
+        result["line_error_ps"] = line_error_ps(record, read_table(folder / "line.txt", ["time", "line_in", "line_out"]))
         result["analysis_s"] = analysis_seconds(folder / "run.log")
         return result
 

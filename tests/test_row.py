@@ -6,9 +6,10 @@ from measure import row
 TREF = 4e-9
 TAP_NS = 0.25
 CENTRE_NS = row.TIME_OFFSET_NS + 10.5 * TAP_NS
+REQUEST = 0.4e-6
 
 
-def write_record(path, peak_ns=3.0, fwhm=2.13, step=0.025, bow=0.0, missed=0.0, skip=None, garble=None):
+def write_record(path, peak_ns=3.0, fwhm=2.13, step=0.025, bow=0.0, missed=0.0, skip=None, garble=None, stops=None):
     times = row.TIME_OFFSET_NS + (np.arange(16) + 1 + 2) * TAP_NS
     sigma = fwhm / 2.3548
     weight = np.exp(-0.5 * ((times - peak_ns) / sigma) ** 2)
@@ -16,8 +17,9 @@ def write_record(path, peak_ns=3.0, fwhm=2.13, step=0.025, bow=0.0, missed=0.0, 
     lines = [f"tref {TREF}", "vdd 1.8", f"trigger {trigger}"]
     for pixel in range(16):
         lines.append(f"start {pixel} {trigger + (pixel + 1) * TAP_NS * 1e-9 + 0.3e-9}")
-    for pixel in range(12, 16):
-        lines.append(f"stop {pixel} {trigger + (pixel + 5) * TAP_NS * 1e-9 + 0.3e-9}")
+    for pixel in range(16):
+        taps = pixel + 5 + (stops or {}).get(pixel, 0)
+        lines.append(f"stop {pixel} {trigger + taps * TAP_NS * 1e-9 + 0.3e-9}")
     for pixel in range(16):
         for shot in range(17):
             dark = 1.8 - 0.005 * shot
@@ -32,6 +34,7 @@ def write_record(path, peak_ns=3.0, fwhm=2.13, step=0.025, bow=0.0, missed=0.0, 
     lines.append(f"status 1.8 1.8 0 {missed}")
     lines.append(f"supply {trigger} {trigger + 320e-9} 1.2 0.4")
     lines.append("vctrl 1.1")
+    lines.append(f"request {REQUEST}")
     if skip:
         lines = [line for line in lines if not line.startswith(skip)]
     if garble:
@@ -109,3 +112,100 @@ def test_missing_and_garbled_records_fail(tmp_path):
         row.read_record(write_record(tmp_path / "b.txt", garble="start 2 banana"))
     with pytest.raises(row.RecordError):
         row.read_record(write_record(tmp_path / "c.txt", garble="vrn 1 2 3"))
+
+
+def test_window_error_of_a_true_row(tmp_path):
+    result = row.figures(row.read_record(write_record(tmp_path / "row.txt")), supplies())
+    assert result["window_error_taps"] == pytest.approx(0, abs=1e-6)
+    nudged = row.figures(row.read_record(write_record(tmp_path / "row.txt", stops={3: 0.1})), supplies())
+    assert nudged["window_error_taps"] == pytest.approx(0.1, abs=1e-6)
+
+
+def test_window_error_of_a_swapped_stop(tmp_path):
+    # pixel 5 with its last two stop inputs swapped closes after 3 taps
+    result = row.figures(row.read_record(write_record(tmp_path / "row.txt", stops={5: -1})), supplies())
+    assert result["window_error_taps"] == pytest.approx(1, abs=1e-6)
+    assert result["fwhm_ns"] == pytest.approx(2.13, rel=0.08)
+
+
+def test_window_error_takes_the_worst_pixel_in_either_order(tmp_path):
+    first = row.figures(row.read_record(write_record(tmp_path / "a.txt", stops={5: -1, 11: 0.5})), supplies())
+    second = row.figures(row.read_record(write_record(tmp_path / "b.txt", stops={5: 0.5, 11: -1})), supplies())
+    assert first["window_error_taps"] == pytest.approx(1, abs=1e-6)
+    assert second["window_error_taps"] == pytest.approx(1, abs=1e-6)
+
+
+def test_window_error_of_stop_before_start(tmp_path):
+    result = row.figures(row.read_record(write_record(tmp_path / "row.txt", stops={2: -8})), supplies())
+    assert result["window_error_taps"] == pytest.approx(8, abs=1e-6)
+
+
+def test_missing_or_unmeasured_pixel_fails_the_window(tmp_path):
+    with pytest.raises(row.RecordError, match="stop is incomplete"):
+        row.read_record(write_record(tmp_path / "a.txt", skip="stop 7 "))
+    with pytest.raises(row.RecordError, match="start is incomplete"):
+        row.read_record(write_record(tmp_path / "b.txt", skip="start 0 "))
+    record = row.read_record(write_record(tmp_path / "c.txt"))
+    record["stop"][4] = -1.0
+    with pytest.raises(row.RecordError, match="pixel 4"):
+        row.window_error_taps(record)
+
+
+def write_line(path, error, cycles=20, garble=False):
+    time = np.arange(REQUEST - cycles * TREF, REQUEST + TREF, 5e-12)
+    starts = REQUEST - TREF * (cycles - 0.3 - np.arange(cycles + 1))
+
+    def square(edges):
+        level = np.zeros_like(time)
+        for edge in edges:
+            level += 1.8 * (np.clip((time - edge) / 50e-12 + 0.5, 0, 1) - np.clip((time - edge - TREF / 2) / 50e-12 + 0.5, 0, 1))
+        return level
+
+    rows = ["time line_in line_out"]
+    rows += [f"{t:.9e} {a:.6e} {b:.6e}" for t, a, b in zip(time, square(starts), square(starts + TREF + error))]
+    if garble:
+        rows[40] = "1e-9 0.9"
+    path.write_text("\n".join(rows) + "\n")
+
+
+def run_folder(tmp_path, error):
+    write_record(tmp_path / "row.txt")
+    write_line(tmp_path / "line.txt", error)
+    table = supplies()
+    rows = ["time i(vsupply) i(vacc_rail) i(vrpd_rail)"]
+    rows += [" ".join(f"{table[name][index]:.9e}" for name in table) for index in range(len(table["time"]))]
+    (tmp_path / "supply.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1234.5\n")
+    return tmp_path
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("error", [-25e-12, 12e-12])
+def test_post_prints_the_line_error_at_the_request(tmp_path, monkeypatch, capsys, error):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, error)))
+    assert row.main() == 0
+    figures = printed(capsys)
+    assert float(figures["line_error_ps"]) == pytest.approx(abs(error) * 1e12, abs=0.5)
+    assert float(figures["window_error_taps"]) == pytest.approx(0, abs=1e-6)
+    assert float(figures["analysis_s"]) == pytest.approx(1234.5)
+
+
+def test_post_fails_on_a_line_off_lock(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, 45e-12)))
+    assert row.main() == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_post_fails_without_a_good_line_table(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path, 0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    write_line(folder / "line.txt", 0, garble=True)
+    assert row.main() == 1
+    (folder / "line.txt").unlink()
+    assert row.main() == 1
+    write_line(folder / "line.txt", 0, cycles=5)
+    assert row.main() == 1
+    assert capsys.readouterr().out == ""
