@@ -7,9 +7,10 @@ whole row at one corner: lock, a dark and a light frame of 16 shots, readout
 * the corner's settle_cycles replaces this default, which is the slowest lock of the dll bench
 * (68 cycles from enable at ss_hot and 4 ns with a 50 ps ceiling) plus 20
 .param settle_cycles=88
-* the enable and the dark frame request cross vdd/2 exactly settle_cycles periods apart, the
-* enable crossing being where the dll bench starts its lock count, and the sequencer takes the
-* request on the next reference edge; the light frame follows once the dark frame has been read out
+* the dark frame request crosses vdd/2 at its source exactly settle_cycles periods after the
+* enable does, and the dll bench counts lock from the enable's crossing. The sequencer takes the
+* request on the next reference edge, and the first shot's trigger comes 2.5 periods and 1 ns
+* after the request. The light frame follows once the dark frame has been read out.
 .param frame_dark={5 + settle_cycles} frame_light={frame_dark + 105}
 .param light0={(frame_light + 2.5)*tref} sigma={2n/2.3548}
 
