@@ -3,7 +3,7 @@ whole row at one corner: lock, a dark and a light frame of 16 shots, readout
 .param tref=4n
 * photo_peak gives full signal, a 400 mV drop of the peak pixel after 16 shots, at tt on the
 * extracted row
-.param vacc_level=1.2 vrpd_level=0.4 ibias_level=7.5u photo_peak=6.66u
+.param vacc_level=1.2 vrpd_level=0.4 ibias_level=7.5u photo_peak=6.70u
 * the corner's settle_cycles replaces this default, which is the slowest lock of the dll bench
 * (68 cycles from enable at ss_hot and 4 ns with a 50 ps ceiling) plus 20
 .param settle_cycles=88
