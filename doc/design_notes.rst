@@ -432,6 +432,33 @@ Where CI's time goes
    loads account for about a tenth. At about 35000 CPU seconds eight cores need at least 73 minutes,
    so 45 minutes is out of reach of these benches as they stand.
 
+Benches
+-------
+
+Full-signal pulse
+   The row bench's pulse of 7.3 uA peak gave 438.2 mV at tt on the extracted row, where full signal
+   is a 400 mV drop after 16 shots, so main_corners sat 1.1% under its ceiling at ff_cold. Scaled
+   to 6.66 uA it gave 397.2 mV, because the signal falls slightly faster than the amplitude (a line
+   through the two points has an offset of about -29 mV). The pulse is 6.70 uA, which gives 399.8
+   mV at tt (make typ PEX=1), with the same shape and timing. The trigger bench uses the same
+   pulse. The transfer bench keeps its own square in-window current, calibrated to 25 mV a shot.
+
+Writing a slice of a waveform
+   wrdata with wr_singlescale refused sliced vectors ("have different lengths") and wrote nothing,
+   because it writes every vector against the plot's whole scale. The row bench copies the 13
+   cycles of the master line around the frame request into a plot of its own, sets its scale and
+   writes from there.
+
+Settle time from the corner
+   signoff writes each corner's parameters before and after the deck, so a deck's own .param
+   default sits between the two and the corner's settle_cycles wins, and the .param and .csparam
+   values that depend on it follow (checked in a short deck with ngspice 45).
+
+Window shortening
+   Each pixel's Stop edge comes 15 to 45 ps early against its Start edge, so the window is short of
+   the pin setting by 0.096 tap at tt, 0.084 at ss_cold and 0.176 at ff_cold (row bench, extracted
+   row), against the 0.25 tap of the window row. A slipped Stop input leaves a whole tap.
+
 Sequencer
 ---------
 
