@@ -2,25 +2,30 @@ taps of the mirror line at the pixel switch gates
 .include $ROOT/spice/master_line.sp
 .include $ROOT/spice/mirror_line.sp
 .include $ROOT/spice/dll.sp
+.include $ROOT/spice/streak_row.sp
 .param tref_ns=4
 .param tref={tref_ns*1n}
-* the launch comes 20 cycles after the slowest lock of the dll bench (68 cycles from enable at
-* ss_hot and 4 ns with a 50 ps ceiling, 64 at 25 ps), as the row bench's dark frame does; the
-* enable rises 4.3 cycles in
-.param lock_cycles=92
-.param shot={(lock_cycles+1)*tref+200p}
+.param ibias_level=7.5u vacc_level=1.2
+* every locked corner sets its own settle_cycles after the deck, this is the wait for a run by hand
+.param settle_cycles=92
+* the enable crosses vdd/2 at enable_at, where the dll bench starts its lock count, and the trigger
+* crosses vdd/2 exactly settle_cycles periods later, so the mirror line is launched 30 cycles after
+* the corner's slowest lock at 4 ns, one launch delay after the trigger
+.param enable_at={4.3*tref+100p}
+.param launch_time={enable_at+settle_cycles*tref}
+.param shot={launch_time-1n}
 
 * supply and stimuli
 Vdd vdd 0 {vdd}
 Vref ref_source 0 pulse(0 {vdd} {tref} 100p 100p {tref/2-100p} {tref})
 Rref ref_source ref_clk 200
-Ven enable_source 0 pwl(0 0 {4.3*tref} 0 {4.3*tref+200p} {vdd})
+Ven enable_source 0 pwl(0 0 {enable_at-100p} 0 {enable_at+100p} {vdd})
 Ren enable_source dll_en 1k
 Varm arm_source 0 pwl(0 0 {shot} 0 {shot+100p} {vdd} {shot+3*tref} {vdd} {shot+3*tref+100p} 0)
 Rarm arm_source arm 1k
 Vwindow window_source 0 pwl(0 0 {shot} 0 {shot+100p} {vdd} {shot+tref} {vdd} {shot+tref+100p} 0)
 Rwindow window_source window 1k
-Vtrig trig_source 0 pwl(0 0 {shot+1n} 0 {shot+1n+100p} {vdd})
+Vtrig trig_source 0 pwl(0 0 {launch_time-50p} 0 {launch_time+50p} {vdd})
 Rtrig trig_source trig 200
 
 * window length of four taps
@@ -28,27 +33,19 @@ Rwin0 vdd win0 1k
 Rwin1 vdd win1 1k
 Vreset vrpd 0 0.3
 
-* timing path
-XDECODE win0 win1 select1 select2 select3 select4 vdd 0 window_decode
-XDLL ref_clk dll_en vctrl vdd 0 dll
-XLAUNCH trig window arm go vdd 0 launch
-XMIRROR go tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 vctrl vdd 0 mirror_line
-XWINDOW0 tap1 tap2 tap3 tap4 tap5 select1 select2 select3 select4 start0 stop0 vctrl vdd 0 window_select
-XWINDOW1 tap2 tap3 tap4 tap5 tap6 select1 select2 select3 select4 start1 stop1 vctrl vdd 0 window_select
-XWINDOW2 tap3 tap4 tap5 tap6 tap7 select1 select2 select3 select4 start2 stop2 vctrl vdd 0 window_select
-XWINDOW3 tap4 tap5 tap6 tap7 tap8 select1 select2 select3 select4 start3 stop3 vctrl vdd 0 window_select
-XWINDOW4 tap5 tap6 tap7 tap8 tap9 select1 select2 select3 select4 start4 stop4 vctrl vdd 0 window_select
-XWINDOW5 tap6 tap7 tap8 tap9 tap10 select1 select2 select3 select4 start5 stop5 vctrl vdd 0 window_select
-XWINDOW6 tap7 tap8 tap9 tap10 tap11 select1 select2 select3 select4 start6 stop6 vctrl vdd 0 window_select
-XWINDOW7 tap8 tap9 tap10 tap11 tap12 select1 select2 select3 select4 start7 stop7 vctrl vdd 0 window_select
-XWINDOW8 tap9 tap10 tap11 tap12 tap13 select1 select2 select3 select4 start8 stop8 vctrl vdd 0 window_select
-XWINDOW9 tap10 tap11 tap12 tap13 tap14 select1 select2 select3 select4 start9 stop9 vctrl vdd 0 window_select
-XWINDOW10 tap11 tap12 tap13 tap14 tap15 select1 select2 select3 select4 start10 stop10 vctrl vdd 0 window_select
-XWINDOW11 tap12 tap13 tap14 tap15 tap16 select1 select2 select3 select4 start11 stop11 vctrl vdd 0 window_select
-XWINDOW12 tap13 tap14 tap15 tap16 tap17 select1 select2 select3 select4 start12 stop12 vctrl vdd 0 window_select
-XWINDOW13 tap14 tap15 tap16 tap17 tap18 select1 select2 select3 select4 start13 stop13 vctrl vdd 0 window_select
-XWINDOW14 tap15 tap16 tap17 tap18 tap19 select1 select2 select3 select4 start14 stop14 vctrl vdd 0 window_select
-XWINDOW15 tap16 tap17 tap18 tap19 tap20 select1 select2 select3 select4 start15 stop15 vctrl vdd 0 window_select
+* row driver inputs idle, bias and acc rail
+Racc 0 acc 1k
+Rrn_rst 0 rn_rst 1k
+Rsel 0 sel 1k
+Ibias vdd ibias {ibias_level}
+Vacc_rail vacc_source 0 {vacc_level}
+Racc_rail vacc_source vacc 10
+
+* timing, window and row drivers
+xcontrol ref_clk dll_en trig win0 win1 ibias vacc arm window acc rn_rst sel fired
++ start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15
++ stop0 stop1 stop2 stop3 stop4 stop5 stop6 stop7 stop8 stop9 stop10 stop11 stop12 stop13 stop14 stop15
++ acc_g rst_b sel_g vbn vdd 0 streak_control
 
 * pixel switch gates
 XSTART0 vrpd start0 pd0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
@@ -116,10 +113,27 @@ XSTOP15 pd15 stop15 in15 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 Cpd15 pd15 0 15f
 Cin15 in15 0 20f
 
+* row lines, the gates of 18 pixels (16 and two dummies) and 16 column sinks, wires as estimated
+* for the pixel_row schematic
+XACCLOAD 0 acc_g 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.35 ad=13.05 as=13.05 pd=90.58 ps=90.58 ; 18 acc gates of W 2.5 in one device
+XRSTLOAD vdd rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=15.12 l=0.35 ad=4.38 as=4.38 pd=30.82 ps=30.82 ; 18 reset gates of W 0.84 in one device
+XSELLOAD 0 sel_g 0 0 sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 ad=83.52 as=83.52 pd=576.58 ps=576.58 ; 18 select gates of W 16 in one device
+XSINKSWITCH 0 sel_g 0 0 sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 16 sink switch gates of W 4 in one device
+XCLAMP_P vdd sel_g vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.74 ps=27.74 ; 16 clamp inverter gates of W 0.84 in one device
+XCLAMP_N 0 sel_g 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.3 ps=14.3 ; 16 clamp inverter gates of W 0.42 in one device
+XSINKLOAD 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 16 sink gates of W 4 in one device
+XFIRED_P vdd fired vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; sequencer input, a minimum inverter
+XFIRED_N 0 fired 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; sequencer input, a minimum inverter
+Cwire_acc_g acc_g 0 40f
+Cwire_rst_b rst_b 0 40f
+Cwire_sel_g sel_g 0 40f
+Cwire_vbn vbn 0 40f
+
 * the 50 ps step ceiling keeps the interpolated edge times within a few ps
-.tran 50p {shot+5*tref} {shot-2*tref}
+* output starts 11 cycles before the launch, so that 8 whole master line cycles precede it
+.tran 50p {launch_time+4*tref} {launch_time-11*tref}
 .options klu
-.save v(vdd) v(ref_clk) v(trig) v(go) v(start0) v(start1) v(start2) v(start3) v(start4) v(start5) v(start6) v(start7) v(start8) v(start9) v(start10) v(start11) v(start12) v(start13) v(start14) v(start15) v(stop0) v(stop1) v(stop2) v(stop3) v(stop4) v(stop5) v(stop6) v(stop7) v(stop8) v(stop9) v(stop10) v(stop11) v(stop12) v(stop13) v(stop14) v(stop15)
+.save v(vdd) v(ref_clk) v(trig) v(xcontrol.go) v(xcontrol.xdll.line_in) v(xcontrol.xdll.xline.t16) v(start0) v(start1) v(start2) v(start3) v(start4) v(start5) v(start6) v(start7) v(start8) v(start9) v(start10) v(start11) v(start12) v(start13) v(start14) v(start15) v(stop0) v(stop1) v(stop2) v(stop3) v(stop4) v(stop5) v(stop6) v(stop7) v(stop8) v(stop9) v(stop10) v(stop11) v(stop12) v(stop13) v(stop14) v(stop15)
 
 .control
 set num_threads=1
@@ -127,6 +141,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata taps.dat v(vdd) v(ref_clk) v(trig) v(go) v(start0) v(start1) v(start2) v(start3) v(start4) v(start5) v(start6) v(start7) v(start8) v(start9) v(start10) v(start11) v(start12) v(start13) v(start14) v(start15) v(stop0) v(stop1) v(stop2) v(stop3) v(stop4) v(stop5) v(stop6) v(stop7) v(stop8) v(stop9) v(stop10) v(stop11) v(stop12) v(stop13) v(stop14) v(stop15)
+wrdata taps.dat v(vdd) v(ref_clk) v(trig) v(xcontrol.go) v(xcontrol.xdll.line_in) v(xcontrol.xdll.xline.t16) v(start0) v(start1) v(start2) v(start3) v(start4) v(start5) v(start6) v(start7) v(start8) v(start9) v(start10) v(start11) v(start12) v(start13) v(start14) v(start15) v(stop0) v(stop1) v(stop2) v(stop3) v(stop4) v(stop5) v(stop6) v(stop7) v(stop8) v(stop9) v(stop10) v(stop11) v(stop12) v(stop13) v(stop14) v(stop15)
+rusage time
 .endc
 .end

@@ -2,16 +2,21 @@ normal, early and late triggers in one frame, on the locked line with the last f
 .include $ROOT/spice/master_line.sp
 .include $ROOT/spice/mirror_line.sp
 .include $ROOT/spice/dll.sp
+.include $ROOT/spice/streak_row.sp
 .include $ROOT/spice/sequencer_cosim.sp
-* pixels from their schematic, because the drawn row is judged whole in the row and transfer benches
+* pixels and sinks from their schematic, wired as in pixel_row, because the drawn row is judged whole
+* in the row and transfer benches
 .include $ROOT/spice/pixel.sp
+.include $ROOT/spice/column_sink.sp
 .param tref_ns=4
 .param tref={tref_ns*1n}
-.param vacc_level=1.2 vrpd_level=0.4 photo_peak=7.3u sigma={2n/2.3548}
-* the frame is requested 20 cycles after the slowest lock of the dll bench (68 cycles from enable
-* at ss_hot and 4 ns with a 50 ps ceiling, 64 at 25 ps), as in the row bench; the enable rises 5
-* cycles in
-.param frame_cycle=93
+.param vacc_level=1.2 vrpd_level=0.4 ibias_level=7.5u photo_peak=7.3u sigma={2n/2.3548}
+* every locked corner sets its own settle_cycles after the deck, this is the wait for a run by hand
+.param settle_cycles=92
+* the enable and the frame request both cross vdd/2 50 ps after a whole number of periods, so the
+* frame is requested exactly settle_cycles periods after the enable, the origin from which the dll
+* bench counts its lock, which is 30 cycles after the corner's slowest lock at 4 ns
+.param frame_cycle={settle_cycles + 5}
 * shot k opens its window on reference edge frame_cycle + 2 + 5k, at (n + 0.5) tref
 .param shot0={(frame_cycle + 2.5)*tref} shot1={shot0 + 5*tref} shot2={shot1 + 5*tref}
 * normal trigger 1 ns into shot cycle 0, early trigger 1 ns before the window and held into it,
@@ -20,12 +25,13 @@ normal, early and late triggers in one frame, on the locked line with the last f
 * light peaks on the windows of the last four pixels, the same time after each trigger
 .param light_delay={0.35n + 18.6*tref/16}
 
-* supplies and rails
+* supplies, rails and bias
 vsupply vdd 0 {vdd}
 vacc_rail vacc_src 0 {vacc_level}
 racc_rail vacc_src vacc 10
 vrpd_rail vrpd_src 0 {vrpd_level}
 rrpd_rail vrpd_src vrpd 10
+ibias vdd ibias {ibias_level}
 
 * reference, enable and triggers
 vref ref_src 0 pulse(0 {vdd} {0.5*tref - 50p} 100p 100p {0.5*tref - 100p} {tref})
@@ -50,119 +56,152 @@ vlow low 0 0
 xsequencer ref_clk rst_n frame fired high high low low low low high low high low low low low low
 + arm window acc rn_rst sel busy ready missed vdd 0 sequencer_cosim
 
-* timing path
-xdecode win0 win1 select1 select2 select3 select4 vdd 0 window_decode
-xdll ref_clk dll_en vctrl vdd 0 dll
-xlaunch trig window arm go vdd 0 launch
-xmirror go tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 vctrl vdd 0 mirror_line
-xwindow0 tap1 tap2 tap3 tap4 tap5 select1 select2 select3 select4 start0 stop0 vctrl vdd 0 window_select
-xwindow1 tap2 tap3 tap4 tap5 tap6 select1 select2 select3 select4 start1 stop1 vctrl vdd 0 window_select
-xwindow2 tap3 tap4 tap5 tap6 tap7 select1 select2 select3 select4 start2 stop2 vctrl vdd 0 window_select
-xwindow3 tap4 tap5 tap6 tap7 tap8 select1 select2 select3 select4 start3 stop3 vctrl vdd 0 window_select
-xwindow4 tap5 tap6 tap7 tap8 tap9 select1 select2 select3 select4 start4 stop4 vctrl vdd 0 window_select
-xwindow5 tap6 tap7 tap8 tap9 tap10 select1 select2 select3 select4 start5 stop5 vctrl vdd 0 window_select
-xwindow6 tap7 tap8 tap9 tap10 tap11 select1 select2 select3 select4 start6 stop6 vctrl vdd 0 window_select
-xwindow7 tap8 tap9 tap10 tap11 tap12 select1 select2 select3 select4 start7 stop7 vctrl vdd 0 window_select
-xwindow8 tap9 tap10 tap11 tap12 tap13 select1 select2 select3 select4 start8 stop8 vctrl vdd 0 window_select
-xwindow9 tap10 tap11 tap12 tap13 tap14 select1 select2 select3 select4 start9 stop9 vctrl vdd 0 window_select
-xwindow10 tap11 tap12 tap13 tap14 tap15 select1 select2 select3 select4 start10 stop10 vctrl vdd 0 window_select
-xwindow11 tap12 tap13 tap14 tap15 tap16 select1 select2 select3 select4 start11 stop11 vctrl vdd 0 window_select
-xwindow12 tap13 tap14 tap15 tap16 tap17 select1 select2 select3 select4 start12 stop12 vctrl vdd 0 window_select
-xwindow13 tap14 tap15 tap16 tap17 tap18 select1 select2 select3 select4 start13 stop13 vctrl vdd 0 window_select
-xwindow14 tap15 tap16 tap17 tap18 tap19 select1 select2 select3 select4 start14 stop14 vctrl vdd 0 window_select
-xwindow15 tap16 tap17 tap18 tap19 tap20 select1 select2 select3 select4 start15 stop15 vctrl vdd 0 window_select
-xdriver acc rn_rst sel tap20 acc_g rst_b sel_g fired vctrl vacc vdd 0 row_driver
+* timing, window and row drivers
+xcontrol ref_clk dll_en trig win0 win1 ibias vacc arm window acc rn_rst sel fired
++ start0 start1 start2 start3 start4 start5 start6 start7 start8 start9 start10 start11 start12 start13 start14 start15
++ stop0 stop1 stop2 stop3 stop4 stop5 stop6 stop7 stop8 stop9 stop10 stop11 stop12 stop13 stop14 stop15
++ acc_g rst_b sel_g vbn vdd 0 streak_control
 
-* the last four pixels with their photodiodes
+* row as pixel_row holds it, two dummies with their switches off and columns open
+xdummy_left 0 0 0 acc_g rst_b sel_g dummy_col_left vrpd vdd 0 pixel
+xdummy_right 0 0 0 acc_g rst_b sel_g dummy_col_right vrpd vdd 0 pixel
+xpixel0 pd0 start0 stop0 acc_g rst_b sel_g col0 vrpd vdd 0 pixel
+xpixel1 pd1 start1 stop1 acc_g rst_b sel_g col1 vrpd vdd 0 pixel
+xpixel2 pd2 start2 stop2 acc_g rst_b sel_g col2 vrpd vdd 0 pixel
+xpixel3 pd3 start3 stop3 acc_g rst_b sel_g col3 vrpd vdd 0 pixel
+xpixel4 pd4 start4 stop4 acc_g rst_b sel_g col4 vrpd vdd 0 pixel
+xpixel5 pd5 start5 stop5 acc_g rst_b sel_g col5 vrpd vdd 0 pixel
+xpixel6 pd6 start6 stop6 acc_g rst_b sel_g col6 vrpd vdd 0 pixel
+xpixel7 pd7 start7 stop7 acc_g rst_b sel_g col7 vrpd vdd 0 pixel
+xpixel8 pd8 start8 stop8 acc_g rst_b sel_g col8 vrpd vdd 0 pixel
+xpixel9 pd9 start9 stop9 acc_g rst_b sel_g col9 vrpd vdd 0 pixel
+xpixel10 pd10 start10 stop10 acc_g rst_b sel_g col10 vrpd vdd 0 pixel
+xpixel11 pd11 start11 stop11 acc_g rst_b sel_g col11 vrpd vdd 0 pixel
 xpixel12 pd12 start12 stop12 acc_g rst_b sel_g col12 vrpd vdd 0 pixel
 xpixel13 pd13 start13 stop13 acc_g rst_b sel_g col13 vrpd vdd 0 pixel
 xpixel14 pd14 start14 stop14 acc_g rst_b sel_g col14 vrpd vdd 0 pixel
 xpixel15 pd15 start15 stop15 acc_g rst_b sel_g col15 vrpd vdd 0 pixel
+xsink0 col0 sel_g vbn vdd 0 column_sink
+xsink1 col1 sel_g vbn vdd 0 column_sink
+xsink2 col2 sel_g vbn vdd 0 column_sink
+xsink3 col3 sel_g vbn vdd 0 column_sink
+xsink4 col4 sel_g vbn vdd 0 column_sink
+xsink5 col5 sel_g vbn vdd 0 column_sink
+xsink6 col6 sel_g vbn vdd 0 column_sink
+xsink7 col7 sel_g vbn vdd 0 column_sink
+xsink8 col8 sel_g vbn vdd 0 column_sink
+xsink9 col9 sel_g vbn vdd 0 column_sink
+xsink10 col10 sel_g vbn vdd 0 column_sink
+xsink11 col11 sel_g vbn vdd 0 column_sink
+xsink12 col12 sel_g vbn vdd 0 column_sink
+xsink13 col13 sel_g vbn vdd 0 column_sink
+xsink14 col14 sel_g vbn vdd 0 column_sink
+xsink15 col15 sel_g vbn vdd 0 column_sink
+
+* photodiodes, light on the last four
+xphoto0 0 pd0 sky130_fd_pr__photodiode area=25 perim=20
+xphoto1 0 pd1 sky130_fd_pr__photodiode area=25 perim=20
+xphoto2 0 pd2 sky130_fd_pr__photodiode area=25 perim=20
+xphoto3 0 pd3 sky130_fd_pr__photodiode area=25 perim=20
+xphoto4 0 pd4 sky130_fd_pr__photodiode area=25 perim=20
+xphoto5 0 pd5 sky130_fd_pr__photodiode area=25 perim=20
+xphoto6 0 pd6 sky130_fd_pr__photodiode area=25 perim=20
+xphoto7 0 pd7 sky130_fd_pr__photodiode area=25 perim=20
+xphoto8 0 pd8 sky130_fd_pr__photodiode area=25 perim=20
+xphoto9 0 pd9 sky130_fd_pr__photodiode area=25 perim=20
+xphoto10 0 pd10 sky130_fd_pr__photodiode area=25 perim=20
+xphoto11 0 pd11 sky130_fd_pr__photodiode area=25 perim=20
 xphoto12 0 pd12 sky130_fd_pr__photodiode area=25 perim=20
 xphoto13 0 pd13 sky130_fd_pr__photodiode area=25 perim=20
 xphoto14 0 pd14 sky130_fd_pr__photodiode area=25 perim=20
 xphoto15 0 pd15 sky130_fd_pr__photodiode area=25 perim=20
-cload12 col12 0 0.5p
-cload13 col13 0 0.5p
-cload14 col14 0 0.5p
-cload15 col15 0 0.5p
 bphoto12 pd12 0 i={photo_peak*(exp(-0.5*pow((time - trig0 - light_delay)/sigma, 2)) + exp(-0.5*pow((time - trig1 - light_delay)/sigma, 2)) + exp(-0.5*pow((time - trig2 - light_delay)/sigma, 2)))}
 bphoto13 pd13 0 i={photo_peak*(exp(-0.5*pow((time - trig0 - light_delay)/sigma, 2)) + exp(-0.5*pow((time - trig1 - light_delay)/sigma, 2)) + exp(-0.5*pow((time - trig2 - light_delay)/sigma, 2)))}
 bphoto14 pd14 0 i={photo_peak*(exp(-0.5*pow((time - trig0 - light_delay)/sigma, 2)) + exp(-0.5*pow((time - trig1 - light_delay)/sigma, 2)) + exp(-0.5*pow((time - trig2 - light_delay)/sigma, 2)))}
 bphoto15 pd15 0 i={photo_peak*(exp(-0.5*pow((time - trig0 - light_delay)/sigma, 2)) + exp(-0.5*pow((time - trig1 - light_delay)/sigma, 2)) + exp(-0.5*pow((time - trig2 - light_delay)/sigma, 2)))}
 
-* switch gates of the first twelve pixels
-XSTART0 vrpd start0 pd0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP0 pd0 stop0 in0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART1 vrpd start1 pd1 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP1 pd1 stop1 in1 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART2 vrpd start2 pd2 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP2 pd2 stop2 in2 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART3 vrpd start3 pd3 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP3 pd3 stop3 in3 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART4 vrpd start4 pd4 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP4 pd4 stop4 in4 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART5 vrpd start5 pd5 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP5 pd5 stop5 in5 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART6 vrpd start6 pd6 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP6 pd6 stop6 in6 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART7 vrpd start7 pd7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP7 pd7 stop7 in7 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART8 vrpd start8 pd8 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP8 pd8 stop8 in8 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART9 vrpd start9 pd9 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP9 pd9 stop9 in9 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART10 vrpd start10 pd10 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP10 pd10 stop10 in10 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-XSTART11 vrpd start11 pd11 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel start switch
-XSTOP11 pd11 stop11 in11 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pixel stop switch
-cpd0 pd0 0 15f
-cin0 in0 0 20f
-cpd1 pd1 0 15f
-cin1 in1 0 20f
-cpd2 pd2 0 15f
-cin2 in2 0 20f
-cpd3 pd3 0 15f
-cin3 in3 0 20f
-cpd4 pd4 0 15f
-cin4 in4 0 20f
-cpd5 pd5 0 15f
-cin5 in5 0 20f
-cpd6 pd6 0 15f
-cin6 in6 0 20f
-cpd7 pd7 0 15f
-cin7 in7 0 20f
-cpd8 pd8 0 15f
-cin8 in8 0 20f
-cpd9 pd9 0 15f
-cin9 in9 0 20f
-cpd10 pd10 0 15f
-cin10 in10 0 20f
-cpd11 pd11 0 15f
-cin11 in11 0 20f
+* column loads
+cload0 col0 0 0.5p
+cload1 col1 0 0.5p
+cload2 col2 0 0.5p
+cload3 col3 0 0.5p
+cload4 col4 0 0.5p
+cload5 col5 0 0.5p
+cload6 col6 0 0.5p
+cload7 col7 0 0.5p
+cload8 col8 0 0.5p
+cload9 col9 0 0.5p
+cload10 col10 0 0.5p
+cload11 col11 0 0.5p
+cload12 col12 0 0.5p
+cload13 col13 0 0.5p
+cload14 col14 0 0.5p
+cload15 col15 0 0.5p
 
-* row lines, the gates of the twelve pixels left out and the wire estimates of pixel_row
-XACCLOAD 0 acc_g 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; twelve acc gates of W 2.5 in one device
-XRSTLOAD vdd rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 ad=2.92 as=2.92 pd=20.74 ps=20.74 ; twelve reset gates of W 0.84 in one device
+* wire estimates of the pixel_row schematic
 cwire_acc_g acc_g 0 40f
 cwire_rst_b rst_b 0 40f
-csel_g sel_g 0 0.3p
+cwire_sel_g sel_g 0 40f
+cwire_vbn vbn 0 40f
+cwire_vrpd vrpd 0 40f
+cwire_start0 start0 0 2f
+cwire_stop0 stop0 0 2f
+cwire_col0 col0 0 5f
+cwire_start1 start1 0 2f
+cwire_stop1 stop1 0 2f
+cwire_col1 col1 0 5f
+cwire_start2 start2 0 2f
+cwire_stop2 stop2 0 2f
+cwire_col2 col2 0 5f
+cwire_start3 start3 0 2f
+cwire_stop3 stop3 0 2f
+cwire_col3 col3 0 5f
+cwire_start4 start4 0 2f
+cwire_stop4 stop4 0 2f
+cwire_col4 col4 0 5f
+cwire_start5 start5 0 2f
+cwire_stop5 stop5 0 2f
+cwire_col5 col5 0 5f
+cwire_start6 start6 0 2f
+cwire_stop6 stop6 0 2f
+cwire_col6 col6 0 5f
+cwire_start7 start7 0 2f
+cwire_stop7 stop7 0 2f
+cwire_col7 col7 0 5f
+cwire_start8 start8 0 2f
+cwire_stop8 stop8 0 2f
+cwire_col8 col8 0 5f
+cwire_start9 start9 0 2f
+cwire_stop9 stop9 0 2f
+cwire_col9 col9 0 5f
+cwire_start10 start10 0 2f
+cwire_stop10 stop10 0 2f
+cwire_col10 col10 0 5f
+cwire_start11 start11 0 2f
+cwire_stop11 stop11 0 2f
+cwire_col11 col11 0 5f
 cwire_start12 start12 0 2f
 cwire_stop12 stop12 0 2f
+cwire_col12 col12 0 5f
 cwire_start13 start13 0 2f
 cwire_stop13 stop13 0 2f
+cwire_col13 col13 0 5f
 cwire_start14 start14 0 2f
 cwire_stop14 stop14 0 2f
+cwire_col14 col14 0 5f
 cwire_start15 start15 0 2f
 cwire_stop15 stop15 0 2f
+cwire_col15 col15 0 5f
 
-.csparam tstart={shot0 - tref}
+* output from 11 cycles before the frame request, so that 8 whole master line cycles precede it
+.csparam tstart={(frame_cycle - 11)*tref}
 .csparam tstop={shot2 + 4.8*tref}
 
 .options klu
-.save v(vdd) v(ref_clk) v(trig) v(arm) v(window) v(go) v(acc) v(acc_g) v(fired) v(missed) v(vctrl)
-+ v(tap17) v(tap18) v(tap19) v(tap20) v(start12) v(start13) v(start14) v(start15)
-+ v(stop12) v(stop13) v(stop14) v(stop15)
+.save v(vdd) v(ref_clk) v(trig) v(frame) v(arm) v(window) v(xcontrol.go) v(acc) v(acc_g) v(fired) v(missed)
++ v(xcontrol.vctrl) v(xcontrol.xdll.line_in) v(xcontrol.xdll.xline.t16)
++ v(xcontrol.tap17) v(xcontrol.tap18) v(xcontrol.tap19) v(xcontrol.tap20)
++ v(start12) v(start13) v(start14) v(start15) v(stop12) v(stop13) v(stop14) v(stop15)
 + v(xpixel12.in) v(xpixel13.in) v(xpixel14.in) v(xpixel15.in)
 + v(xpixel12.rn) v(xpixel13.rn) v(xpixel14.rn) v(xpixel15.rn)
 
@@ -178,9 +217,11 @@ foreach p 12 13 14 15
   let in{$p} = v(xpixel{$p}.in)
   let rn{$p} = v(xpixel{$p}.rn)
 end
-wrdata trigger.dat v(vdd) v(ref_clk) v(trig) v(arm) v(window) v(go) v(acc) v(acc_g) v(fired) v(missed) v(vctrl)
-+ v(tap17) v(tap18) v(tap19) v(tap20) v(start12) v(start13) v(start14) v(start15)
-+ v(stop12) v(stop13) v(stop14) v(stop15) in12 in13 in14 in15 rn12 rn13 rn14 rn15
+wrdata trigger.dat v(vdd) v(ref_clk) v(trig) v(frame) v(arm) v(window) v(xcontrol.go) v(acc) v(acc_g)
++ v(fired) v(missed) v(xcontrol.vctrl) v(xcontrol.xdll.line_in) v(xcontrol.xdll.xline.t16)
++ v(xcontrol.tap17) v(xcontrol.tap18) v(xcontrol.tap19) v(xcontrol.tap20)
++ v(start12) v(start13) v(start14) v(start15) v(stop12) v(stop13) v(stop14) v(stop15)
++ in12 in13 in14 in15 rn12 rn13 rn14 rn15
 rusage time
 .endc
 .end

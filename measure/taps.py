@@ -9,17 +9,26 @@ and passes through the mean tap number and mean tap time. The offset is the
 line's time at tap 0, counted in taps from the rising edge of go, and the
 launch delay is go against trig. The launch offset t0 is the line's time at
 tap 0 after trig, so pixel i is stamped t0 + (i + 1 + w/2) T/16.
+
+The master line error at the launch (the rising crossing of go) is the mean
+over the 8 cycles before it, from measure.dll.launch_error, and is printed as
+line_error_ps in magnitude. A line more than 40 ps off fails the run.
+analysis_s is the simulator's analysis time from run.log.
 """
 
 import sys
 
 import numpy as np
 
-from measure.dll import crossings
-from measure.post import run
+from measure.dll import crossings, launch_error
+from measure.post import analysis_seconds, run
 from measure.table import read_table
 
 TAPS = 20
+GO = "v(xcontrol.go)"
+LINE_IN = "v(xcontrol.xdll.line_in)"
+LINE_OUT = "v(xcontrol.xdll.xline.t16)"
+COLUMNS = ["time", "v(vdd)", "v(ref_clk)", "v(trig)", GO, LINE_IN, LINE_OUT]
 
 
 class MeasureError(ValueError):
@@ -65,7 +74,7 @@ def figures(table):
     if triggers.size != 1:
         raise MeasureError(f"{triggers.size} trigger edges, expected one")
     trigger = float(triggers[0])
-    launches = crossings(time, table["v(go)"], threshold)
+    launches = crossings(time, table[GO], threshold)
     launches = launches[launches > trigger]
     if launches.size == 0:
         raise MeasureError("go never rose after the trigger")
@@ -76,16 +85,23 @@ def figures(table):
     values = {"dnl_pct": dnl, "inl_taps": inl,
               "offset_taps": (origin - launch) / (period / 16),
               "launch_ps": 1e12 * (launch - trigger),
-              "t0_ns": 1e9 * (origin - trigger)}
+              "t0_ns": 1e9 * (origin - trigger),
+              "line_error_ps": 1e12 * abs(launch_error(time, table[LINE_IN], table[LINE_OUT],
+                                                       threshold, launch))}
     values["offset_whole_taps"] = float(round(values["offset_taps"]))
     for number, value in enumerate(times, start=1):
         values[f"tap{number}_ps"] = 1e12 * (value - trigger)
     return values
 
 
+def measure(folder):
+    values = figures(read_table(folder / "taps.dat", COLUMNS + tap_columns()))
+    values["analysis_s"] = analysis_seconds(folder / "run.log")
+    return values
+
+
 def main():
-    names = ["time", "v(vdd)", "v(ref_clk)", "v(trig)", "v(go)"] + tap_columns()
-    return run("taps", lambda folder: figures(read_table(folder / "taps.dat", names)))
+    return run("taps", measure)
 
 
 if __name__ == "__main__":

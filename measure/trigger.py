@@ -17,14 +17,19 @@ switch that is still on pulls IN up toward vrpd, so the IN hold figure is the
 largest rise of IN from the reset's return until acc rises at the row
 driver's input, before the Acc gate moves. Stop waits from the fall of its
 own Start gate until its selected tap (tap j + 5) rises through vdd/4.
+
+The master line error at the frame request (the rising crossing of frame) is
+the mean over the 8 cycles before it, from measure.dll.launch_error, and is
+printed as line_error_ps in magnitude. A line more than 40 ps off fails the
+run. analysis_s is the simulator's analysis time from run.log.
 """
 
 import sys
 
 import numpy as np
 
-from measure.dll import crossings
-from measure.post import run
+from measure.dll import crossings, launch_error
+from measure.post import analysis_seconds, run
 from measure.table import read_table
 
 PIXELS = (12, 13, 14, 15)
@@ -32,6 +37,10 @@ SHOTS = 3
 SHOT_CYCLES = 5
 ACC_OPEN = 0.4
 GRID = 1e-12
+GO = "v(xcontrol.go)"
+VCTRL = "v(xcontrol.vctrl)"
+LINE_IN = "v(xcontrol.xdll.line_in)"
+LINE_OUT = "v(xcontrol.xdll.xline.t16)"
 
 
 class MeasureError(ValueError):
@@ -39,12 +48,16 @@ class MeasureError(ValueError):
 
 
 def columns():
-    names = ["time", "v(vdd)", "v(ref_clk)", "v(trig)", "v(arm)", "v(go)", "v(acc)", "v(acc_g)",
-             "v(fired)", "v(missed)", "v(vctrl)"]
-    names += [f"v(tap{tap})" for tap in range(17, 21)]
+    names = ["time", "v(vdd)", "v(ref_clk)", "v(trig)", "v(frame)", "v(arm)", GO, "v(acc)",
+             "v(acc_g)", "v(fired)", "v(missed)", VCTRL, LINE_IN, LINE_OUT]
+    names += [tap_column(tap) for tap in range(17, 21)]
     for pixel in PIXELS:
         names += [f"v(start{pixel})", f"v(stop{pixel})", f"in{pixel}", f"rn{pixel}"]
     return names
+
+
+def tap_column(tap):
+    return f"v(xcontrol.tap{tap})"
 
 
 def first_crossing(time, signal, threshold, after, before, rising):
@@ -90,7 +103,12 @@ def figures(table):
     if shots[-1] + 3.9 * period > time[-1]:
         raise MeasureError("the run ends before the last transfer")
 
-    launches = crossings(time, table["v(go)"], half)
+    requests = crossings(time, table["v(frame)"], half)
+    if requests.size != 1:
+        raise MeasureError(f"{requests.size} frame requests, expected one")
+    line_error = launch_error(time, table[LINE_IN], table[LINE_OUT], half, float(requests[0]))
+
+    launches = crossings(time, table[GO], half)
     counts = [int(np.count_nonzero((launches > shot - period) & (launches < shot + 4 * period)))
               for shot in shots]
 
@@ -122,7 +140,7 @@ def figures(table):
         before = level(time, sample, reset)
         highest = max([before, level(time, sample, acc_start)] + list(sample[held]))
         holds.append(highest - before)
-        selected = first_crossing(time, table[f"v(tap{pixel + 5})"], vdd / 4, normal, end,
+        selected = first_crossing(time, table[tap_column(pixel + 5)], vdd / 4, normal, end,
                                   rising=True)
         inside = (time >= opened) & (time <= selected)
         waiting = stop[inside]
@@ -138,7 +156,8 @@ def figures(table):
 
     return {
         "tref_ns": period * 1e9,
-        "vctrl_v": float(np.mean(table["v(vctrl)"])),
+        "vctrl_v": float(np.mean(table[VCTRL])),
+        "line_error_ps": 1e12 * abs(line_error),
         "normal_launches": counts[0],
         "early_launches": counts[1],
         "late_launches": counts[2],
@@ -156,8 +175,14 @@ def figures(table):
     }
 
 
+def measure(folder):
+    values = figures(read_table(folder / "trigger.dat", columns()))
+    values["analysis_s"] = analysis_seconds(folder / "run.log")
+    return values
+
+
 def main():
-    return run("trigger", lambda folder: figures(read_table(folder / "trigger.dat", columns())))
+    return run("trigger", measure)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,6 +11,7 @@ VDD = 1.8
 STEP = PERIOD / 16
 SHOTS = (10e-9, 30e-9, 50e-9)
 PIXELS = trigger.PIXELS
+CASES = Path(__file__).parent / "cases"
 
 
 def ramp(time, edge, rising, width=40e-12):
@@ -20,24 +23,31 @@ def pulse(time, rise, fall, high=VDD):
     return high * (ramp(time, rise, True) - ramp(time, fall, True))
 
 
+def square(time, first, delay=0.0):
+    wave = np.zeros_like(time)
+    for edge in np.arange(first, time[-1], PERIOD):
+        wave += pulse(time, edge + delay, edge + delay + PERIOD / 2)
+    return wave
+
+
 def frame(launches=(1.5e-9, None, 4e-9), steps=None, acc_delay=None, droop=None, hold=None,
-          early_reset=None, end=68e-9):
-    """A frame whose figures are known: taps 250 ps apart from each launch."""
+          early_reset=None, end=68e-9, line_error=10e-12):
+    """A frame requested at 0 whose figures are known: taps 250 ps apart from each launch."""
     steps = steps or {}
     acc_delay = acc_delay or {}
     droop = droop or {}
     hold = hold or {}
     early_reset = early_reset or {}
-    time = np.arange(0, end, 5e-12)
-    table = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(vctrl)": np.full_like(time, 1.0)}
-    clock = np.zeros_like(time)
-    for edge in np.arange(0.5e-9, end, PERIOD):
-        clock += pulse(time, edge, edge + PERIOD / 2)
-    table["v(ref_clk)"] = clock
-    for name in ["v(trig)", "v(arm)", "v(go)", "v(acc)", "v(acc_g)", "v(fired)", "v(missed)"]:
+    time = np.arange(-40e-9, end, 5e-12)
+    table = {"time": time, "v(vdd)": np.full_like(time, VDD), trigger.VCTRL: np.full_like(time, 1.0)}
+    table["v(ref_clk)"] = square(time, -39.5e-9)
+    table[trigger.LINE_IN] = square(time, -39.3e-9)
+    table[trigger.LINE_OUT] = square(time, -39.3e-9, PERIOD + line_error)
+    table["v(frame)"] = VDD * ramp(time, 0.0, True)
+    for name in ["v(trig)", "v(arm)", trigger.GO, "v(acc)", "v(acc_g)", "v(fired)", "v(missed)"]:
         table[name] = np.zeros_like(time)
     for tap in range(17, 21):
-        table[f"v(tap{tap})"] = np.zeros_like(time)
+        table[trigger.tap_column(tap)] = np.zeros_like(time)
     for pixel in PIXELS:
         table[f"v(start{pixel})"] = np.full_like(time, VDD)
         table[f"v(stop{pixel})"] = np.full_like(time, VDD)
@@ -52,9 +62,9 @@ def frame(launches=(1.5e-9, None, 4e-9), steps=None, acc_delay=None, droop=None,
         go = shot + launch
         back = shot + 3 * PERIOD + 0.2e-9
         table["v(trig)"] += pulse(time, go - 0.3e-9, go + 2e-9)
-        table["v(go)"] += pulse(time, go, back)
+        table[trigger.GO] += pulse(time, go, back)
         for tap in range(17, 21):
-            table[f"v(tap{tap})"] += pulse(time, go + tap * STEP, back + tap * STEP)
+            table[trigger.tap_column(tap)] += pulse(time, go + tap * STEP, back + tap * STEP)
         table["v(fired)"] += pulse(time, go + 20 * STEP + 0.1e-9, back + 20 * STEP)
         gated = max(2 * PERIOD + 0.1e-9, launch + 20 * STEP + 0.2e-9)
         acc_open = shot + (2 * PERIOD + acc_delay[k] if k in acc_delay else gated)
@@ -95,6 +105,28 @@ def test_known_frame():
     assert values["in_hold_mv"] == pytest.approx(3, abs=0.05)
     assert values["stop_droop_mv"] == pytest.approx(100, abs=1)
     assert values["vctrl_v"] == pytest.approx(1.0)
+    assert values["line_error_ps"] == pytest.approx(10, abs=0.5)
+
+
+def test_line_error_in_magnitude():
+    assert trigger.figures(frame(line_error=-30e-12))["line_error_ps"] == pytest.approx(30, abs=0.5)
+    assert trigger.figures(frame(line_error=30e-12))["line_error_ps"] == pytest.approx(30, abs=0.5)
+
+
+def test_unlocked_line_fails():
+    for error in (42e-12, -42e-12):
+        with pytest.raises(ValueError):
+            trigger.figures(frame(line_error=error))
+
+
+def test_frame_request_counted_once():
+    table = frame()
+    table["v(frame)"] = np.zeros_like(table["time"])
+    with pytest.raises(trigger.MeasureError):
+        trigger.figures(table)
+    table["v(frame)"] = pulse(table["time"], -30e-9, -20e-9) + VDD * ramp(table["time"], 0.0, True)
+    with pytest.raises(trigger.MeasureError):
+        trigger.figures(table)
 
 
 def test_transfer_error_worst_in_both_orders():
@@ -216,6 +248,18 @@ def test_missing_file_fails(tmp_path, monkeypatch):
 
 def test_file_round_trip(tmp_path, monkeypatch, capsys):
     write(frame(), tmp_path / "trigger.dat")
+    (tmp_path / "run.log").write_text((CASES / "rusage_run.log").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert trigger.main() == 0
-    assert "missed = 1" in capsys.readouterr().out
+    printed = capsys.readouterr().out.splitlines()
+    assert "missed = 1" in printed
+    assert "analysis_s = 487.312" in printed
+
+
+def test_missing_analysis_time_fails(tmp_path, monkeypatch, capsys):
+    write(frame(), tmp_path / "trigger.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trigger.main() == 1
+    (tmp_path / "run.log").write_text((CASES / "rusage_no_time.log").read_text())
+    assert trigger.main() == 1
+    assert capsys.readouterr().out == ""
