@@ -1,4 +1,4 @@
-normal, early and late triggers in one frame, on the locked line with the last four pixels
+normal, early and late triggers in one frame, on the locked line with the last four pixels lit
 .include $ROOT/spice/master_line.sp
 .include $ROOT/spice/mirror_line.sp
 .include $ROOT/spice/dll.sp
