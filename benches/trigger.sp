@@ -10,7 +10,7 @@ normal, early and late triggers in one frame, on the locked line with the last f
 .include $ROOT/spice/column_sink.sp
 .param tref_ns=4
 .param tref={tref_ns*1n}
-.param vacc_level=1.2 vrpd_level=0.4 ibias_level=7.5u photo_peak=7.3u sigma={2n/2.3548}
+.param vacc_level=1.2 vrpd_level=0.4 ibias_level=7.5u photo_peak=6.70u sigma={2n/2.3548}
 * every locked corner sets its own settle_cycles after the deck, this is the wait for a run by hand
 .param settle_cycles=92
 * the enable and the frame request both cross vdd/2 50 ps after a whole number of periods, so the

@@ -432,6 +432,14 @@ Where CI's time goes
    loads account for about a tenth. At about 35000 CPU seconds eight cores need at least 73 minutes,
    so 45 minutes is out of reach of these benches as they stand.
 
+Tap 20 loaded twice
+   The row driver's copy of the last Stop gate (0.62 um PMOS and one 0.64 um stop leg) hangs on tap
+   20 beside the mirror line's end load, which already made tap 20 as heavy as a middle tap. The
+   taps bench used to leave the row driver out, so it did not show. On the product's wiring the
+   last step was 264.7 ps at tt and 271.7 ps at ss_cold against about 249 ps for the others, and
+   DNL was 5.86% at tt. The end load on tap 20 is now one mux leg and 0.62 um of stop pull-up
+   smaller, and the taps bench gives a last step of 250.6 ps and DNL 1.61% at tt.
+
 Benches
 -------
 

@@ -61,8 +61,8 @@ XQEND18 vdd tap18 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.12
 XNEND19 vss tap19 vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 ; 3 mux leg inputs in one device
 XPEND19 vdd tap19 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 2 stop pull-up inputs in one device
 XQEND19 vdd tap19 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the start pull-up input
-XNEND20 vss tap20 vss vss sky130_fd_pr__nfet_01v8 w=2.56 l=0.15 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 ; 4 mux leg inputs in one device
-XPEND20 vdd tap20 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; 3 stop pull-up inputs in one device
+XNEND20 vss tap20 vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 ; 3 mux leg inputs, the row driver's stop copy is the fourth
+XPEND20 vdd tap20 vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; 3 stop pull-up inputs less the 0.62 um of the row driver's copy
 XQEND20 vdd tap20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as the start pull-up input
 
 * input dummy, the reference-side buffer on the master input

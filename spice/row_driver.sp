@@ -10,7 +10,7 @@ xsel_n sel_b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 
 * copy of the last stop gate, from tap 20 through one starved stop leg into a stop line load
 * acc waits for this copy, so a late trigger cannot open acc while the last photodiodes are still on in
-* the tap 20 input keeps the 1.26 um gate width of the former tap 20 inverter, so the tap load is unchanged
+* its tap 20 gates stand in for part of the mirror line's end load on tap 20
 xcopy_up copy tap20 vdd vdd sky130_fd_pr__pfet_01v8 w=0.62 l=0.15 ad=0.18 as=0.18 pd=1.82 ps=1.82 ; return edge, narrower than a stop pull-up to keep the tap 20 gate width
 xcopy_sel copy vdd copy_leg vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as a selected stop leg
 xcopy_tap copy_leg tap20 copy_starved vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as a stop leg
