@@ -3,7 +3,8 @@ dll lock from minimum delay
 .include $ROOT/spice/dll.sp
 .param tref_ns=4
 .param tref={tref_ns*1n}
-.param cycles=200
+* long enough for the slowest lock and its 32-cycle tail, so a later lock leaves no lock figure and fails its row
+.param cycles={tref_ns < 8 ? 150 : 100}
 
 * supply and stimuli
 Vdd vdd 0 {vdd}
@@ -23,7 +24,7 @@ XMIRROR 0 vctrl 0 0 sky130_fd_pr__nfet_01v8 w=618 l=0.7 ad=179.22 as=179.22 pd=1
 * at 50 ps the ff_hot loop settled 40 ps short at 4 ns, against 7 ps long at 25 ps and 8 ps short at 12.5 ps
 .tran 25p {cycles*tref}
 .options klu
-.save v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) v(xdll.guard) i(vdd)
+.save v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) v(xdll.guard) i(vdd) v(xdll.upb) v(xdll.dn) v(xdll.xpump.up_gate) v(xdll.xpump.down_gate)
 
 .control
 set num_threads=1
@@ -31,6 +32,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata dll.dat v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) v(xdll.guard) i(vdd)
+wrdata dll.dat v(vdd) v(dll_en) v(vctrl) v(xdll.line_in) v(xdll.xline.t16) v(xdll.fb) v(xdll.guard) i(vdd) v(xdll.upb) v(xdll.dn) v(xdll.xpump.up_gate) v(xdll.xpump.down_gate)
+rusage time
 .endc
 .end

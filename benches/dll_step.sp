@@ -33,5 +33,6 @@ set wr_vecnames
 option numdgt=7
 run
 wrdata dll_step.dat v(vdd) v(dll_en) v(vctrl) v(xdll.guard) v(xdll.line_in) v(xdll.xline.t4) v(xdll.xline.t8) v(xdll.xline.t12) v(xdll.xline.t16)
+rusage time
 .endc
 .end

@@ -12,6 +12,11 @@ between 60 ps and a quarter period. It is left out when the last 32 delays
 span more than 40 ps, because the loop has not settled, or when fewer than
 three cycles qualify. The supply current is the mean drawn from vdd over the
 last 32 cycles. guard_trips counts the falls of the harmonic guard's output.
+The reset pulse is the time in one period that the phase detector asserts UP
+(upb below vdd/2) and DN (dn above vdd/2) together, and the pump overlap the
+time that both output switches conduct (the up switch gate below vdd/2, the
+down switch gate above), each the median over the last 32 cycles. analysis_s
+is the transient's CPU time from the simulator log.
 
 A bench that launches the mirror line or starts a frame after its wait reads
 the line at that moment with launch_error: each line input edge is paired with
@@ -31,12 +36,13 @@ import sys
 
 import numpy as np
 
-from measure.post import run
+from measure.post import analysis_seconds, run
 from measure.table import read_table
 
 LOCK_WINDOW = 40e-12
 TAIL_CYCLES = 32
-COLUMNS = ["v(vdd)", "v(dll_en)", "v(vctrl)", "v(xdll.line_in)", "v(xdll.xline.t16)", "v(xdll.fb)", "v(xdll.guard)", "i(vdd)"]
+COLUMNS = ["v(vdd)", "v(dll_en)", "v(vctrl)", "v(xdll.line_in)", "v(xdll.xline.t16)", "v(xdll.fb)", "v(xdll.guard)", "i(vdd)",
+           "v(xdll.upb)", "v(xdll.dn)", "v(xdll.xpump.up_gate)", "v(xdll.xpump.down_gate)"]
 SEGMENTS = ["v(xdll.line_in)", "v(xdll.xline.t4)", "v(xdll.xline.t8)", "v(xdll.xline.t12)", "v(xdll.xline.t16)"]
 STEP_COLUMNS = ["v(vdd)", "v(dll_en)", "v(vctrl)", "v(xdll.guard)"] + SEGMENTS
 
@@ -170,6 +176,32 @@ def duty(time, signal, threshold, period, after):
     return 100.0 * float(np.median(highs)) / period
 
 
+def on_intervals(time, gate, threshold, high):
+    """(start, end) of each interval in which a switch gate is on."""
+    opens = crossings(time, gate, threshold, rising=high)
+    closes = crossings(time, gate, threshold, rising=not high)
+    intervals = []
+    for start in opens:
+        later = closes[closes > start]
+        if later.size:
+            intervals.append((start, later[0]))
+    return intervals
+
+
+def reset_pulse(time, up_gate, down_gate, threshold, after):
+    """Median time per cycle that an active-low up signal and an active-high down signal are both on, in s."""
+    up = [interval for interval in on_intervals(time, up_gate, threshold, high=False) if interval[0] > after]
+    down = on_intervals(time, down_gate, threshold, high=True)
+    overlaps = []
+    for up_start, up_end in up:
+        both = sum(max(0.0, min(up_end, down_end) - max(up_start, down_start)) for down_start, down_end in down)
+        if both > 0:
+            overlaps.append(both)
+    if len(overlaps) < TAIL_CYCLES // 2:
+        raise MeasureError(f"up and down are on together in only {len(overlaps)} cycles of the tail")
+    return float(np.median(overlaps))
+
+
 def supply_current(time, current, start, end):
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 2:
@@ -192,6 +224,9 @@ def figures(table):
         "duty_pct": duty(time, table["v(xdll.fb)"], threshold, period, starts[-TAIL_CYCLES]),
         "supply_ua": 1e6 * supply_current(time, table["i(vdd)"], starts[-TAIL_CYCLES], starts[-1]),
         "guard_trips": falls(time, table["v(xdll.guard)"], threshold),
+        "reset_ps": 1e12 * reset_pulse(time, table["v(xdll.upb)"], table["v(xdll.dn)"], threshold, starts[-TAIL_CYCLES]),
+        "pump_overlap_ps": 1e12 * reset_pulse(time, table["v(xdll.xpump.up_gate)"], table["v(xdll.xpump.down_gate)"],
+                                              threshold, starts[-TAIL_CYCLES]),
     })
     return {name: value for name, value in values.items() if value is not None}
 
@@ -224,6 +259,7 @@ def main(arguments=None):
             values = step_figures(read_table(folder / "dll_step.dat", ["time"] + STEP_COLUMNS))
         else:
             values = figures(read_table(folder / "dll.dat", ["time"] + COLUMNS))
+        values["analysis_s"] = analysis_seconds(folder / "run.log")
         if "lock_cycles" not in values:
             print("dll: the line is outside the lock window over the last cycles, no lock figure", file=sys.stderr)
         if "loop_gain" not in values:

@@ -32,6 +32,10 @@ def bench_table(delays, enable_time=10e-9, duty=0.5):
         "v(xdll.fb)": square(time, ends + 100e-12, duty * PERIOD),
         "v(xdll.guard)": np.full_like(time, VDD),
         "i(vdd)": -200e-6 * (1 + np.sin(2 * np.pi * time / PERIOD)),
+        "v(xdll.upb)": VDD - square(time, ends + 200e-12, 110e-12, ramp=20e-12),
+        "v(xdll.dn)": square(time, ends + 205e-12, 100e-12, ramp=20e-12),
+        "v(xdll.xpump.up_gate)": VDD - square(time, ends + 300e-12, 140e-12, ramp=20e-12),
+        "v(xdll.xpump.down_gate)": square(time, ends + 310e-12, 150e-12, ramp=20e-12),
     }
 
 
@@ -116,13 +120,18 @@ def test_guard_trips_counted():
     assert dll.figures(table)["guard_trips"] == 2
 
 
-def test_unlocked_line_printed_without_lock(tmp_path, monkeypatch, capsys):
-    table = bench_table(settling(-1.5e-9, 0.01, cycles=80))
+def write_bench(folder, table, log="Total analysis time (seconds) = 412.5\n"):
     names = ["time"] + dll.COLUMNS
     rows = np.column_stack([table[name] for name in names])[::4]
-    with open(tmp_path / "dll.dat", "w") as handle:
+    with open(folder / "dll.dat", "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, rows, fmt="%.9e")
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+def test_unlocked_line_printed_without_lock(tmp_path, monkeypatch, capsys):
+    write_bench(tmp_path, bench_table(settling(-1.5e-9, 0.01, cycles=80)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert dll.main([]) == 0
     printed = capsys.readouterr()
@@ -130,6 +139,49 @@ def test_unlocked_line_printed_without_lock(tmp_path, monkeypatch, capsys):
     assert "phase_error_ps = " in printed.out
     assert "lock_cycles" not in printed.out
     assert "no lock figure" in printed.err
+
+
+def test_reset_pulse_is_the_overlap():
+    # up on for 140 ps from 300 ps after the line edge, down for 150 ps from 310 ps: 130 ps together
+    values = dll.figures(bench_table(settling(-1e-9, 0.2)))
+    assert values["pump_overlap_ps"] == pytest.approx(130, abs=2)
+    # detector outputs: up for 110 ps, down for 100 ps from 5 ps later, both inside the up pulse
+    assert values["reset_ps"] == pytest.approx(100, abs=2)
+
+
+def test_reset_pulse_follows_the_later_switch():
+    table = bench_table(settling(-1e-9, 0.2))
+    time, ends = table["time"], PERIOD * (1 + np.arange(120)) + settling(-1e-9, 0.2)
+    table["v(xdll.xpump.down_gate)"] = square(time, ends + 360e-12, 150e-12, ramp=20e-12)
+    assert dll.figures(table)["pump_overlap_ps"] == pytest.approx(80, abs=2)
+
+
+def test_reset_pulse_of_an_inverted_gate():
+    # an up gate of the wrong sense meets the down window only over its last 20 ps
+    table = bench_table(settling(-1e-9, 0.2))
+    table["v(xdll.xpump.up_gate)"] = VDD - table["v(xdll.xpump.up_gate)"]
+    assert dll.figures(table)["pump_overlap_ps"] == pytest.approx(20, abs=2)
+
+
+def test_reset_pulse_without_overlap_fails():
+    table = bench_table(settling(-1e-9, 0.2))
+    table["v(xdll.xpump.down_gate)"] = np.zeros_like(table["time"])
+    with pytest.raises(dll.MeasureError):
+        dll.figures(table)
+
+
+def test_analysis_time_printed(tmp_path, monkeypatch, capsys):
+    write_bench(tmp_path, bench_table(settling(-1e-9, 0.2)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dll.main([]) == 0
+    assert "analysis_s = 412.5\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log", [None, "no time here\n", "Total analysis time (seconds) = fast\n"])
+def test_analysis_time_missing_fails(tmp_path, monkeypatch, log):
+    write_bench(tmp_path, bench_table(settling(-1e-9, 0.2)), log=log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert dll.main([]) != 0
 
 
 def test_missing_and_garbled(tmp_path, monkeypatch):
