@@ -11,7 +11,7 @@ LAYOUT := build/layout/pixel_row.gds
 
 include rtl/rtl.mk
 
-.PHONY: typ test unit signoff corners mc crossed aperture deps layout layout-picture clean
+.PHONY: typ test unit signoff corners mc crossed aperture dll-mc deps layout layout-picture clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
@@ -88,6 +88,19 @@ aperture: deps
 	done
 	@for corner in $(CORNERS); do echo "== $$corner"; grep -E ' = ' build/aperture/$$corner.log; done | \
 	  tee build/aperture/summary.txt
+
+# the dll bench at 12 ns under 12 fixed-seed samples at the hot corners, outside CI
+DLL_MC_CONFIG := corners/dll_mc.toml
+DLL_MC_CORNERS := ss_hot ff_hot
+DLL_MC_JOBS ?= 4
+
+dll-mc: deps
+	@mkdir -p build/dll-mc
+	@for corner in $(DLL_MC_CORNERS); do \
+	  signoff sim $(DLL_MC_CONFIG) dll --corner $$corner --samples 12 --at tref_ns=12 -j $(DLL_MC_JOBS) --schematic \
+	    --out build/dll-mc/$$corner > build/dll-mc/$$corner.log 2>&1; echo "$$corner exit $$?"; \
+	done
+	@for corner in $(DLL_MC_CORNERS); do echo "== $$corner"; cat build/dll-mc/$$corner.log; done | tee build/dll-mc/summary.txt
 
 clean:
 	rm -rf build
