@@ -90,6 +90,7 @@ aperture: deps
 	  tee build/aperture/summary.txt
 
 # the dll bench at 12 ns under 12 fixed-seed samples at the hot corners, outside CI
+# the bench holds no pixel_row, so the schematic flag only keeps signoff from asking for the drawn row
 DLL_MC_CONFIG := corners/dll_mc.toml
 DLL_MC_CORNERS := ss_hot ff_hot
 DLL_MC_JOBS ?= 4
