@@ -432,6 +432,41 @@ Where CI's time goes
    loads account for about a tenth. At about 35000 CPU seconds eight cores need at least 73 minutes,
    so 45 minutes is out of reach of these benches as they stand.
 
+Static error under mismatch
+   Twelve fixed-seed samples of the loop at ss_hot and 4 ns settled 2 to 72 ps off (worst 71.3 ps),
+   where the nominal loop settles 8.6 ps off. The line error splits into the skew that the phase
+   detector's inputs need to balance the pump (fb_sharp against ref_sharp) and the mismatch of the
+   reference and feedback paths into the detector. The skew spread by about 38 ps (sigma), the paths
+   by about 13 ps. The up and down currents were not the main cause. The switch gates' on-times at
+   vdd/2 differed by only 18 ps (sigma), and with the up side built from long, high-overdrive units
+   (PMOS W 4 L 1 or W 3 L 1.5) that spread fell to 6 ps while the line error spread stayed at 44 ps
+   (and the up source lost headroom, so the lock point moved 20 to 300 ps long). What remained was
+   the phase detector itself. Its up and down paths at minimum width differ by about 40 ps (sigma)
+   in pulse width at zero input skew. Every detector device is now four times minimum width, which
+   brought the worst of the twelve samples to 33.4 ps (sigma of the line error about 16 ps). The
+   replica is now four starver units into four mirror units, as the down side is four starvers, so
+   the up current mismatch fell from about 3.4% to 2% and the worst sample to 30.6 ps. The loop was
+   run for these from a held vctrl near its lock point (benches/dll_loop.sp, corners/dll_loop.toml,
+   80 cycles), which settles within 0.2 ps of the dll bench at a third of its time.
+
+Short reset pulse against the pump switches
+   Upsizing the phase detector's reset loop (output gate pull-down W 2.5, release PMOS W 2.5, reset
+   gate W 3.8) gave a reset pulse of 53 ps at tt and 62 ps at ss_hot, but at ss_hot the up switch
+   gate fell only to 0.10 V before the pulse ended, and the pump bench gave -25 to -36 ps. The reset
+   gate width then set the pulse (W 1.0, 1.5 and 2.2 gave 242, 169 and 120 ps at ss_hot), and no
+   width gave a full-swing pulse under 150 ps at every corner with the pump offset under 20 ps. Make
+   before break drivers (cross-coupled gates, each output released after its idle gate closes) took
+   the pump's balance onto the down pair's turn-off strength (W 3 gave -113 ps, W 6 +9 ps at
+   ff_cold), and under mismatch the switch overlap spread from 137 to 272 ps and the static error
+   reached 101.5 ps, with ss_cold at 4 ns out of lock. Both were taken out. The reset pulse stays at
+   the landed 320 to 450 ps.
+
+A dead pump passes the pump bench
+   With cross-coupled drivers fed straight from upb and dn, the detector outputs were loaded so
+   heavily that on coincident edges the pulses were runts (upb fell only to 0.50 V at ss_cold). The
+   pump never switched, yet the pump bench printed an offset of 0.1 to 1.4 ps, a pass. The bench
+   cannot tell a pump that never switches from a balanced one. The dll bench, which must lock, can.
+
 Tap 20 loaded twice
    The row driver's copy of the last Stop gate (0.62 um PMOS and one 0.64 um stop leg) hangs on tap
    20 beside the mirror line's end load, which already made tap 20 as heavy as a middle tap. The
@@ -442,6 +477,35 @@ Tap 20 loaded twice
 
 Benches
 -------
+
+Taps bench at two step ceilings
+   The taps bench at ff_cold, on the product's wiring and launched at the corner's settle time, gave
+   INL 0.082 tap at a 25 ps step ceiling against 0.077 tap at 50 ps, DNL 4.79 against 3.02%, t0
+   0.819 against 0.834 ns, a mean tap spacing of 248.68 against 248.65 ps and a line error at launch
+   of 2.40 against 7.32 ps (signoff sim, one run each, schematic, before the phase detector and
+   replica change). A pair of the earlier bench, launched 88 cycles after enable, had given 0.086
+   against 0.144 tap and t0 0.822 against 0.799 ns. The bench keeps 50 ps.
+
+Lock point at ff_hot against the step ceiling
+   The taps and trigger benches at ff_hot, at a 50 ps ceiling and launched at the corner's 67
+   cycles, found the master line 43.8 ps (taps) and 43.3 ps (trigger) short, so the line check
+   failed both runs. At 25 ps the same line was 0.11 and 0.44 ps off and every row held. The line
+   was still creeping toward the 40 ps short lock point that the landed pump settles to at 50 ps
+   (entry "Pump switch edges against the step ceiling").
+
+Parameter named like a subcircuit
+   A deck parameter named launch was reported undefined (Formula() error) in a deck that also
+   defines the subcircuit launch. The taps bench's parameter is launch_time.
+
+Row lines loaded as in the row
+   The trigger bench loaded the Acc, reset and select lines with its four pixels. With all 16 pixels
+   and the two dummies from the pixel schematic, and the 16 column sinks, late_trigger_transfer
+   moved from 6.5 to 6.30% at tt and from 10.7 to 10.18% at ss_cold, and with the acc_by_tap20 fault
+   the Acc pulse overlaps a high Stop for 188 ps against 115 ps before.
+
+Device bypass on the pixel benches
+   Bypass was not tried on the transfer and noise benches. Together they take about 1% of the
+   sign-off's simulation time.
 
 Full-signal pulse
    The row bench's pulse of 7.3 uA peak gave 438.2 mV at tt on the extracted row, where full signal
