@@ -467,6 +467,17 @@ A dead pump passes the pump bench
    pump never switched, yet the pump bench printed an offset of 0.1 to 1.4 ps, a pass. The bench
    cannot tell a pump that never switches from a balanced one. The dll bench, which must lock, can.
 
+Lock point at the 50 ps ceiling
+   With the four-times-minimum phase detector the loop settles 3.8 ps long at tt in the dll bench
+   at its 25 ps ceiling, but the taps and trigger benches at 50 ps found the line 27.8 and 28.6 ps
+   long at launch (CI run of b8276c1), 23.6 to 27.2 ps at the slow corners and 6.6 ps at ff_hot.
+   Under mismatch that took tt sample 3 of the taps bench to 40.7 ps, so its run failed the line
+   check. Running the taps bench at 25 ps costs about 1.5 times its time and has not been run.
+
+Power of the matched detector
+   The phase detector at four times minimum width and the replica of four units raised the row's
+   power at tt from 1.48 to 1.89 mW (row bench, CI run of b8276c1), against 2 mW.
+
 Tap 20 loaded twice
    The row driver's copy of the last Stop gate (0.62 um PMOS and one 0.64 um stop leg) hangs on tap
    20 beside the mirror line's end load, which already made tap 20 as heavy as a middle tap. The

@@ -27,7 +27,7 @@ First review
      - Pump current mirrored from a replica of the starving NMOS on vctrl, so the loop gain per
        cycle stays within 0.05 to 0.5.
      - dll bench at 4 and 12 ns, every corner; prints loop_gain
-     - Built. Pump current of four replica starver currents. Loop gain 0.076 (ss_hot, 4 ns) to 0.336 (ff_cold, 12 ns), so ss_hot at 4 ns sits below the 0.1 of the budget and locks in 68 cycles. ff_hot at 4 ns settles 40.4 ps short and has no lock figure (listed).
+     - Met. Pump current of four replica starver currents. In the CI run of b8276c1, at the 25 ps step ceiling, the loop gain is 0.079 (ss_hot, 4 ns) to 0.332 (ff_cold, 12 ns), so ss_hot at 4 ns sits below the 0.1 of the budget and locks in 63 cycles, and every corner locks at 4 and 12 ns within 17 to 63 cycles.
    * - R2
      - Below the zero-temperature point the starving current rises with temperature, so ff_hot is
        the fastest corner at low vctrl, and 750 ps per stage there needs vctrl near 0.28 V.
@@ -56,14 +56,14 @@ First review
      - Tap buffers and Start and Stop drivers are starved stages on vctrl, loaded as in the master
        line.
      - row bench at every corner (peak_error_taps); taps bench times the pixel switch gates
-     - Fixed. Peak error 0.34 tap at tt and 0.65 tap at worst (ss_cold).
+     - Fixed. In the CI run of b8276c1 the peak error is 0.158 tap at tt and 0.233 tap at worst (ss_hot).
    * - R6
      - Pixels whose window closes early keep collecting after Stop. At ff_hot the photodiode goes
        below ground and the off Stop switch drains IN, adding 7 to 20% of full signal.
      - capture rows fail at ff_hot
      - The photodiode reset returns at the pixel's own closing tap.
      - row bench at ff_hot; transfer bench prints overexposure_mv
-     - Fixed. Capture rows met at ff_hot (FWHM 2.20 ns, peak error 0.63 tap), and overexposure_mv is printed.
+     - Fixed. Capture rows met at ff_hot (FWHM 2.138 ns, peak error 0.031 tap in the CI run of b8276c1), and overexposure_mv is printed.
    * - R7
      - With fixed vacc and vrpd the dark overdrive rises by about 220 mV from ss_cold to ff_hot, and
        the RN swing leaves the Acc device only 0.02 to 0.2 V on the last shot.
@@ -71,7 +71,7 @@ First review
      - Dark overdrive of about 50 mV at ss_cold, C_RN/C_IN of 8 or more, swing budgeted at ss_hot
        and ff_hot, and a replica-derived Acc level if the corners do not close.
      - row bench at ss_hot and ff_hot (linearity_pct, signal_mv); prints acc_vds_mv
-     - Met on the schematic. Acc keeps 351 mV of drain-source voltage at ss_hot, and the 16-shot line error is 0.29% at worst. The replica-derived Acc level was not needed.
+     - Met. In the CI run of b8276c1, on the extracted row, Acc keeps 375 mV of drain-source voltage at ss_hot and the 16-shot line error is 0.21% at worst (ff_hot). The replica-derived Acc level was not needed.
    * - R8
      - In the subthreshold tail the dark step depends on the Acc width, so a barrier taken at 3 or
        30 ns misses the frame's 4 ns pulse by 25 to 340 mV on RN after 16 shots.
@@ -94,18 +94,7 @@ First review
      - DLL rows at 4 and 12 ns only, 12 mismatch samples at two corners, faults on short benches,
        the whole-circuit run timed at ss_cold.
      - CI wall time printed by the CI script; row bench CPU time in the README
-     - Open. The whole-row bench takes 1385 to 2337 s of analysis time a corner inside CI (ff_cold the slowest), so CI stays well over its 30 minute aim (listed). The taps bench waits 100 lock cycles instead of 200, and window_select was cut to 22 devices.
-
-Second review
--------------
-
-A second review of the plan and the specification worked four more cases by hand, without
-simulation.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 12 26 16 12
-
+     - Open. In the CI run of b8276c1 the whole-row bench took 1752 to 3183 s of analysis time a corner (ff_cold the slowest), and CI more than 95 minutes (both listed). The taps, trigger and row benches start at each corner's settle time, and window_select has 22 devices.
    * - #
      - Failing case
      - Severity
@@ -173,7 +162,7 @@ typical row run, and eight more faults were found.
        vctrl by a diode of four starvers, unit devices throughout, stacked precharge, loop capacitor
        resized.
      - dll bench at 4 and 12 ns at every corner; pump bench (pump_offset, 20 ps)
-     - Met at every corner and period. In the CI run of a8d5312, with wire estimates on the pump, the phase error is 0.1 to 10.6 ps at the 25 ps step ceiling, the lock takes 18 to 64 cycles, and the pump offset is 3.2 to 14.4 ps. At 50 ps ff_hot and 4 ns had settled 40.35 ps short, an integration error on the pump switch edges (design notes).
+     - Met by the dll rows, not by the pump bench. In the CI run of b8276c1, with the matched phase detector, the phase error is 1.0 to 31.4 ps (ss_cold, 12 ns) and the lock takes 17 to 63 cycles, but the pump bench leaves 37.3 ps at ss_cold and 26.7 ps at ff_cold against its 20 ps (listed).
    * - D2
      - The loop gain was taken from ratios of successive errors around the period, so a loop that
        settled to an offset printed a gain of -2e-9.
@@ -186,7 +175,7 @@ typical row run, and eight more faults were found.
      - taps_inl_mismatch fails
      - Every starver is W 3 L 0.7, 2.8 times the area at about the same W/L.
      - taps_inl_mismatch and taps_dnl_mismatch, 12 samples at tt and ff_cold
-     - Met. Worst mismatch sample 0.347 tap INL and 20.6% DNL at ff_cold, 0.267 tap and 21.2% at tt, over the 24 samples of the CI run of a8d5312.
+     - Met on 23 of 24 samples. In the CI run of b8276c1 the worst INL is 0.356 tap (tt sample 10) and the worst DNL 22.5% (ff_cold sample 11). tt sample 3 failed the line check at launch and gave no figure (listed).
    * - D4
      - The whole-row run took 30 CPU minutes alone and 44 to 69 inside CI, which took 83 minutes
        of wall time.
@@ -194,7 +183,7 @@ typical row run, and eight more faults were found.
      - xtrtol of 7 once a run at one corner matches the strict run, and the dark frame 20 cycles
        after the slowest measured lock.
      - analysis_s of the row bench at every corner; CI wall time
-     - Partly met. xtrtol 7 matched the strict run at tt (design notes). In the clean-clone CI run of a8d5312 the row took 1293 to 1545 s at four corners and 2283 s at ff_cold against the 1800 s budget inside CI, and CI took 4962 s against 45 minutes (both listed). ff_cold needs half as many Newton iterations again as tt at every time point, in the dll. Three attempts are recorded in the design notes: xtrtol and the dark-frame start, the simulator's tolerances and method, and wire estimates on the pump (about a tenth fewer iterations at ff_cold).
+     - Partly met. xtrtol 7 matched the strict run at tt (design notes). In the CI run of b8276c1 the row took 1752 to 1912 s at four corners and 3183 s at ff_cold against the 1500 s of the revised budget, and CI more than 95 minutes against 75 (both listed). Four attempts are recorded in the design notes, the last the corner's settle time, which the matched phase detector's extra iterations outweighed at ff_cold.
    * - D5
      - Stop floated high for up to three taps before its selected tap, 2.25 ns at 12 ns, and leakage
        or coupling could droop it.
@@ -217,7 +206,7 @@ typical row run, and eight more faults were found.
      - peak error margin at ss_cold
      - Find the cause and give t0 at every corner.
      - capture_peak at every corner; the taps bench prints t0_ns
-     - Cause found. The aperture bench at the five corners shows the switches cutting off well above vdd/2 on slow starved gate falls, so the aperture centres 116 to 181 ps before the gate-edge centre (46 to 150 ps in a bright pixel), and the profile fit adds nothing (design notes). The taps bench prints t0_ns (0.79 to 1.10 ns) and capture_peak is 0.12 to 0.26 tap. The estimate from the aperture is too large at ff_cold and the gate edges move 11 to 75 ps from shot to shot, neither explained yet (listed).
+     - Cause found. The aperture bench at the five corners shows the switches cutting off well above vdd/2 on slow starved gate falls, so the aperture centres 116 to 181 ps before the gate-edge centre (46 to 150 ps in a bright pixel), and the profile fit adds nothing (design notes). The taps bench prints t0_ns (0.82 to 1.13 ns) and capture_peak is 0.03 to 0.23 tap in the CI run of b8276c1. The estimate from the aperture is too large at ff_cold and the gate edges move 11 to 75 ps from shot to shot, neither explained yet (listed).
    * - D8
      - Half of the dark step on RN is the feedthrough of the falling Acc gate, which a model built
        from IN and the barrier alone would miss.
@@ -263,7 +252,7 @@ found.
      - CI past its budget
      - The model bench reads RN after the 16th shot, and every long bench prints its time.
      - analysis_s of every long bench; CI wall time
-     - Open. The model bench is not built. The row bench prints analysis_s.
+     - Open. The model bench is not built. The row, taps, trigger, dll and dll_step benches print analysis_s, and .ci/run prints it for every run.
    * - V4
      - Acc gated by tap 20 opens 0.1 to 0.6 ns before the last Stop has fallen when the trigger is
        late in shot cycle 0.
@@ -271,10 +260,97 @@ found.
      - Acc waits for a copy of the last Stop gate in the row driver, driven from tap 20 by one
        starved Stop leg and read at the Stop sense threshold.
      - trigger bench, trigger 3.5 ns into shot cycle 0 (late_trigger_overlap, late_trigger_transfer)
-     - Fixed. No overlap at any corner, and the late shot moves 6.5% (tt) to 10.7% (ss_cold) less than a normal one because its Acc pulse is shorter (listed).
+     - Fixed. No overlap at any corner, and the late shot moves 7.1% (tt) to 11.3% (ss_cold) less than a normal one because its Acc pulse is shorter (listed), in the CI run of b8276c1.
    * - V5
      - The drawn row has a dummy pixel at each end that the schematic lacks.
      - LVS fails
      - Both dummies are in spice/pixel_row.sp with their switches tied off.
      - lvs of pixel_row
      - Fixed. LVS matches and DRC is clean in Magic and KLayout.
+
+Review of the drawn row
+-----------------------
+
+The landed design with its drawn pixel row was read block by block, and its benches were run again
+under mismatch, at two step ceilings, with and without device bypass, with one pixel's window
+wiring slipped, and from a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 16 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - E1
+     - In lock the up and down switches are both on for the reset pulse of the phase detector
+       (200 to 450 ps), and the up side was mirrored from one replica unit onto four. Six
+       fixed-seed samples at ss_hot and 4 ns settled up to 63.9 ps off, two of them outside the
+       lock window.
+     - dll_phase_error fails on a third of the samples
+     - Every phase detector device at four times minimum width, because the detector's up and
+       down paths, not the currents, set most of the spread. Replica of four starver units into
+       four mirror units, as the down side is built. The reset pulse stays long (next column).
+     - dll_phase_error_mismatch (12 samples at ss_hot and 4 ns); make dll-mc at 12 ns
+     - Met. In the CI run of b8276c1 the 12 samples at ss_hot and 4 ns settled 0.45 to 30.6 ps off (sample 8 the worst) against 1.0 ps nominal, with locks of 57 to 72 cycles. The reset pulse is 153 to 353 ps over the corners and samples, so the 150 ps budget is not met (listed), and the pump bench misses its 20 ps at ss_cold and ff_cold (listed). make dll-mc: see the README.
+   * - E2
+     - The taps, trigger and row benches run at a 50 ps step ceiling, where the lock point moves
+       with the ceiling (INL 0.144 against 0.086 tap at ff_cold).
+     - INL margin and t0 set partly by the integrator
+     - Every bench that launches or starts a frame prints the master line's error at that moment
+       and fails past 40 ps. The 25 and 50 ps pair is recorded.
+     - taps_line_error on every taps run, mismatch samples included; the pair in the design notes
+     - Built, and it fails where the tt mismatch sample 3 was 40.7 ps off at launch (listed). The taps bench at its 50 ps ceiling sees the matched detector's line 27.8 ps long at tt, where the dll bench at 25 ps sees 3.8 ps. The 25 and 50 ps pair at ff_cold is in the design notes.
+   * - E3
+     - At turn-off each output switch of the pump opens one gate before its idle switch closes.
+     - corner-dependent offset, met
+     - None. Make-before-break drivers were built and taken out again, because under mismatch
+       their switch overlap spread from 137 to 272 ps and the static error reached 101.5 ps, and
+       ss_cold at 4 ns lost lock (design notes, "Short reset pulse against the pump switches").
+     - pump_offset at every corner; dll_phase_error_mismatch
+     - Open by reason. pump_offset is 6.2 to 13.5 ps at tt, ss_hot and ff_hot and 37.3 ps at ss_cold, 26.7 ps at ff_cold (listed).
+   * - E4
+     - The trigger bench loaded the Acc line with 4 gates where the row has 18.
+     - a project row on a lighter load than the product
+     - The trigger bench holds all 16 pixels, the two dummies and the 16 column sinks.
+     - late_trigger_overlap and late_trigger_transfer
+     - Fixed. late_trigger_overlap is 0 ps and late_trigger_transfer 5.3 (ff_hot) to 11.3% (ss_cold) in the CI run of b8276c1, with the Acc, reset and select lines loaded by 18 pixels and 16 sinks.
+   * - E5
+     - The row bench's pulse gave 438 mV at tt where full signal is 400 mV.
+     - a main row decided by a miscalibrated stimulus
+     - Pulse peak 6.70 uA in the row and trigger benches, same shape and timing.
+     - main_typical and main_corners; signal_mv at tt
+     - Fixed. 401.85 mV at tt on the extracted row (0.46% above 400 mV), and 367.1 (ss_hot) to 446.8 mV (ff_hot) over the corners, so main_corners has 11% margin below its ceiling.
+   * - E6
+     - CI took 4962 and 5624 s of its 7200 s before the mismatch row, the model bench and the
+       remaining faults.
+     - CI refused once the specification is complete
+     - settle_cycles per corner for every 4 ns bench, checked by the line error at launch; dll runs
+       of 150 cycles at 4 ns and 100 at 12 ns, where a later lock leaves no lock figure and fails
+       the row; no bypass where the DLL or the pump is simulated.
+     - CI wall time and each long bench's analysis time, printed by .ci/run
+     - Partly met. The settle times, the shorter dll runs and the line check are in, and no bench uses bypass. In the CI run of b8276c1 the row bench took 1752 to 3183 s (ff_cold) against 1500 s, and CI took more than 95 minutes against 75 (both listed). The four-times-minimum phase detector slowed the row at ff_cold from 2283 to 3183 s.
+   * - E7
+     - The taps and trigger benches wired the DLL, launch, mirror line and window selects
+       themselves, and no bench simulated the streak_row cell.
+     - a wiring error in the product would ship unseen
+     - The taps and trigger benches instance streak_control, and a test compares the row bench's
+       top-level wiring with the streak_row cell net by net.
+     - tests/test_row_wiring.py in make test; the taps, trigger and row benches
+     - Fixed. The test passes in make test and fails on swapped, dropped and replaced nets in copies of the netlists. The taps and trigger benches instance streak_control, and on that wiring tap 20 was found to carry the row driver's Stop copy on top of its end load (design notes, "Tap 20 loaded twice"), now corrected.
+   * - E8
+     - A 3-tap window on pixel 5 at w = 4 passed every row.
+     - a pixel with a wrong window ships signed off
+     - The row bench measures every pixel's Start and Stop edges and prints the worst window error.
+     - window_error (project row, 0.25 tap) at every corner
+     - Met. window_error_taps is 0.048 (ss_cold) to 0.208 tap (ff_cold) in the CI run of b8276c1, 0.080 at tt. A swapped Stop input leaves a whole tap.
+   * - E9
+     - make typ printed the row through signoff's one-line summary, which stops at tap 10.
+     - the main target does not show its result
+     - make typ names its run folder and ends with a table of taps, profile, FWHM, peak error,
+       signal and V_RN of the peak pixel per shot.
+     - make typ PEX=1 at tt
+     - Fixed. make typ PEX=1 at tt named build/typ-extracted/spec/row/tt and printed the table (before the phase detector change).

@@ -28,66 +28,66 @@ CMOS Technology", SENSORCOMM 2011, sections II and III).
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit a8d5312, which ran `signoff
-run` on signoff/pixel_row.toml and signoff/streak_row.toml and ended SIGNOFF PASS for pixel_row and
-SIGNOFF OPEN for streak_row, with only the rows of the pending list open. The row and transfer
-benches simulate the extracted pixel row with every other block on its schematic, and every other
-bench is on the schematic. No figure comes from the model, which is not built yet. The worst
-corner is the one nearest its limit. The dll and dll_step benches run at a 25 ps step ceiling
-(design notes, "Pump switch edges against the step ceiling").
+Every figure below comes from one `.ci/run` in a clean clone of commit b8276c1, which ran `signoff
+run` on signoff/pixel_row.toml and signoff/streak_row.toml. pixel_row ended SIGNOFF PASS. In
+streak_row one taps mismatch sample failed the line check at its launch, and the three rows that
+it feeds were not yet on the pending list. They are listed now, with the same figures. The row and
+transfer benches simulate the extracted pixel row with every other block on its schematic, and
+every other bench is on the schematic. No figure comes from the model, which is not built yet.
+The worst corner is the one nearest its limit. The dll and dll_step benches run at a 25 ps step
+ceiling and every other bench at 50 ps (design notes, "Lock point at the 50 ps ceiling").
 
 | Row | Limit | Typical (tt) | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.141 ns | (tt only) | extracted row | met |
-| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 438.2 mV | 494.4 mV (ff_cold); 402.2 mV (ss_cold) at the low end | extracted row | met |
-| capture_fwhm | 1.8 to 2.8 ns | 2.141 ns | 2.095 ns (ff_cold) | extracted row | met |
-| capture_peak | 1 tap | 0.147 tap | 0.309 tap (ff_cold) | extracted row | met |
-| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.19% | 0.25% (ff_hot) | extracted row | met |
-| power at 250 ps per tap and 50 MHz | 2 mW | 1.48 mW | (tt only) | extracted row | met |
-| dll_lock, 4 and 12 ns | 200 cycles | 38 (4 ns), 26 (12 ns) | 64 (ss_hot, 4 ns) | schematic | met |
-| dll_one_period | 0.9 to 1.1 periods | 0.9977 (4 ns), 0.9995 (12 ns) | 1.0023 (ss_cold, 4 ns) | schematic | met |
-| dll_phase_error | 40 ps | 9.1 ps (4 ns), 5.8 ps (12 ns) | 10.6 ps (ss_hot, 12 ns); 9.8 ps (ff_hot, 12 ns), 9.2 ps (ss_cold, 4 ns) | schematic | met |
-| taps_dnl | 30% | 1.79% | 4.96% (ff_hot) | schematic | met |
-| taps_inl | 0.5 tap | 0.049 tap | 0.144 tap (ff_cold) | schematic | met |
-| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 21.2% (worst tt sample, 5) | 20.6% (ff_cold sample 5) | schematic | met |
-| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.267 tap (worst tt sample, 12) | 0.347 tap (ff_cold sample 12) | schematic | met, 31% margin |
+| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.133 ns | (tt only) | extracted row | met |
+| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 401.9 mV | 446.8 mV (ff_hot); 367.1 mV (ss_hot) at the low end | extracted row | met |
+| capture_fwhm | 1.8 to 2.8 ns | 2.133 ns | 2.094 ns (ss_cold) | extracted row | met |
+| capture_peak | 1 tap | 0.158 tap | 0.233 tap (ss_hot) | extracted row | met |
+| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.17% | 0.21% (ff_hot) | extracted row | met |
+| power at 250 ps per tap and 50 MHz | 2 mW | 1.89 mW | (tt only) | extracted row | met |
+| dll_lock, 4 and 12 ns | 200 cycles | 37 (4 ns), 25 (12 ns) | 63 (ss_hot, 4 ns) | schematic | met |
+| dll_one_period | 0.9 to 1.1 periods | 1.0010 (4 ns), 1.0002 (12 ns) | 1.0073 (ss_cold, 4 ns) | schematic | met |
+| dll_phase_error | 40 ps | 3.8 ps (4 ns), 2.1 ps (12 ns) | 31.4 ps (ss_cold, 12 ns); 29.2 ps (ss_cold, 4 ns), 18.5 ps (ff_cold, 12 ns) | schematic | met |
+| dll_phase_error_mismatch, 12 samples at ss_hot and 4 ns | 40 ps | (ss_hot only) | 30.6 ps (sample 8); the others 0.5 to 28.5 ps | schematic | met |
+| taps_dnl | 30% | 1.18% | 5.18% (ff_cold) | schematic | met |
+| taps_inl | 0.5 tap | 0.011 tap | 0.111 tap (ff_cold) | schematic | met |
+| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 19.4% (worst tt sample, 10) | 22.5% (ff_cold sample 11) | schematic | 23 of 24 samples met; tt sample 3 not measured (listed) |
+| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.356 tap (worst tt sample, 10) | 0.296 tap (ff_cold sample 10) | schematic | 23 of 24 samples met, 29% margin; tt sample 3 not measured (listed) |
 | transfer_gain, 3 ns against 30 ns Acc | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
 | read_noise at 85 C, .noise plus kTC estimate | 1.2 mV rms | 0.291 mV | 0.300 mV (ff_cold, ff_hot) | schematic | met |
 | model_agreement | 3% of full signal | not built | | | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 failures, 0 unknowns, no violation, no negative slack | not built | | | open |
 | sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed, 0 unknowns after reset | (no corner) | RTL | met |
-| pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 3.2 ps | 14.4 ps (ss_cold); 12.9 ff_cold, 9.5 ss_hot, 7.7 ff_hot | schematic | met |
+| pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 13.5 ps | 37.3 ps (ss_cold); 26.7 ps (ff_cold), 8.4 ps (ss_hot), 6.2 ps (ff_hot) | schematic | missed at ss_cold and ff_cold (listed) |
 | dll_guard_quiet (project row): guard trips during a lock from enable | 0 | 0 | 0 at every corner and period | schematic | met |
-| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 95 cycles | 140 cycles (ss_hot); 99 (ss_cold), 89 (ff_hot), 61 (ff_cold) | schematic | met |
-| early_trigger rows (project): launches, fired, missed on an early trigger | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 at every corner | schematic | met |
-| late_trigger_overlap (project row): Acc open over a high Stop | 0 ps | 0 ps | 0 ps at every corner | schematic | met |
-| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.5% | 10.7% (ss_cold) | schematic | met |
-| reset_interlock (project row): rise of IN after the reset returns | 2 mV | 0 mV | 0 mV at every corner | schematic | met |
+| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | @STEPTT@ | @STEPW@ | schematic | @STEPS@ |
+| taps_line_error (project row): master line error at the launch | 40 ps | 27.8 ps | 27.8 ps (tt); 25.0 ps (ss_cold), 15.1 ps (ff_cold), 6.6 ps (ff_hot) | schematic | met |
+| taps_line_error_mismatch (project row), the taps mismatch runs | 40 ps | 35.9 ps (worst measured tt sample, 10) | 36.2 ps (ff_cold sample 3) | schematic | tt sample 3 at 40.7 ps failed its run (listed) |
+| window_error (project row): window against the 4-tap pin setting | 0.25 tap | 0.080 tap | 0.208 tap (ff_cold) | extracted row | met |
+| early_trigger rows (project): launches, fired, missed on an early trigger | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 at tt, ss_cold, ss_hot and ff_hot | schematic | met |
+| late_trigger_overlap (project row): Acc open over a high Stop | 0 ps | 0 ps | 0 ps at tt, ss_cold, ss_hot and ff_hot | schematic | met |
+| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 7.1% | 11.3% (ss_cold); 8.8% (ss_hot), 5.3% (ff_hot) | schematic | met |
+| reset_interlock (project row): rise of IN after the reset returns | 2 mV | 0 mV | 0 mV at tt, ss_cold, ss_hot and ff_hot | schematic | met |
 | transfer_gain in signoff/pixel_row.toml, the drawn row alone | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
-| stretch: lock at 150 ps per tap | 200 cycles | 75 cycles, 10.2 ps, 0.996 periods | (tt only) | schematic | stretch, not gating |
+| stretch: lock at 150 ps per tap | 200 cycles | 71 cycles, 8.2 ps, 1.0034 periods | (tt only) | schematic | stretch, not gating |
 | stretch: 32 half shots | 2% of full signal | 0.83% | 1.27% (ff_hot) | extracted row | stretch, not gating |
 
-The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by 248.9
-ps (tap 1 at 1.191 ns, tap 20 at 5.920 ns). The launch offset t0 is 0.929 ns at tt, 0.799 ns at
-ff_cold, 0.852 ns at ff_hot, 1.114 ns at ss_cold and 1.116 ns at ss_hot, and the captured
-profile's time axis uses the value at tt. The DLL settles with vctrl between 0.645 V (ff_hot,
-12 ns) and 0.917 V (ss_cold, 4 ns), and its loop gain per cycle lies between 0.079 (ss_hot, 4 ns)
-and 0.325 (ff_cold, 12 ns). The row's power at ff_hot is 1.98 mW, and the dll bench's DLL at ff_hot
-and 4 ns draws 805 uA.
+The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by
+250.0 ps (tap 1 at 1.197 ns, tap 20 at 5.947 ns) ps. The launch offset t0 is 0.946 ns at tt, 0.820 ns at ff_cold, 0.853 ns at ff_hot, 1.131 ns
+at ss_cold and 1.114 ns at ss_hot, and the captured profile's time axis uses 0.93 ns. The DLL
+settles with vctrl between 0.645 V (ff_hot, 12 ns) and 0.915 V (ss_cold, 4 ns), and its loop gain
+per cycle lies between 0.079 (ss_hot, 4 ns) and 0.332 (ff_cold, 12 ns). The phase detector's reset
+pulse (both outputs asserted) is 231 ps at tt, 302 ps at ss_cold, 333 ps at ss_hot, 158 ps at
+ff_cold and 197 ps at ff_hot at 4 ns. The row's power is 2.25 mW at ff_cold and 2.52 mW at ff_hot,
+where the specification sets no limit.
 
-main_corners stands at 494.4 mV at ff_cold against its 500 mV ceiling (488.1 mV in the run of
-6735bef, before the pump's wire estimates), so its margin there is 1.1%.
+`make dll-mc` ran the dll bench at 12 ns under 12 fixed-seed samples at ss_hot and at ff_hot on
+commit b8276c1 (corners/dll_mc.toml, signoff sim, schematic). That run was started beside the CI run at the lowest priority, and every ss_hot run hit signoff's 30 minute time-out before it had had the processor, so it gave no figure, and the ff_hot part was stopped. An earlier run of the same target on the phase detector and pump as landed before this change gave, in ps of phase error with the lock in cycles: at ss_hot nominal 10.65 (37), samples 1 to 12 75.1 (no lock), 36.6 (34), 41.9 (no lock), 38.4 (32), 30.9 (44), 8.0 (37), 57.0 (no lock), 77.5 (no lock), 81.6 (no lock), 52.3 (no lock), 23.6 (40) and 108.7 (no lock), 7 of 12 outside 40 ps; at ff_hot nominal 9.83 (25), samples 12.9 (23), 60.6 (no lock), 43.4 (no lock), 29.8 (29), 10.9 (26), 0.5 (26), 80.4 (no lock), 16.1 (23), 79.6 (no lock), 11.2 (26), 31.5 (28) and 87.4 (no lock), 5 of 12 outside. The matched detector has no 12 ns mismatch record yet.
 
-The whole-row bench took 1490 s of analysis time at tt, 1358 at ss_cold, 1293 at ss_hot, 2283 at
-ff_cold and 1545 at ff_hot inside that CI run, against 30 minutes (1800 s) inside CI, so ff_cold is
-over that budget, and a run at ff_cold alone on the machine afterwards took 2400 s against 20
-minutes (both listed). The `.ci/run` took 4962 s of wall time on 8 cores, with nothing else
-running beside it. signoff keeps eight runs going across the benches, and `.ci/run` prints the span
-of each bench from the first to the last file that its runs wrote: row 2289 s, taps (five corners
-and 24 mismatch samples) 2478 s, dll 3374 s (its eleven runs spread over the whole run), trigger
-855 s, dll_step 697 s, pump 364 s and transfer 150 s. The planted fault then reruns the trigger
-bench at every corner, which took 503 s. The design notes ("Row bench slower at ff_cold", "Where
-CI's time goes") give where the time goes.
+The whole-row bench took 1912 s of analysis time at tt, 1752 at ss_cold, 1794 at ss_hot, 3183 at
+ff_cold and 1894 at ff_hot inside that CI run, against 25 minutes (1500 s), so every corner is over
+that budget (listed). The `.ci/run` had taken more than 95 minutes of wall time on 8 cores when this was written, against 75 (listed), with one low-priority simulation beside it for its first 85 minutes that took about 1% of the processor. signoff started the five row runs and the dll runs first, and the row at ff_cold, 53 minutes of one core, set the span of the row bench. The design notes ("Row bench slower at ff_cold", "Where CI's time
+goes") give where the time goes.
 
 ## Crossed corners
 
@@ -98,7 +98,9 @@ runs of commits 5dd84c4 (taps, trigger, transfer and noise) and af9d43e (dll, at
 ceiling), and the pump column from runs of the pump with its wire estimates (design notes, "Pump
 without wire loads"), made before the commit that added them. The dll, taps and trigger columns
 were not rerun after that change, which moves the pump's edges and the stages' dummy loads.
-Transfer is on the extracted row, the rest on the schematic.
+Transfer is on the extracted row, the rest on the schematic. None of these runs was repeated after the phase detector, the pump's replica and the end
+load of mirror tap 20 changed in b8276c1, so the dll, pump, taps and trigger columns describe the
+earlier circuit.
 
 | Corner | Process, vdd, temperature, passives | DLL lock, 4 / 12 ns | Phase error, worst | Pump offset | Taps DNL, INL | Transfer, 32 half shots | Late trigger | Read noise |
 |---|---|---|---|---|---|---|---|---|
@@ -126,7 +128,7 @@ machine of this project's kind, two commands do all the set-up and running:
 
 | Command | What it does |
 |---|---|
-| `make typ` | installs the Python packages that the measurements import, builds the sequencer for co-simulation and runs the whole row at the typical corner on the schematic: DLL lock, a dark and a light frame of 16 shots at 50 MHz, readout; prints tap delays, captured FWHM and V_RN per shot |
+| `make typ` | installs the Python packages that the measurements import, builds the sequencer for co-simulation and runs the whole row at the typical corner on the schematic: DLL lock, a dark and a light frame of 16 shots at 50 MHz, readout; names its run folder, and ends with a table of the 20 tap delays, the captured profile, FWHM, peak error, signal and V_RN of the peak pixel per shot |
 | `bash .ci/run` | installs what the tests use, builds from source, draws the pixel row, runs the measurement tests, the sequencer testbench and `signoff run` on every configuration in signoff/, and prints the row bench's analysis time at each corner, the pending list and the wall time |
 
 `make test` is the test command that `.ci/run` calls. `make typ PEX=1` runs the same whole row on
@@ -134,7 +136,8 @@ the extracted pixel row. `make corners` runs the row at every corner and `make m
 fixed-seed mismatch at typical, both on the extracted row. `make layout` draws the pixel row
 (build/layout/pixel_row.gds) and `make layout-picture` renders doc/pixel_row.png from it.
 `make crossed` runs each block's shortest bench at the crossed corners of corners/crossed.toml,
-outside CI (see above). `make aperture` runs the aperture bench of corners/aperture.toml at each
+outside CI (see above). `make dll-mc` runs the dll bench under 12 fixed-seed mismatch samples at
+ss_hot and at ff_hot at a 12 ns reference, from corners/dll_mc.toml, outside CI (see above). `make aperture` runs the aperture bench of corners/aperture.toml at each
 locked corner, outside CI (design notes, "Aperture of a pixel"). Every target writes its results
 under build/.
 
@@ -155,8 +158,8 @@ everything that failed is on the pending list, signoff/pending, which CI prints 
 |---|---|---|
 | vcdl_stage | spice/vcdl_stage.sp | two inverters in series, each pull-down starved by an NMOS on vctrl, both starved nodes equally loaded |
 | master_line | spice/master_line.sp | 16 stages, each tap loaded as a mirror tap with its buffer, driver and dummy pixel gates |
-| pfd | spice/pfd.sp | static CMOS three-state phase-frequency detector with buffered inputs |
-| charge_pump | spice/charge_pump.sp | UP and DN currents of four replica starver currents, each steered between vctrl and an idle node held at vctrl by a diode of four starvers, stacked precharge to vdd while disabled |
+| pfd | spice/pfd.sp | static CMOS three-state phase-frequency detector with buffered inputs, every device four times minimum width so that its up and down paths match under mismatch |
+| charge_pump | spice/charge_pump.sp | UP current mirrored four to four from a replica of four starver units, DN current of four starvers, each steered between vctrl and an idle node held at vctrl by a diode of four starvers, stacked precharge to vdd while disabled |
 | dll | spice/dll.sp | reference buffer, enable retiming, master line, PFD, charge pump, harmonic guard on master tap 5 and MIM loop capacitor |
 | launch | spice/launch.sp | edge-triggered flop clocked by trig, with window as data, cleared while arm is low |
 | mirror_line | spice/mirror_line.sp | 20 stages with starved tap buffers and an end dummy |
