@@ -238,7 +238,7 @@ found.
      - The guard flop is clocked by master tap 5, and a trip holds until vctrl is back above every
        lock point.
      - dll_guard_quiet at 4 and 12 ns at every corner; dll_reference_step
-     - Met. guard_trips is 0 at every corner at 4 and 12 ns in the CI run of b8276c1, and after a 12 to 4 ns step the line is back on one period within 94 (tt), 97 (ss_cold) and 138 cycles (ss_hot); ff_cold and ff_hot of that run were not read.
+     - Met. guard_trips is 0 at every corner at 4 and 12 ns in the CI run of b8276c1, and after a 12 to 4 ns step the line is back on one period within 60 (ff_cold) to 138 cycles (ss_hot).
    * - V2
      - A model with windows at the gate edges misses the captured profile by 0.17 ns, 11% of full
        signal on the steepest pixel.

@@ -60,7 +60,7 @@ ceiling and every other bench at 50 ps (design notes, "Lock point at the 50 ps c
 | sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed, 0 unknowns after reset | (no corner) | RTL | met |
 | pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 13.5 ps | 37.3 ps (ss_cold); 26.7 ps (ff_cold), 8.4 ps (ss_hot), 6.2 ps (ff_hot) | schematic | missed at ss_cold and ff_cold (listed) |
 | dll_guard_quiet (project row): guard trips during a lock from enable | 0 | 0 | 0 at every corner and period | schematic | met |
-| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 94 cycles | 138 cycles (ss_hot); 97 (ss_cold); ff_cold and ff_hot were still running when this table was written | schematic | met at tt, ss_cold and ss_hot |
+| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 94 cycles | 138 cycles (ss_hot); 97 (ss_cold), 88 (ff_hot), 60 (ff_cold) | schematic | met |
 | taps_line_error (project row): master line error at the launch | 40 ps | 27.8 ps | 27.8 ps (tt); 25.0 ps (ss_cold), 15.1 ps (ff_cold), 6.6 ps (ff_hot) | schematic | met |
 | taps_line_error_mismatch (project row), the taps mismatch runs | 40 ps | 35.9 ps (worst measured tt sample, 10) | 36.2 ps (ff_cold sample 3) | schematic | tt sample 3 at 40.7 ps failed its run (listed) |
 | window_error (project row): window against the 4-tap pin setting | 0.25 tap | 0.080 tap | 0.208 tap (ff_cold) | extracted row | met |
