@@ -129,9 +129,10 @@ Cwire_rst_b rst_b 0 40f
 Cwire_sel_g sel_g 0 40f
 Cwire_vbn vbn 0 40f
 
-* the 50 ps step ceiling keeps the interpolated edge times within a few ps
+* a 25 ps step ceiling as in the dll bench, because at 50 ps the loop settled about 24 ps off its
+* lock point at tt, which took one mismatch sample past the line check
 * output starts 11 cycles before the launch, so that 8 whole master line cycles precede it
-.tran 50p {launch_time+4*tref} {launch_time-11*tref}
+.tran 25p {launch_time+4*tref} {launch_time-11*tref}
 .options klu
 .save v(vdd) v(ref_clk) v(trig) v(xcontrol.go) v(xcontrol.xdll.line_in) v(xcontrol.xdll.xline.t16) v(start0) v(start1) v(start2) v(start3) v(start4) v(start5) v(start6) v(start7) v(start8) v(start9) v(start10) v(start11) v(start12) v(start13) v(start14) v(start15) v(stop0) v(stop1) v(stop2) v(stop3) v(stop4) v(stop5) v(stop6) v(stop7) v(stop8) v(stop9) v(stop10) v(stop11) v(stop12) v(stop13) v(stop14) v(stop15)
 

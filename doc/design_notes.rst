@@ -467,6 +467,27 @@ A dead pump passes the pump bench
    pump never switched, yet the pump bench printed an offset of 0.1 to 1.4 ps, a pass. The bench
    cannot tell a pump that never switches from a balanced one. The dll bench, which must lock, can.
 
+Excess down charge with the matched detector
+   With every detector device at four times minimum width the pump bench left excess down charge at
+   every corner: 13.5 ps at tt, 37.3 ps at ss_cold and 26.7 ps at ff_cold against 20 ps, 8.4 ps at
+   ss_hot and 6.2 ps at ff_hot (CI run of b8276c1), about 17 ps more than with the minimum detector.
+   The down path runs through one detector inverter more than the up path, and its window came out
+   the longer. With the three detector output inverters back at minimum the pump bench gave 14.6
+   and 16.5 ps at the cold corners, but the worst of 12 mismatch samples at ss_hot rose to 45.3 ps.
+   The down driver's weak pull-up (XPDB) was then narrowed (pump bench, signoff sim, one run at each
+   corner): W 1.5 gave 29.1 ps at ss_cold, W 1.0 23.7 ps, and W 0.7 15.6 ps at ss_cold but 26.3 ps
+   at ss_hot, because a slower rise of the down switch gate costs more of the window the higher
+   vctrl sits, so the offset at ss_hot climbed by 15 ps over its vctrl range. A stronger up switch
+   gate pull-down (XNUB W 6 with XPDB W 1.0) made ss_cold worse, 25.1 ps. Delaying the down switch's
+   turn-on instead, with a narrower pull-down in its first driver inverter (XNDA), shifts every held
+   level alike: W 0.42 moved tt by +69 ps and ss_cold by +116 ps, W 0.75 left 23.8 ps at ss_hot, and
+   W 0.8 leaves 19.8 ps at ss_cold, 17.7 ps at ff_cold, 2.6 ps at tt, 17.2 ps at ss_hot and 8.3 ps
+   at ff_hot. The slow corners take about twice the shift of the fast ones, so ss_cold and ss_hot
+   set the two ends and no width leaves more than about 1 ps of margin at ss_cold. XPDB stays at W
+   2.5 and XNDA is W 0.8. The fast loop at ss_hot and 4 ns (12 samples) then settled within 35.6 ps
+   (sample 9, short) against 30.6 ps (sample 8, long) in the dll bench before, because the mean of
+   the samples moved from 5.7 ps long to 11.6 ps short with the pump's balance.
+
 Lock point at the 50 ps ceiling
    With the four-times-minimum phase detector the loop settles 3.8 ps long at tt in the dll bench
    at its 25 ps ceiling, but the taps and trigger benches at 50 ps found the line 27.8 and 28.6 ps
