@@ -432,6 +432,17 @@ Where CI's time goes
    loads account for about a tenth. At about 35000 CPU seconds eight cores need at least 73 minutes,
    so 45 minutes is out of reach of these benches as they stand.
 
+   The clean-clone CI run of b8276c1 spent about 45600 CPU seconds by the same count: taps 15765 s
+   (29 runs), row 10573 s, dll 8242 s (23 runs, the 12 mismatch samples among them), dll_step 3975
+   s, trigger 3096 s, the fault's reruns 2076 s, pump 1623 s and transfer 261 s. The run of c66efa6,
+   whose taps bench runs at a 25 ps ceiling and whose pump has the narrower first down driver, took
+   4460 s of wall time and about 32600 CPU seconds: taps 13442 s, row 7968 s (2346 s at ff_cold),
+   dll 5190 s, trigger 1905 s, dll_step 1541 s, the fault's reruns 1322 s, pump 991 s and transfer
+   233 s. Every bench fell, by 11% (transfer, whose circuit did not change) to 61% (dll_step), and
+   the pump bench, whose deck did not change, by 39%, so the cause is not the finer ceiling; it was
+   not isolated between the circuit change and the machine. The taps runs at 25 ps took 397 to 603
+   s each against 430 to 690 s at 50 ps in the run of b8276c1.
+
 Static error under mismatch
    Twelve fixed-seed samples of the loop at ss_hot and 4 ns settled 2 to 72 ps off (worst 71.3 ps),
    where the nominal loop settles 8.6 ps off. The line error splits into the skew that the phase
@@ -488,12 +499,31 @@ Excess down charge with the matched detector
    (sample 9, short) against 30.6 ps (sample 8, long) in the dll bench before, because the mean of
    the samples moved from 5.7 ps long to 11.6 ps short with the pump's balance.
 
+Static error under mismatch at 12 ns
+   make dll-mc on the circuit of 6d281f6 left 4 of 12 samples outside 40 ps at ss_hot and 4 of 12
+   at ff_hot at 12 ns, where 4 ns at ss_hot keeps all 12 within 35.5 ps (README, Results). Read from
+   the runs' waveforms over the last 8 cycles, the line error spread by 47 ps (ss_hot) and 50 ps
+   (ff_hot) sigma, the feedback path from tap 16 into the detector (about 950 ps at 12 ns) by 25
+   and 31 ps, and the start of the detector's up pulse against its down pulse by 18 and 13 ps.
+   The starved stages on both sides of the detector run at three times their 4 ns delay, and
+   their delay mismatch grows with it, which the budget at 4 ns (8 ps for the reference against
+   the feedback stage) does not cover. The reference stage was not probed and no fix has been
+   tried; the record is on the pending list.
+
 Lock point at the 50 ps ceiling
    With the four-times-minimum phase detector the loop settles 3.8 ps long at tt in the dll bench
    at its 25 ps ceiling, but the taps and trigger benches at 50 ps found the line 27.8 and 28.6 ps
    long at launch (CI run of b8276c1), 23.6 to 27.2 ps at the slow corners and 6.6 ps at ff_hot.
    Under mismatch that took tt sample 3 of the taps bench to 40.7 ps, so its run failed the line
-   check. Running the taps bench at 25 ps costs about 1.5 times its time and has not been run.
+   check. At 25 ps the same taps bench (signoff sim, tt, nominal and samples 1 to 3, schematic)
+   found the line 3.81 ps off at tt, as the dll bench does, and 13.8, 10.1 and 31.6 ps off in
+   samples 1 to 3 against 34.6, 24.5 and 40.7 ps at 50 ps. The taps bench now runs at 25 ps. With
+   the pump of the next change (entry "Excess down charge with the matched detector") the 24 taps
+   mismatch runs at 25 ps gave line errors of 1.1 to 19.2 ps at tt and 1.5 to 24.8 ps at ff_cold,
+   INL up to 0.279 and 0.310 tap and DNL up to 18.3 and 22.3% (signoff sim, commit 6d281f6). A
+   run at 25 ps took 447 to 475 s of analysis time at tt with nine simulations on the eight cores,
+   against 430 to 490 s at 50 ps with eight inside the CI run of b8276c1, so the finer ceiling
+   costs little here; the trigger and row benches keep 50 ps.
 
 Power of the matched detector
    The phase detector at four times minimum width and the replica of four units raised the row's

@@ -27,7 +27,7 @@ First review
      - Pump current mirrored from a replica of the starving NMOS on vctrl, so the loop gain per
        cycle stays within 0.05 to 0.5.
      - dll bench at 4 and 12 ns, every corner; prints loop_gain
-     - Met. Pump current of four replica starver currents. In the CI run of b8276c1, at the 25 ps step ceiling, the loop gain is 0.079 (ss_hot, 4 ns) to 0.332 (ff_cold, 12 ns), so ss_hot at 4 ns sits below the 0.1 of the budget and locks in 63 cycles, and every corner locks at 4 and 12 ns within 17 to 63 cycles.
+     - Met. Pump current of four replica starver currents. In the CI run of c66efa6, at the 25 ps step ceiling, the loop gain is 0.076 (ss_hot, 4 ns) to 0.330 (ff_cold, 12 ns), so ss_hot at 4 ns sits below the 0.1 of the budget and locks in 69 cycles, and every corner locks at 4 and 12 ns within 17 to 69 cycles.
    * - R2
      - Below the zero-temperature point the starving current rises with temperature, so ff_hot is
        the fastest corner at low vctrl, and 750 ps per stage there needs vctrl near 0.28 V.
@@ -48,7 +48,7 @@ First review
      - phase error margin lost
      - Stage of 170 ps or less at vctrl = vdd at ss_cold, PFD reset pulse of 150 ps or less.
      - dll bench at 4 ns, ss_cold; prints vctrl_v
-     - Mostly met. A stage at vctrl = vdd takes 168.9 ps rising and 170.9 ps falling at ss_cold (a stage run), and ss_cold at 4 ns locks with vctrl at 0.917 V (vdd less 0.70 V) and 18.0 ps of phase error. The phase detector's reset pulse is 200 to 450 ps against 150 ps (listed).
+     - Mostly met. A stage at vctrl = vdd takes 168.9 ps rising and 170.9 ps falling at ss_cold (a stage run), and ss_cold at 4 ns locks with vctrl at 0.916 V (vdd less 0.70 V) and 14.7 ps of phase error (CI run of c66efa6). The phase detector's reset pulse is 157 to 368 ps against 150 ps (listed).
    * - R5
      - Nothing between trig and the pixel switches tracked the lock. Six to nine plain gates add
        0.6 ns at ss_cold and the peak error reaches 1.7 taps.
@@ -56,14 +56,14 @@ First review
      - Tap buffers and Start and Stop drivers are starved stages on vctrl, loaded as in the master
        line.
      - row bench at every corner (peak_error_taps); taps bench times the pixel switch gates
-     - Fixed. In the CI run of b8276c1 the peak error is 0.158 tap at tt and 0.233 tap at worst (ss_hot).
+     - Fixed. In the CI run of c66efa6 the peak error is 0.129 tap at tt and 0.277 tap at worst (ff_cold).
    * - R6
      - Pixels whose window closes early keep collecting after Stop. At ff_hot the photodiode goes
        below ground and the off Stop switch drains IN, adding 7 to 20% of full signal.
      - capture rows fail at ff_hot
      - The photodiode reset returns at the pixel's own closing tap.
      - row bench at ff_hot; transfer bench prints overexposure_mv
-     - Fixed. Capture rows met at ff_hot (FWHM 2.138 ns, peak error 0.031 tap in the CI run of b8276c1), and overexposure_mv is printed.
+     - Fixed. Capture rows met at ff_hot (FWHM 2.147 ns, peak error 0.099 tap in the CI run of c66efa6), and overexposure_mv is printed.
    * - R7
      - With fixed vacc and vrpd the dark overdrive rises by about 220 mV from ss_cold to ff_hot, and
        the RN swing leaves the Acc device only 0.02 to 0.2 V on the last shot.
@@ -71,7 +71,7 @@ First review
      - Dark overdrive of about 50 mV at ss_cold, C_RN/C_IN of 8 or more, swing budgeted at ss_hot
        and ff_hot, and a replica-derived Acc level if the corners do not close.
      - row bench at ss_hot and ff_hot (linearity_pct, signal_mv); prints acc_vds_mv
-     - Met. In the CI run of b8276c1, on the extracted row, Acc keeps 375 mV of drain-source voltage at ss_hot and the 16-shot line error is 0.21% at worst (ff_hot). The replica-derived Acc level was not needed.
+     - Met. In the CI run of c66efa6, on the extracted row, Acc keeps 374 mV of drain-source voltage at ss_hot and the 16-shot line error is 0.23% at worst (ff_hot). The replica-derived Acc level was not needed.
    * - R8
      - In the subthreshold tail the dark step depends on the Acc width, so a barrier taken at 3 or
        30 ns misses the frame's 4 ns pulse by 25 to 340 mV on RN after 16 shots.
@@ -94,7 +94,7 @@ First review
      - DLL rows at 4 and 12 ns only, 12 mismatch samples at two corners, faults on short benches,
        the whole-circuit run timed at ss_cold.
      - CI wall time printed by the CI script; row bench CPU time in the README
-     - Open. In the CI run of b8276c1 the whole-row bench took 1752 to 3183 s of analysis time a corner (ff_cold the slowest), and CI more than 95 minutes (both listed). The taps, trigger and row benches start at each corner's settle time, and window_select has 22 devices.
+     - Open. In the CI run of c66efa6 the whole-row bench took 1341 to 1448 s of analysis time a corner and 2346 s at ff_cold (listed), and CI 4460 s, within its 75 minutes by 40 s. The taps, trigger and row benches start at each corner's settle time, and window_select has 22 devices.
    * - #
      - Failing case
      - Severity
@@ -162,7 +162,7 @@ typical row run, and eight more faults were found.
        vctrl by a diode of four starvers, unit devices throughout, stacked precharge, loop capacitor
        resized.
      - dll bench at 4 and 12 ns at every corner; pump bench (pump_offset, 20 ps)
-     - Met by the dll rows, not by the pump bench. In the CI run of b8276c1, with the matched phase detector, the phase error is 1.0 to 31.4 ps (ss_cold, 12 ns) and the lock takes 17 to 63 cycles, but the pump bench leaves 37.3 ps at ss_cold and 26.7 ps at ff_cold against its 20 ps (listed).
+     - Met. In the CI run of c66efa6 the phase error is 1.2 to 18.7 ps (ss_hot, 12 ns) and the lock takes 17 to 69 cycles, and the pump bench leaves 3.0 to 19.8 ps (ss_cold) against its 20 ps, after the down switch's turn-on was delayed by a narrower first driver pull-down (design notes, "Excess down charge with the matched detector").
    * - D2
      - The loop gain was taken from ratios of successive errors around the period, so a loop that
        settled to an offset printed a gain of -2e-9.
@@ -175,7 +175,7 @@ typical row run, and eight more faults were found.
      - taps_inl_mismatch fails
      - Every starver is W 3 L 0.7, 2.8 times the area at about the same W/L.
      - taps_inl_mismatch and taps_dnl_mismatch, 12 samples at tt and ff_cold
-     - Met on 23 of 24 samples. In the CI run of b8276c1 the worst INL is 0.356 tap (tt sample 10) and the worst DNL 22.5% (ff_cold sample 11). tt sample 3 failed the line check at launch and gave no figure (listed).
+     - Met. In the CI run of c66efa6, with the taps bench at a 25 ps step ceiling, the worst INL is 0.310 tap (ff_cold sample 10) and the worst DNL 22.3% (ff_cold sample 11), and every sample's line is within 24.8 ps at its launch.
    * - D4
      - The whole-row run took 30 CPU minutes alone and 44 to 69 inside CI, which took 83 minutes
        of wall time.
@@ -183,7 +183,7 @@ typical row run, and eight more faults were found.
      - xtrtol of 7 once a run at one corner matches the strict run, and the dark frame 20 cycles
        after the slowest measured lock.
      - analysis_s of the row bench at every corner; CI wall time
-     - Partly met. xtrtol 7 matched the strict run at tt (design notes). In the CI run of b8276c1 the row took 1752 to 1912 s at four corners and 3183 s at ff_cold against the 1500 s of the revised budget, and CI more than 95 minutes against 75 (both listed). Four attempts are recorded in the design notes, the last the corner's settle time, which the matched phase detector's extra iterations outweighed at ff_cold.
+     - Partly met. xtrtol 7 matched the strict run at tt (design notes). In the CI run of c66efa6 the row took 1341 to 1448 s at four corners and 2346 s at ff_cold against the 1500 s of the revised budget (listed), and CI 4460 s against 4500 s. Four attempts are recorded in the design notes, the last the corner's settle time.
    * - D5
      - Stop floated high for up to three taps before its selected tap, 2.25 ns at 12 ns, and leakage
        or coupling could droop it.
@@ -200,13 +200,13 @@ typical row run, and eight more faults were found.
      - One method for every bench, a pump whose offset does not rest on switch charge, and one dll
        run at half the step ceiling.
      - the strict and relaxed row runs at tt; a half-step dll run
-     - Run. The half-step dll run at tt moved the lock point by 6.6 ps, and xtrtol 7 moved the row's tap spacing by 0.3 ps. At ff_hot and 4 ns the lock point moved from 40 ps short at 50 ps to 7 ps long at 25 ps and 8 ps short at 12.5 ps, so the dll and dll_step benches run at 25 ps (design notes).
+     - Run. The half-step dll run at tt moved the lock point by 6.6 ps, and xtrtol 7 moved the row's tap spacing by 0.3 ps. At ff_hot and 4 ns the lock point moved from 40 ps short at 50 ps to 7 ps long at 25 ps and 8 ps short at 12.5 ps, so the dll and dll_step benches run at 25 ps (design notes). The taps bench followed, after the matched detector's line sat 27.8 ps long at tt at 50 ps against 3.8 ps at 25 ps.
    * - D7
      - The captured profile peaks about 0.17 ns after the window centres taken from the gate edges.
      - peak error margin at ss_cold
      - Find the cause and give t0 at every corner.
      - capture_peak at every corner; the taps bench prints t0_ns
-     - Cause found. The aperture bench at the five corners shows the switches cutting off well above vdd/2 on slow starved gate falls, so the aperture centres 116 to 181 ps before the gate-edge centre (46 to 150 ps in a bright pixel), and the profile fit adds nothing (design notes). The taps bench prints t0_ns (0.82 to 1.13 ns) and capture_peak is 0.03 to 0.23 tap in the CI run of b8276c1. The estimate from the aperture is too large at ff_cold and the gate edges move 11 to 75 ps from shot to shot, neither explained yet (listed).
+     - Cause found. The aperture bench at the five corners shows the switches cutting off well above vdd/2 on slow starved gate falls, so the aperture centres 116 to 181 ps before the gate-edge centre (46 to 150 ps in a bright pixel), and the profile fit adds nothing (design notes). The taps bench prints t0_ns (0.82 to 1.12 ns) and capture_peak is 0.10 to 0.28 tap in the CI run of c66efa6. The estimate from the aperture is too large at ff_cold and the gate edges move 11 to 75 ps from shot to shot, neither explained yet (listed).
    * - D8
      - Half of the dark step on RN is the feedthrough of the falling Acc gate, which a model built
        from IN and the barrier alone would miss.
@@ -238,7 +238,7 @@ found.
      - The guard flop is clocked by master tap 5, and a trip holds until vctrl is back above every
        lock point.
      - dll_guard_quiet at 4 and 12 ns at every corner; dll_reference_step
-     - Met. guard_trips is 0 at every corner at 4 and 12 ns in the CI run of b8276c1, and after a 12 to 4 ns step the line is back on one period within 60 (ff_cold) to 138 cycles (ss_hot).
+     - Met. guard_trips is 0 at every corner at 4 and 12 ns in the CI run of c66efa6, and after a 12 to 4 ns step the line is back on one period within 61 (ff_cold) to 144 cycles (ss_hot).
    * - V2
      - A model with windows at the gate edges misses the captured profile by 0.17 ns, 11% of full
        signal on the steepest pixel.
@@ -260,7 +260,7 @@ found.
      - Acc waits for a copy of the last Stop gate in the row driver, driven from tap 20 by one
        starved Stop leg and read at the Stop sense threshold.
      - trigger bench, trigger 3.5 ns into shot cycle 0 (late_trigger_overlap, late_trigger_transfer)
-     - Fixed. No overlap at any corner, and the late shot moves 7.1% (tt) to 11.3% (ss_cold) less than a normal one because its Acc pulse is shorter (listed), in the CI run of b8276c1.
+     - Fixed. No overlap at any corner, and the late shot moves 6.6% (tt) to 11.0% (ss_cold) less than a normal one because its Acc pulse is shorter (listed), in the CI run of c66efa6.
    * - V5
      - The drawn row has a dummy pixel at each end that the schematic lacks.
      - LVS fails
@@ -295,7 +295,7 @@ wiring slipped, and from a fresh clone.
        down paths, not the currents, set most of the spread. Replica of four starver units into
        four mirror units, as the down side is built. The reset pulse stays long (next column).
      - dll_phase_error_mismatch (12 samples at ss_hot and 4 ns); make dll-mc at 12 ns
-     - Met. In the CI run of b8276c1 the 12 samples at ss_hot and 4 ns settled 0.45 to 30.6 ps off (sample 8 the worst) against 1.0 ps nominal, with locks of 57 to 72 cycles. The reset pulse is 153 to 353 ps over the corners and samples, so the 150 ps budget is not met (listed), and the pump bench misses its 20 ps at ss_cold and ff_cold (listed). make dll-mc: see the README.
+     - Met. In the CI run of c66efa6 the 12 samples at ss_hot and 4 ns settled 1.7 to 35.5 ps off (sample 2 the worst) against 17.0 ps nominal, with locks of 60 to 85 cycles; the pump's balance that brought the cold corners within 20 ps moved their mean about 17 ps short, so the worst rose from 30.6 ps. The reset pulse is 157 to 368 ps over the corners and samples, so the 150 ps budget is not met (listed). make dll-mc at 12 ns leaves 4 of 12 samples outside 40 ps at ss_hot and at ff_hot (README; listed).
    * - E2
      - The taps, trigger and row benches run at a 50 ps step ceiling, where the lock point moves
        with the ceiling (INL 0.144 against 0.086 tap at ff_cold).
@@ -303,7 +303,7 @@ wiring slipped, and from a fresh clone.
      - Every bench that launches or starts a frame prints the master line's error at that moment
        and fails past 40 ps. The 25 and 50 ps pair is recorded.
      - taps_line_error on every taps run, mismatch samples included; the pair in the design notes
-     - Built, and it fails where the tt mismatch sample 3 was 40.7 ps off at launch (listed). The taps bench at its 50 ps ceiling sees the matched detector's line 27.8 ps long at tt, where the dll bench at 25 ps sees 3.8 ps. The 25 and 50 ps pair at ff_cold is in the design notes.
+     - Met. The taps bench runs at 25 ps, as the dll bench does. In the CI run of c66efa6 the line is 2.7 to 18.4 ps off at launch over the corners and within 24.8 ps in all 24 mismatch samples. The 25 and 50 ps pair at ff_cold is in the design notes.
    * - E3
      - At turn-off each output switch of the pump opens one gate before its idle switch closes.
      - corner-dependent offset, met
@@ -311,19 +311,19 @@ wiring slipped, and from a fresh clone.
        their switch overlap spread from 137 to 272 ps and the static error reached 101.5 ps, and
        ss_cold at 4 ns lost lock (design notes, "Short reset pulse against the pump switches").
      - pump_offset at every corner; dll_phase_error_mismatch
-     - Open by reason. pump_offset is 6.2 to 13.5 ps at tt, ss_hot and ff_hot and 37.3 ps at ss_cold, 26.7 ps at ff_cold (listed).
+     - Open by reason. pump_offset is 3.0 to 19.8 ps over the corners in the CI run of c66efa6, met.
    * - E4
      - The trigger bench loaded the Acc line with 4 gates where the row has 18.
      - a project row on a lighter load than the product
      - The trigger bench holds all 16 pixels, the two dummies and the 16 column sinks.
      - late_trigger_overlap and late_trigger_transfer
-     - Fixed. late_trigger_overlap is 0 ps and late_trigger_transfer 5.3 (ff_hot) to 11.3% (ss_cold) in the CI run of b8276c1, with the Acc, reset and select lines loaded by 18 pixels and 16 sinks.
+     - Fixed. late_trigger_overlap is 0 ps and late_trigger_transfer 4.8 (ff_cold) to 11.0% (ss_cold) in the CI run of c66efa6, with the Acc, reset and select lines loaded by 18 pixels and 16 sinks.
    * - E5
      - The row bench's pulse gave 438 mV at tt where full signal is 400 mV.
      - a main row decided by a miscalibrated stimulus
      - Pulse peak 6.70 uA in the row and trigger benches, same shape and timing.
      - main_typical and main_corners; signal_mv at tt
-     - Fixed. 401.85 mV at tt on the extracted row (0.46% above 400 mV), and 367.1 (ss_hot) to 446.8 mV (ff_hot) over the corners, so main_corners has 11% margin below its ceiling.
+     - Fixed. 402.6 mV at tt on the extracted row (0.64% above 400 mV) in the CI run of c66efa6, and 367.4 (ss_hot) to 444.2 mV (ff_hot) over the corners, so main_corners has 11% margin below its ceiling.
    * - E6
      - CI took 4962 and 5624 s of its 7200 s before the mismatch row, the model bench and the
        remaining faults.
@@ -332,7 +332,7 @@ wiring slipped, and from a fresh clone.
        of 150 cycles at 4 ns and 100 at 12 ns, where a later lock leaves no lock figure and fails
        the row; no bypass where the DLL or the pump is simulated.
      - CI wall time and each long bench's analysis time, printed by .ci/run
-     - Partly met. The settle times, the shorter dll runs and the line check are in, and no bench uses bypass. In the CI run of b8276c1 the row bench took 1752 to 3183 s (ff_cold) against 1500 s, and CI took more than 95 minutes against 75 (both listed). The four-times-minimum phase detector slowed the row at ff_cold from 2283 to 3183 s.
+     - Partly met. The settle times, the shorter dll runs and the line check are in, and no bench uses bypass. In the CI run of c66efa6 CI took 4460 s, within 75 minutes by 40 s (earlier runs took 4962 to 5624 s), and the row bench 2346 s at ff_cold against 1500 s (listed).
    * - E7
      - The taps and trigger benches wired the DLL, launch, mirror line and window selects
        themselves, and no bench simulated the streak_row cell.
@@ -346,7 +346,7 @@ wiring slipped, and from a fresh clone.
      - a pixel with a wrong window ships signed off
      - The row bench measures every pixel's Start and Stop edges and prints the worst window error.
      - window_error (project row, 0.25 tap) at every corner
-     - Met. window_error_taps is 0.048 (ss_cold) to 0.208 tap (ff_cold) in the CI run of b8276c1, 0.080 at tt. A swapped Stop input leaves a whole tap.
+     - Met. window_error_taps is 0.044 (ss_cold) to 0.168 tap (ff_cold) in the CI run of c66efa6, 0.084 at tt. A swapped Stop input leaves a whole tap.
    * - E9
      - make typ printed the row through signoff's one-line summary, which stops at tap 10.
      - the main target does not show its result

@@ -28,66 +28,85 @@ CMOS Technology", SENSORCOMM 2011, sections II and III).
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit b8276c1, which ran `signoff
-run` on signoff/pixel_row.toml and signoff/streak_row.toml. pixel_row ended SIGNOFF PASS. In
-streak_row one taps mismatch sample failed the line check at its launch, and the three rows that
-it feeds were not yet on the pending list. They are listed now, with the same figures. The row and
-transfer benches simulate the extracted pixel row with every other block on its schematic, and
-every other bench is on the schematic. No figure comes from the model, which is not built yet.
-The worst corner is the one nearest its limit. The dll and dll_step benches run at a 25 ps step
-ceiling and every other bench at 50 ps (design notes, "Lock point at the 50 ps ceiling").
+Every figure below comes from one `.ci/run` in a clean clone of commit c66efa6, which ran `signoff
+run` on signoff/pixel_row.toml and signoff/streak_row.toml. pixel_row ended SIGNOFF PASS, and
+streak_row SIGNOFF OPEN, with only the model, sequencer and flow rows open (pending list). The row
+and transfer benches simulate the extracted pixel row with every other block on its schematic, and
+every other bench is on the schematic (signoff's one-line summaries say "on the schematic" for
+every row). No figure comes from the model, which is not built yet. The worst corner is the one
+nearest its limit. The dll, dll_step and taps benches run at a 25 ps step ceiling and every other
+bench at 50 ps (design notes, "Lock point at the 50 ps ceiling").
 
 | Row | Limit | Typical (tt) | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.133 ns | (tt only) | extracted row | met |
-| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 401.9 mV | 446.8 mV (ff_hot); 367.1 mV (ss_hot) at the low end | extracted row | met |
-| capture_fwhm | 1.8 to 2.8 ns | 2.133 ns | 2.094 ns (ss_cold) | extracted row | met |
-| capture_peak | 1 tap | 0.158 tap | 0.233 tap (ss_hot) | extracted row | met |
-| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.17% | 0.21% (ff_hot) | extracted row | met |
+| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.130 ns | (tt only) | extracted row | met |
+| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 402.6 mV | 444.2 mV (ff_hot); 367.4 mV (ss_hot) at the low end | extracted row | met |
+| capture_fwhm | 1.8 to 2.8 ns | 2.130 ns | 2.092 ns (ss_cold) | extracted row | met |
+| capture_peak | 1 tap | 0.129 tap | 0.277 tap (ff_cold) | extracted row | met |
+| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.17% | 0.23% (ff_hot) | extracted row | met |
 | power at 250 ps per tap and 50 MHz | 2 mW | 1.89 mW | (tt only) | extracted row | met |
-| dll_lock, 4 and 12 ns | 200 cycles | 37 (4 ns), 25 (12 ns) | 63 (ss_hot, 4 ns) | schematic | met |
-| dll_one_period | 0.9 to 1.1 periods | 1.0010 (4 ns), 1.0002 (12 ns) | 1.0073 (ss_cold, 4 ns) | schematic | met |
-| dll_phase_error | 40 ps | 3.8 ps (4 ns), 2.1 ps (12 ns) | 31.4 ps (ss_cold, 12 ns); 29.2 ps (ss_cold, 4 ns), 18.5 ps (ff_cold, 12 ns) | schematic | met |
-| dll_phase_error_mismatch, 12 samples at ss_hot and 4 ns | 40 ps | (ss_hot only) | 30.6 ps (sample 8); the others 0.5 to 28.5 ps | schematic | met |
-| taps_dnl | 30% | 1.18% | 5.18% (ff_cold) | schematic | met |
-| taps_inl | 0.5 tap | 0.011 tap | 0.111 tap (ff_cold) | schematic | met |
-| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 19.4% (worst tt sample, 10) | 22.5% (ff_cold sample 11) | schematic | 23 of 24 samples met; tt sample 3 not measured (listed) |
-| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.356 tap (worst tt sample, 10) | 0.296 tap (ff_cold sample 10) | schematic | 23 of 24 samples met, 29% margin; tt sample 3 not measured (listed) |
+| dll_lock, 4 and 12 ns | 200 cycles | 38 (4 ns), 26 (12 ns) | 69 (ss_hot, 4 ns) | schematic | met |
+| dll_one_period | 0.9 to 1.1 periods | 0.9994 (4 ns), 0.9997 (12 ns) | 0.9958 (ss_hot, 4 ns) | schematic | met |
+| dll_phase_error | 40 ps | 2.3 ps (4 ns), 3.2 ps (12 ns) | 18.7 ps (ss_hot, 12 ns); 17.0 ps (ss_hot, 4 ns), 14.7 ps (ss_cold, 4 ns) | schematic | met |
+| dll_phase_error_mismatch, 12 samples at ss_hot and 4 ns | 40 ps | (ss_hot only) | 35.5 ps (sample 2); samples 1 to 12: 9.5, 35.5, 6.2, 1.7, 33.3, 18.1, 9.6, 14.4, 35.0, 2.9, 23.6 and 25.8 ps, nominal 17.0 ps | schematic | met |
+| taps_dnl | 30% | 1.27% | 5.03% (ff_cold) | schematic | met |
+| taps_inl | 0.5 tap | 0.044 tap | 0.097 tap (ff_hot) | schematic | met |
+| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 18.3% (worst tt sample, 10) | 22.3% (ff_cold sample 11) | schematic | met |
+| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.279 tap (worst tt sample, 10) | 0.310 tap (ff_cold sample 10) | schematic | met |
 | transfer_gain, 3 ns against 30 ns Acc | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
 | read_noise at 85 C, .noise plus kTC estimate | 1.2 mV rms | 0.291 mV | 0.300 mV (ff_cold, ff_hot) | schematic | met |
 | model_agreement | 3% of full signal | not built | | | open |
 | sequencer_bench, sequencer_reset, flow rows | 0 failures, 0 unknowns, no violation, no negative slack | not built | | | open |
 | sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed, 0 unknowns after reset | (no corner) | RTL | met |
-| pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 13.5 ps | 37.3 ps (ss_cold); 26.7 ps (ff_cold), 8.4 ps (ss_hot), 6.2 ps (ff_hot) | schematic | missed at ss_cold and ff_cold (listed) |
+| pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 3.0 ps | 19.8 ps (ss_cold); 18.1 ps (ff_cold), 17.7 ps (ss_hot), 8.8 ps (ff_hot) | schematic | met, 1% margin at ss_cold |
 | dll_guard_quiet (project row): guard trips during a lock from enable | 0 | 0 | 0 at every corner and period | schematic | met |
-| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 94 cycles | 138 cycles (ss_hot); 97 (ss_cold), 88 (ff_hot), 60 (ff_cold) | schematic | met |
-| taps_line_error (project row): master line error at the launch | 40 ps | 27.8 ps | 27.8 ps (tt); 25.0 ps (ss_cold), 15.1 ps (ff_cold), 6.6 ps (ff_hot) | schematic | met |
-| taps_line_error_mismatch (project row), the taps mismatch runs | 40 ps | 35.9 ps (worst measured tt sample, 10) | 36.2 ps (ff_cold sample 3) | schematic | tt sample 3 at 40.7 ps failed its run (listed) |
-| window_error (project row): window against the 4-tap pin setting | 0.25 tap | 0.080 tap | 0.208 tap (ff_cold) | extracted row | met |
+| dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 96 cycles | 144 cycles (ss_hot); 99 (ss_cold), 90 (ff_hot), 61 (ff_cold) | schematic | met |
+| taps_line_error (project row): master line error at the launch | 40 ps | 3.3 ps | 18.4 ps (ss_hot); 14.7 ps (ss_cold), 3.3 ps (ff_hot), 2.7 ps (ff_cold) | schematic | met |
+| taps_line_error_mismatch (project row), the taps mismatch runs | 40 ps | 19.2 ps (worst tt sample, 5) | 24.8 ps (ff_cold sample 7) | schematic | met |
+| window_error (project row): window against the 4-tap pin setting | 0.25 tap | 0.084 tap | 0.168 tap (ff_cold) | extracted row | met |
 | early_trigger rows (project): launches, fired, missed on an early trigger | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 at every corner | schematic | met |
 | late_trigger_overlap (project row): Acc open over a high Stop | 0 ps | 0 ps | 0 ps at every corner | schematic | met |
-| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 7.1% | 11.3% (ss_cold); 8.8% (ss_hot), 5.3% (ff_hot) | schematic | met |
+| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.6% | 11.0% (ss_cold); 9.0% (ss_hot), 4.8% (ff_cold) | schematic | met |
 | reset_interlock (project row): rise of IN after the reset returns | 2 mV | 0 mV | 0 mV at every corner | schematic | met |
 | transfer_gain in signoff/pixel_row.toml, the drawn row alone | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
-| stretch: lock at 150 ps per tap | 200 cycles | 71 cycles, 8.2 ps, 1.0034 periods | (tt only) | schematic | stretch, not gating |
+| stretch: lock at 150 ps per tap | 200 cycles | 76 cycles | (tt only) | schematic | stretch, not gating |
 | stretch: 32 half shots | 2% of full signal | 0.83% | 1.27% (ff_hot) | extracted row | stretch, not gating |
 
-The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by
-250.0 ps (tap 1 at 1.197 ns, tap 20 at 5.947 ns) ps. The launch offset t0 is 0.946 ns at tt, 0.820 ns at ff_cold, 0.853 ns at ff_hot, 1.131 ns
-at ss_cold and 1.114 ns at ss_hot, and the captured profile's time axis uses 0.93 ns. The DLL
-settles with vctrl between 0.645 V (ff_hot, 12 ns) and 0.915 V (ss_cold, 4 ns), and its loop gain
-per cycle lies between 0.079 (ss_hot, 4 ns) and 0.332 (ff_cold, 12 ns). The phase detector's reset
-pulse (both outputs asserted) is 231 ps at tt, 302 ps at ss_cold, 333 ps at ss_hot, 158 ps at
-ff_cold and 197 ps at ff_hot at 4 ns. The row's power is 2.25 mW at ff_cold and 2.52 mW at ff_hot,
-where the specification sets no limit.
+The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by 248.9
+ps on average (tap 1 at 1.192 ns, tap 20 at 5.920 ns), with the master line 3.3 ps short of one
+period at the launch. The launch offset t0 is 0.930 ns at tt, 0.817 ns at ff_cold, 0.845 ns at
+ff_hot, 1.100 ns at ss_cold and 1.118 ns at ss_hot, and the captured profile's time axis uses 0.93
+ns. The DLL settles with vctrl between 0.645 V (ff_hot, 12 ns) and 0.916 V (ss_cold, 4 ns), and its
+loop gain per cycle lies between 0.076 (ss_hot, 4 ns) and 0.330 (ff_cold, 12 ns). The phase
+detector's reset pulse (both outputs asserted) is 234 ps at tt, 310 ps at ss_cold, 342 ps at
+ss_hot, 160 ps at ff_cold and 199 ps at ff_hot at 4 ns, and up to 368 ps in the ss_hot mismatch
+samples, against the architecture's 150 ps (listed). The mismatch samples at ss_hot and 4 ns lock
+in 60 to 85 cycles. The row's power is 2.25 mW at ff_cold and 2.52 mW at ff_hot, where the
+specification sets no limit.
 
 `make dll-mc` ran the dll bench at 12 ns under 12 fixed-seed samples at ss_hot and at ff_hot on
-commit b8276c1 (corners/dll_mc.toml, signoff sim, schematic). That run was started beside the CI run at the lowest priority, and every ss_hot run hit signoff's 30 minute time-out before it had had the processor, so it gave no figure, and the ff_hot part was stopped. An earlier run of the same target on the phase detector and pump as landed before this change gave, in ps of phase error with the lock in cycles: at ss_hot nominal 10.65 (37), samples 1 to 12 75.1 (no lock), 36.6 (34), 41.9 (no lock), 38.4 (32), 30.9 (44), 8.0 (37), 57.0 (no lock), 77.5 (no lock), 81.6 (no lock), 52.3 (no lock), 23.6 (40) and 108.7 (no lock), 7 of 12 outside 40 ps; at ff_hot nominal 9.83 (25), samples 12.9 (23), 60.6 (no lock), 43.4 (no lock), 29.8 (29), 10.9 (26), 0.5 (26), 80.4 (no lock), 16.1 (23), 79.6 (no lock), 11.2 (26), 31.5 (28) and 87.4 (no lock), 5 of 12 outside. The matched detector has no 12 ns mismatch record yet.
+the circuit of commit 6d281f6 (corners/dll_mc.toml, signoff sim, schematic, four runs at a time). In ps of phase error over the last 32
+cycles, with the lock in cycles (no lock: the line never stayed within 40 ps), ss_hot gave nominal
+18.7 (39) and samples 1 to 12 39.0 (35), 35.2 (34), 71.7 (no lock), 2.5 (36), 42.0 (no lock), 11.9
+(39), 84.7 (no lock), 20.1 (35), 87.8 (no lock), 13.0 (37), 14.3 (38) and 11.3 (37), 4 of 12
+outside 40 ps; ff_hot gave nominal 1.2 (25) and 5.4 (26), 66.4 (no lock), 75.1 (no lock), 37.9
+(32), 17.6 (28), 12.9 (26), 86.9 (no lock), 3.2 (25), 81.5 (no lock), 7.6 (28), 35.3 (28) and 8.7
+(24), 4 of 12 outside. Both rows of corners/dll_mc.toml fail, and the 12 ns record is on the
+pending list. The same target on the phase detector and pump as landed before the matched detector
+gave 7 of 12 outside at ss_hot and 5 of 12 at ff_hot: at ss_hot nominal 10.65 (37), samples 75.1
+(no lock), 36.6 (34), 41.9 (no lock), 38.4 (32), 30.9 (44), 8.0 (37), 57.0 (no lock), 77.5 (no
+lock), 81.6 (no lock), 52.3 (no lock), 23.6 (40) and 108.7 (no lock); at ff_hot nominal 9.83 (25),
+samples 12.9 (23), 60.6 (no lock), 43.4 (no lock), 29.8 (29), 10.9 (26), 0.5 (26), 80.4 (no
+lock), 16.1 (23), 79.6 (no lock), 11.2 (26), 31.5 (28) and 87.4 (no lock).
 
-The whole-row bench took 1912 s of analysis time at tt, 1752 at ss_cold, 1794 at ss_hot, 3183 at
-ff_cold and 1894 at ff_hot inside that CI run, against 25 minutes (1500 s), so every corner is over
-that budget (listed). The `.ci/run` had taken more than 95 minutes of wall time on 8 cores when this was written, against 75 (listed), with one low-priority simulation beside it for its first 85 minutes that took about 1% of the processor. signoff started the five row runs and the dll runs first, and the row at ff_cold, 53 minutes of one core, set the span of the row bench. The design notes ("Row bench slower at ff_cold", "Where CI's time
-goes") give where the time goes.
+The whole-row bench took 1448 s of analysis time at tt, 1354 at ss_cold, 1341 at ss_hot, 2346 at
+ff_cold and 1446 at ff_hot inside that CI run, against 25 minutes (1500 s), so ff_cold is over
+that budget (listed). The `.ci/run` took 4460 s (74.3 minutes) of wall time on 8 cores, against
+75 minutes, with nothing else on the machine but a short low-priority script that read waveforms; signoff run on streak_row took 4390 s of it.
+That is a margin of 40 s: earlier clean-clone runs took 4962 to 5624 s (5520 s for e8e6843), and
+the cause of this run's lower figure was not isolated (design notes, "Where CI's time goes"). The
+taps runs took 397 to 603 s each, the dll runs 118 to 357 s, the trigger runs
+320 to 495 s and the dll_step runs 288 to 334 s.
 
 ## Crossed corners
 
@@ -99,7 +118,8 @@ ceiling), and the pump column from runs of the pump with its wire estimates (des
 without wire loads"), made before the commit that added them. The dll, taps and trigger columns
 were not rerun after that change, which moves the pump's edges and the stages' dummy loads.
 Transfer is on the extracted row, the rest on the schematic. None of these runs was repeated after the phase detector, the pump's replica and the end
-load of mirror tap 20 changed in b8276c1, so the dll, pump, taps and trigger columns describe the
+load of mirror tap 20 changed in b8276c1, or after the pump's first down driver and the taps
+bench's step ceiling changed in 6d281f6, so the dll, pump, taps and trigger columns describe the
 earlier circuit.
 
 | Corner | Process, vdd, temperature, passives | DLL lock, 4 / 12 ns | Phase error, worst | Pump offset | Taps DNL, INL | Transfer, 32 half shots | Late trigger | Read noise |
