@@ -492,8 +492,9 @@ Excess down charge with the matched detector
    gate pull-down (XNUB W 6 with XPDB W 1.0) made ss_cold worse, 25.1 ps. Delaying the down switch's
    turn-on instead, with a narrower pull-down in its first driver inverter (XNDA), shifts every held
    level alike: W 0.42 moved tt by +69 ps and ss_cold by +116 ps, W 0.75 left 23.8 ps at ss_hot, and
-   W 0.8 leaves 19.8 ps at ss_cold, 17.7 ps at ff_cold, 2.6 ps at tt, 17.2 ps at ss_hot and 8.3 ps
-   at ff_hot. The slow corners take about twice the shift of the fast ones, so ss_cold and ss_hot
+   W 0.8 left 19.8 ps at ss_cold, 17.7 ps at ff_cold, 2.6 ps at tt, 17.2 ps at ss_hot and 8.3 ps
+   at ff_hot in these trial runs (source and drain areas at the simulator's defaults), and with the
+   areas drawn as for the other devices 19.8, 18.1, 3.0, 17.7 and 8.8 ps (CI run of c66efa6). The slow corners take about twice the shift of the fast ones, so ss_cold and ss_hot
    set the two ends and no width leaves more than about 1 ps of margin at ss_cold. XPDB stays at W
    2.5 and XNDA is W 0.8. The fast loop at ss_hot and 4 ns (12 samples) then settled within 35.6 ps
    (sample 9, short) against 30.6 ps (sample 8, long) in the dll bench before, because the mean of
