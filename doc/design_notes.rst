@@ -498,7 +498,8 @@ Excess down charge with the matched detector
    set the two ends and no width leaves more than about 1 ps of margin at ss_cold. XPDB stays at W
    2.5 and XNDA is W 0.8. The fast loop at ss_hot and 4 ns (12 samples) then settled within 35.6 ps
    (sample 9, short) against 30.6 ps (sample 8, long) in the dll bench before, because the mean of
-   the samples moved from 5.7 ps long to 11.6 ps short with the pump's balance.
+   the samples moved from 5.7 ps long to 11.6 ps short with the pump's balance. The dll bench in
+   the CI run of c66efa6 gave 35.5 ps at worst (sample 2) and 35.0 ps for sample 9.
 
 Static error under mismatch at 12 ns
    make dll-mc on the circuit of 6d281f6 left 4 of 12 samples outside 40 ps at ss_hot and 4 of 12
