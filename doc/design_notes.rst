@@ -439,9 +439,10 @@ Where CI's time goes
    4460 s of wall time and about 32600 CPU seconds: taps 13442 s, row 7968 s (2346 s at ff_cold),
    dll 5190 s, trigger 1905 s, dll_step 1541 s, the fault's reruns 1322 s, pump 991 s and transfer
    233 s. Every bench fell, by 11% (transfer, whose circuit did not change) to 61% (dll_step), and
-   the pump bench, whose deck did not change, by 39%, so the cause is not the finer ceiling; it was
-   not isolated between the circuit change and the machine. The taps runs at 25 ps took 397 to 603
-   s each against 430 to 690 s at 50 ps in the run of b8276c1.
+   the pump bench, whose deck did not change and whose circuit changed by one device width, by 39%,
+   so the cause is not the finer ceiling; it was not isolated between the circuit change and the
+   machine. The taps runs at 25 ps took 397 to 603 s each against 430 to 690 s at 50 ps in the run
+   of b8276c1.
 
 Static error under mismatch
    Twelve fixed-seed samples of the loop at ss_hot and 4 ns settled 2 to 72 ps off (worst 71.3 ps),
@@ -482,8 +483,8 @@ Excess down charge with the matched detector
    With every detector device at four times minimum width the pump bench left excess down charge at
    every corner: 13.5 ps at tt, 37.3 ps at ss_cold and 26.7 ps at ff_cold against 20 ps, 8.4 ps at
    ss_hot and 6.2 ps at ff_hot (CI run of b8276c1), about 17 ps more than with the minimum detector.
-   The down path runs through one detector inverter more than the up path, and its window came out
-   the longer. With the three detector output inverters back at minimum the pump bench gave 14.6
+   The down path runs through one detector inverter more than the up path, and the down charge
+   came out the larger. With the three detector output inverters back at minimum the pump bench gave 14.6
    and 16.5 ps at the cold corners, but the worst of 12 mismatch samples at ss_hot rose to 45.3 ps.
    The down driver's weak pull-up (XPDB) was then narrowed (pump bench, signoff sim, one run at each
    corner): W 1.5 gave 29.1 ps at ss_cold, W 1.0 23.7 ps, and W 0.7 15.6 ps at ss_cold but 26.3 ps
@@ -494,8 +495,9 @@ Excess down charge with the matched detector
    level alike: W 0.42 moved tt by +69 ps and ss_cold by +116 ps, W 0.75 left 23.8 ps at ss_hot, and
    W 0.8 left 19.8 ps at ss_cold, 17.7 ps at ff_cold, 2.6 ps at tt, 17.2 ps at ss_hot and 8.3 ps
    at ff_hot in these trial runs (source and drain areas at the simulator's defaults), and with the
-   areas drawn as for the other devices 19.8, 18.1, 3.0, 17.7 and 8.8 ps (CI run of c66efa6). The slow corners take about twice the shift of the fast ones, so ss_cold and ss_hot
-   set the two ends and no width leaves more than about 1 ps of margin at ss_cold. XPDB stays at W
+   areas drawn as for the other devices 19.8, 18.1, 3.0, 17.7 and 8.8 ps (CI run of c66efa6). The
+   slow corners take about twice the shift of the fast ones, so ss_cold and ss_hot set the two ends
+   and no width leaves more than about 1 ps of margin at ss_cold. XPDB stays at W
    2.5 and XNDA is W 0.8. The fast loop at ss_hot and 4 ns (12 samples) then settled within 35.6 ps
    (sample 9, short) against 30.6 ps (sample 8, long) in the dll bench before, because the mean of
    the samples moved from 5.7 ps long to 11.6 ps short with the pump's balance. The dll bench in
@@ -520,7 +522,7 @@ Lock point at the 50 ps ceiling
    check. At 25 ps the same taps bench (signoff sim, tt, nominal and samples 1 to 3, schematic)
    found the line 3.81 ps off at tt, as the dll bench does, and 13.8, 10.1 and 31.6 ps off in
    samples 1 to 3 against 34.6, 24.5 and 40.7 ps at 50 ps. The taps bench now runs at 25 ps. With
-   the pump of the next change (entry "Excess down charge with the matched detector") the 24 taps
+   the pump of the entry "Excess down charge with the matched detector" the 24 taps
    mismatch runs at 25 ps gave line errors of 1.1 to 19.2 ps at tt and 1.5 to 24.8 ps at ff_cold,
    INL up to 0.279 and 0.310 tap and DNL up to 18.3 and 22.3% (signoff sim, commit 6d281f6). A
    run at 25 ps took 447 to 475 s of analysis time at tt with nine simulations on the eight cores,
