@@ -440,9 +440,11 @@ Where CI's time goes
    dll 5190 s, trigger 1905 s, dll_step 1541 s, the fault's reruns 1322 s, pump 991 s and transfer
    233 s. Every bench fell, by 11% (transfer, whose circuit did not change) to 61% (dll_step), and
    the pump bench, whose deck did not change and whose circuit changed by one device width, by 39%,
-   so the cause is not the finer ceiling; it was not isolated between the circuit change and the
-   machine. The taps runs at 25 ps took 397 to 603 s each against 430 to 690 s at 50 ps in the run
-   of b8276c1.
+   so the cause is not the finer ceiling. A second clean-clone run, of ec548b1, whose sources
+   differ from c66efa6 only in documents, printed the same figures in 3257 s of wall time and about
+   22950 CPU seconds, the row at ff_cold in 1660 s, so the machine alone moves the run time by about
+   a third, and the fall from b8276c1 cannot be laid on the circuit. The taps runs at 25 ps took
+   397 to 603 s each in the run of c66efa6 against 430 to 690 s at 50 ps in the run of b8276c1.
 
 Static error under mismatch
    Twelve fixed-seed samples of the loop at ss_hot and 4 ns settled 2 to 72 ps off (worst 71.3 ps),

@@ -94,7 +94,7 @@ First review
      - DLL rows at 4 and 12 ns only, 12 mismatch samples at two corners, faults on short benches,
        the whole-circuit run timed at ss_cold.
      - CI wall time printed by the CI script; row bench CPU time in the README
-     - Open. In the CI run of c66efa6 the whole-row bench took 1341 to 1448 s of analysis time a corner and 2346 s at ff_cold (listed), and CI 4460 s, within its 75 minutes by 40 s. The taps, trigger and row benches start at each corner's settle time, and window_select has 22 devices.
+     - Open. In the CI run of c66efa6 the whole-row bench took 1341 to 1448 s of analysis time a corner and 2346 s at ff_cold (listed), and CI 4460 s, within its 75 minutes by 40 s (3257 s and 1660 s at ff_cold in a rerun of the same sources). The taps, trigger and row benches start at each corner's settle time, and window_select has 22 devices.
    * - #
      - Failing case
      - Severity
@@ -332,7 +332,7 @@ wiring slipped, and from a fresh clone.
        of 150 cycles at 4 ns and 100 at 12 ns, where a later lock leaves no lock figure and fails
        the row; no bypass where the DLL or the pump is simulated.
      - CI wall time and each long bench's analysis time, printed by .ci/run
-     - Partly met. The settle times, the shorter dll runs and the line check are in, and no bench uses bypass. In the CI run of c66efa6 CI took 4460 s, within 75 minutes by 40 s (earlier runs took 4962 to 5624 s), and the row bench 2346 s at ff_cold against 1500 s (listed).
+     - Partly met. The settle times, the shorter dll runs and the line check are in, and no bench uses bypass. In the CI run of c66efa6 CI took 4460 s, within 75 minutes by 40 s (earlier runs took 4962 to 5624 s, and a rerun of the same sources 3257 s, with the row at ff_cold in 1660 s), and the row bench 2346 s at ff_cold against 1500 s (listed).
    * - E7
      - The taps and trigger benches wired the DLL, launch, mirror line and window selects
        themselves, and no bench simulated the streak_row cell.

@@ -103,9 +103,11 @@ The whole-row bench took 1448 s of analysis time at tt, 1354 at ss_cold, 1341 at
 ff_cold and 1446 at ff_hot inside that CI run, against 25 minutes (1500 s), so ff_cold is over
 that budget (listed). The `.ci/run` took 4460 s (74.3 minutes) of wall time on 8 cores, against
 75 minutes, with nothing else on the machine but a short low-priority script that read waveforms; signoff run on streak_row took 4390 s of it.
-That is a margin of 40 s: earlier clean-clone runs took 4962 to 5624 s (5520 s for e8e6843), and
-the cause of this run's lower figure was not isolated (design notes, "Where CI's time goes"). The
-taps runs took 397 to 603 s each, the dll runs 118 to 357 s, the trigger runs
+That is a margin of 40 s: earlier clean-clone runs took 4962 to 5624 s (5520 s for e8e6843). A
+second clean-clone run, of ec548b1, whose sources differ from c66efa6 only in documents, printed
+the same figures in 3257 s of wall time, with the row bench at 824 to 921 s and 1660 s at ff_cold,
+so the run time moves by a third with the machine alone (design notes, "Where CI's time goes").
+In the run of c66efa6 the taps runs took 397 to 603 s each, the dll runs 118 to 357 s, the trigger runs
 320 to 495 s and the dll_step runs 288 to 334 s.
 
 ## Crossed corners
