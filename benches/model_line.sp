@@ -1,4 +1,4 @@
-model bench, locked line: lock from enable, four shots with probes across the window edges
+model bench, locked line: lock from enable, then four shots of a frame with probes across the window edges
 
 .include @HEADER@
 .include @NETLIST@
@@ -6,17 +6,16 @@ model bench, locked line: lock from enable, four shots with probes across the wi
 .include @SPICE@/mirror_line.sp
 .include @SPICE@/dll.sp
 .include @SPICE@/streak_row.sp
+.include @COSIM@
 
 .param tref=4n
 .param vacc_level=1.2 vrpd_level=0.4 ibias_level=7.5u
-* shot k opens its window on reference edge frame + 2 + 5k, as shot k of the frame run does, so
-* that both runs see the line in the same state
+* the frame is requested as in the frame run, so that shot k of both runs sees the line in the same
+* state and the sequencer opens its window on reference edge frame + 2 + 5k
 .param frame={5 + settle_cycles}
 .param first_edge={frame + 2}
 .param shot={5*tref}
 .param trig0={(first_edge + 0.5)*tref + 1n}
-* sequencer outputs cross vdd/2 160 ps after a reference edge, as the bridges of the co-simulation do
-.param logic_delay=110p
 
 * supplies and bias
 vsupply vdd 0 {vdd}
@@ -37,12 +36,16 @@ vwin win_src 0 {vdd}
 rwin0 win_src win0 1k
 rwin1 win_src win1 1k
 
-* shot controls of a five-cycle shot, rn held in reset and select off
-varm arm 0 pulse(0 {vdd} {(first_edge + 0.5)*tref + logic_delay} 100p 100p {3*tref - 100p} {shot})
-vwindow window 0 pulse(0 {vdd} {(first_edge + 0.5)*tref + logic_delay} 100p 100p {tref - 100p} {shot})
-vacc acc 0 pulse(0 {vdd} {(first_edge + 2.5)*tref + logic_delay} 100p 100p {tref - 100p} {shot})
-vrn_rst rn_rst 0 {vdd}
-vsel sel 0 0
+* sequencer, 16 shots of five cycles; the run ends after the fourth
+* ideal sources in its place left the gate edges 10 to 25 ps later than in the frame run at tt
+vrst rst_src 0 pwl(0 0 {2*tref} 0 {2*tref + 100p} {vdd})
+rrst rst_src rst_n 1k
+vframe frame_src 0 pwl(0 0 {frame*tref} 0 {frame*tref + 100p} {vdd})
+rframe frame_src frame 1k
+vhigh high 0 {vdd}
+vlow low 0 0
+xsequencer ref_clk rst_n frame fired low low low low high low high low high low low low low low
++ arm window acc rn_rst sel busy ready missed vdd 0 sequencer_cosim
 
 * photodiodes and column loads
 xphoto0 0 pd0 sky130_fd_pr__photodiode area=25 perim=20
@@ -102,6 +105,8 @@ xrow pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 
 .control
 set num_threads=1
+* the co-simulated sequencer makes ngspice cut trtol to 1, and the row bench runs at 7
+set xtrtol=7
 tran 50p $&tstop
 @LETS@
 set wr_singlescale

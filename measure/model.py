@@ -50,17 +50,14 @@ def gate_vectors():
     return [f"v(start{pixel})" for pixel in range(model_line.PIXELS)] + [f"v(stop{pixel})" for pixel in range(model_line.PIXELS)]
 
 
-def common(settings, header, netlist):
-    return {"HEADER": header, "NETLIST": netlist, "SPICE": model_decks.SPICE} | settings
-
-
 def run_line(folder, header, netlist, flat):
     saves, lets, names = model_decks.node_lines(["in"], flat)
     vectors = gate_vectors() + [f"v(xcontrol.tap{tap})" for tap in range(1, model_line.TAPS + 1)]
     probes = model_line.schedule()
     model_line.write_schedule(folder / "line_probes.txt", probes)
     text = model_decks.render(model_decks.BENCHES / "model_line.sp", {
-        "HEADER": header, "NETLIST": netlist, "SPICE": model_decks.SPICE, "PROBES": model_line.sources(probes),
+        "HEADER": header, "NETLIST": netlist, "SPICE": model_decks.SPICE, "COSIM": model_decks.cosim_copy(folder),
+        "PROBES": model_line.sources(probes),
         "SAVES": saves + "\n.save " + " ".join(vectors), "LETS": lets, "WRITES": names + " " + " ".join(vectors)})
     model_decks.run(folder, "model_line", text)
 
