@@ -170,13 +170,16 @@ def bench(folder, reuse, fit_only):
                     "extracted": int(flat)}
         write_settings(folder, settings)
 
+    # every simulation runs before any reading, so a run that fails to read still leaves its data for --reuse
     first_trigger = (5 + settle_cycles + model_fit.START_CYCLES + 0.5) * TREF_S + model_fit.TRIGGER_AFTER_EDGE_S
     if not reuse:
         run_line(folder, header, netlist, flat)
+        run_pixel(folder, header, netlist, flat, model_line.locked_vctrl(read_table(folder / "line.dat", ["time", "v(xcontrol.vctrl)"]),
+                                                                         first_trigger))
+        if not fit_only:
+            run_frame(folder, header, netlist, flat)
     line = model_line.figures(read_table(folder / "line.dat", model_line.columns()),
                               model_line.read_schedule(folder / "line_probes.txt"), first_trigger, TREF_S)
-    if not reuse:
-        run_pixel(folder, header, netlist, flat, line["vctrl"])
     pixel = model_pixel.figures(read_table(folder / "pixel.dat", model_pixel.columns()))
 
     params = model_fit.fit(line, pixel)
@@ -187,8 +190,6 @@ def bench(folder, reuse, fit_only):
     if fit_only:
         return figures
 
-    if not reuse:
-        run_frame(folder, header, netlist, flat)
     frame = 5 + settle_cycles
     transistors = model_frame.figures(read_table(folder / "frame.dat", model_frame.columns()), frame, TREF_S)
     model = run_model(folder, settle_cycles)

@@ -20,7 +20,9 @@ ROLES = {
     "dim": (1, 4, 7, 10, 13),
     "bright": (2, 5, 8, 11, 14),
 }
-PROBE_C = 1.5e-15
+# a probe of 1.5 fC kicks IN by 47 mV, which speeds up the Start switch's drain of it and left the
+# aperture of the last pixels up to 9% short of the frame's charge at tt
+PROBE_C = 0.5e-15
 PROBE_FWHM_S = 30e-12
 PEDESTAL_C = 8e-15
 PEDESTAL_FWHM_S = 100e-12
@@ -233,6 +235,14 @@ def halves(offsets, captured, rising):
     return max(abs(edge(offsets[start::2], captured[start::2], rising)[0] - whole) for start in (0, 1))
 
 
+def locked_vctrl(table, first_trigger):
+    """Starver level over the shots, for the pixel runs' copy of the last Stop gate."""
+    inside = table["time"] > first_trigger
+    if np.count_nonzero(inside) < 10:
+        raise LineError("the line run ends before its first shot")
+    return float(np.mean(table["v(xcontrol.vctrl)"][inside]))
+
+
 def settling_gain(delays, final, tref):
     """Loop gain per cycle, 1 less the median ratio of successive distances from the lock point.
 
@@ -338,7 +348,6 @@ def figures(table, probes, first_trigger, tref):
     stop_level = float(np.mean([at(time, table[f"in{pixel}"], triggers[0] + stops_at[0, pixel]) for pixel in dim_pixels]))
     start_level = float(np.mean([at(time, table[f"in{pixel}"], triggers[0] + starts_at[0, pixel]) for pixel in dim_pixels]))
 
-    vctrl = table["v(xcontrol.vctrl)"]
     return {
         "vdd": supply,
         "tref": tref,
@@ -366,5 +375,5 @@ def figures(table, probes, first_trigger, tref):
         "in_stop_dark": stop_level,
         "c_window": window_capacitance,
         "in_dark": [float(value) for value in dark],
-        "vctrl": float(np.mean(vctrl[time > triggers[-1]])),
+        "vctrl": locked_vctrl(table, triggers[0]),
     }
