@@ -2,6 +2,8 @@
 
 Run by signoff as a command bench in $SIGNOFF_DIR. --reuse DIR reads the runs that an earlier bench
 left in DIR and fits and compares again without ngspice. --fit-only stops after the parameter file.
+--equations-only compares the frame with the model's equations as measure.model_fit evaluates them,
+and prints no vrn_error_pct.
 """
 
 import argparse
@@ -89,11 +91,11 @@ def run_model(folder, settle_cycles):
     command = ["make", "-s", "model-frame", f"PARAMS={folder / 'params.txt'}", f"OUT={folder / 'model_frame.txt'}",
                f"MODEL_BUILD={folder / 'model-build'}", f"ARGS=+settle_cycles={settle_cycles}"]
     (folder / "model_frame.txt").unlink(missing_ok=True)
-    with open(folder / "model_frame.log", "w") as log:
+    with open(folder / "model_make.log", "w") as log:
         done = subprocess.run(command, cwd=model_decks.ROOT, stdin=subprocess.DEVNULL, stdout=log,
                               stderr=subprocess.STDOUT)
     if done.returncode != 0:
-        raise BenchError(f"make model-frame exit {done.returncode}, see {folder / 'model_frame.log'}")
+        raise BenchError(f"make model-frame exit {done.returncode}, see {folder / 'model_make.log'}")
     return model_frame.read_model(folder / "model_frame.txt")
 
 
@@ -152,7 +154,7 @@ def fit_figures(line, pixel, params, settle_cycles):
     }
 
 
-def bench(folder, reuse, fit_only):
+def bench(folder, reuse, fit_only, equations_only=False):
     if reuse:
         settings = read_settings(folder)
         settle_cycles = int(settings["settle_cycles"])
@@ -192,22 +194,22 @@ def bench(folder, reuse, fit_only):
 
     frame = 5 + settle_cycles
     transistors = model_frame.figures(read_table(folder / "frame.dat", model_frame.columns()), frame, TREF_S)
-    model = run_model(folder, settle_cycles)
     equations = model_fit.frame(params, settle_cycles)
+    model = equations if equations_only else run_model(folder, settle_cycles)
 
     vrn = transistors["vrn"]
     error, worst = model_frame.error_pct(model, vrn)
     equation_error, equation_worst = model_frame.error_pct(equations, vrn)
     drops = vrn[:, 0] - vrn[:, -1]
     peak = int(np.argmax(drops))
+    if not equations_only:
+        figures.update({"vrn_error_pct": error, "vrn_error_pixel": worst,
+                        "model_vrn_drop_model_mv": 1e3 * (model[peak, 0] - model[peak, -1])})
     figures.update({
-        "vrn_error_pct": error,
-        "vrn_error_pixel": worst,
         "model_equations_error_pct": equation_error,
         "model_equations_error_pixel": equation_worst,
         "model_peak_pixel": peak,
         "model_vrn_drop_transistors_mv": 1e3 * drops[peak],
-        "model_vrn_drop_model_mv": 1e3 * (model[peak, 0] - model[peak, -1]),
         "model_vrn_drop_equations_mv": 1e3 * (equations[peak, 0] - equations[peak, -1]),
         "model_frame_acc_width_ns": 1e9 * transistors["acc_width"],
         "model_frame_line_error_ps": 1e12 * transistors["line_error"],
@@ -220,6 +222,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.model")
     parser.add_argument("--reuse", metavar="DIR", help="fit and compare the runs left in DIR, without ngspice")
     parser.add_argument("--fit-only", action="store_true", help="stop after the parameter file")
+    parser.add_argument("--equations-only", action="store_true",
+                        help="compare the frame with the model's equations evaluated here, without the model")
     options = parser.parse_args(arguments)
 
     if options.reuse:
@@ -233,7 +237,7 @@ def main(arguments=None):
             return 2
         folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        figures = bench(folder, options.reuse is not None, options.fit_only)
+        figures = bench(folder, options.reuse is not None, options.fit_only, options.equations_only)
     except ValueError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -242,8 +246,9 @@ def main(arguments=None):
         if not math.isfinite(value):
             print(f"model: {name} is not finite", file=sys.stderr)
             return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    # the judged figure first
+    for name in sorted(figures, key=lambda name: not name.startswith("vrn_error")):
+        print(f"{name} = {figures[name]:.6g}")
     return 0
 
 

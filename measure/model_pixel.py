@@ -87,7 +87,7 @@ class Wave:
         self.points.append((when, last_level))
         self.points.append((when + edge, level))
 
-    def pwl(self, name, plus, minus, scale=""):
+    def pwl(self, name, plus, minus):
         body = " ".join(f"{1e9 * time:.4f}n {value}" for time, value in self.points)
         return f"{name} {plus} {minus} pwl({body})"
 
@@ -103,11 +103,11 @@ def stimulus():
     select = Wave(0)
     light = [Wave(0) for _ in range(PIXELS)]
 
-    def shot(begin, acc_rise, acc_width, tap20_rise, lit):
+    def shot(begin, acc_rise, acc_width, tap20_rise, number=None):
         start.go(begin + START_FALL_S, 0, GATE_FALL_S)
-        if lit:
+        if number is not None:
             for pixel in range(PIXELS):
-                current = charge(pixel, lit - 1) / (LIGHT_FLAT_S + LIGHT_EDGE_S)
+                current = charge(pixel, number) / (LIGHT_FLAT_S + LIGHT_EDGE_S)
                 if current > 0:
                     light[pixel].go(begin + LIGHT_START_S, f"{current:.6g}", LIGHT_EDGE_S)
                     light[pixel].go(begin + LIGHT_START_S + LIGHT_EDGE_S + LIGHT_FLAT_S, 0, LIGHT_EDGE_S)
@@ -126,14 +126,14 @@ def stimulus():
     for set_start, width in zip(set_starts(), ACC_WIDTHS_S):
         reset.go(set_start, 0)
         for number, begin in enumerate(shot_starts(set_start)):
-            shot(begin, ACC_RISE_S, width, TAP20_RISE_S, number + 1)
+            shot(begin, ACC_RISE_S, width, TAP20_RISE_S, number)
         read = set_start + RELEASE_BEFORE_S + SHOTS * SHOT_S + SELECT_AFTER_S
         select.go(read, supply)
         select.go(read + READ_S, 0)
         reset.go(read + READ_S + 2e-9, supply)
 
     begin = gate_shot_start()
-    shot(begin, ACC_RISE_S, GATE_SHOT_ACC_S, ACC_RISE_S + GATE_SHOT_TAP20_AFTER_ACC_S, 0)
+    shot(begin, ACC_RISE_S, GATE_SHOT_ACC_S, ACC_RISE_S + GATE_SHOT_TAP20_AFTER_ACC_S)
 
     gates = [start.pwl("vstart", "start_src", "0"), stop.pwl("vstop", "stop_src", "0")]
     controls = [tap20.pwl("vtap20", "tap20", "0"), acc.pwl("vacc", "acc", "0"), reset.pwl("vrn_rst", "rn_rst", "0"),
