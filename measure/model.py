@@ -184,7 +184,7 @@ def bench(folder, reuse, fit_only, equations_only=False):
                               model_line.read_schedule(folder / "line_probes.txt"), first_trigger, TREF_S)
     pixel = model_pixel.figures(read_table(folder / "pixel.dat", model_pixel.columns()))
 
-    params = model_fit.fit(line, pixel)
+    params = model_fit.fit(line, pixel, settle_cycles)
     model_fit.write_params(folder / "params.txt", params, settings["corner"])
     figures = fit_figures(line, pixel, params, settle_cycles)
     figures["model_line_analysis_s"] = analysis_seconds(folder / "model_line.log")

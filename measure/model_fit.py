@@ -37,13 +37,14 @@ def _pixel_shots(shots, width_set, pixel):
     return rows
 
 
-def transfer(rows):
+def transfer(rows, slope=0.0, reference=0.0):
     """Dark step, gain and IN slope of one pixel at one acc width, from its dark and lit shots.
 
-    Each step is the whole fall of RN across the shot. The IN slope is the step's change per volt of
-    IN before acc, read between the same dark and lit shots."""
+    Each step is the whole fall of RN across the shot, taken back to RN at reference by the row's
+    RN slope. The IN slope is the step's change per volt of IN before acc, read between the same
+    dark and lit shots."""
     charges = np.array([row["charge"] for row in rows])
-    totals = np.array([row["step"] + row["feedthrough"] for row in rows])
+    totals = np.array([row["step"] + row["feedthrough"] - slope * (row["rn"] - reference) for row in rows])
     levels = np.array([row["in"] for row in rows])
     dark, lit = charges == 0, charges > 0
     if not dark.any() or not lit.any():
@@ -58,12 +59,14 @@ def transfer(rows):
     return step_dark, (step_lit - step_dark) / charge, (step_lit - step_dark) / (in_dark - in_lit)
 
 
-def rn_slope(shots):
-    """Change of the step per volt of RN, common to the row, from each pixel's shots about its own mean."""
+def rn_slope(shots, width_set=None):
+    """Change of the step per volt of RN, common to the row, from each pixel's dark shots and its lit
+    shots, each about their own mean."""
     residual, level = [], []
-    for width_set in sorted({row["set"] for row in shots}):
+    sets = sorted({row["set"] for row in shots}) if width_set is None else [width_set]
+    for chosen_set in sets:
         for pixel in range(PIXELS):
-            rows = _pixel_shots(shots, width_set, pixel)
+            rows = _pixel_shots(shots, chosen_set, pixel)
             for kind in (True, False):
                 chosen = [row for row in rows if (row["charge"] > 0) == kind]
                 if len(chosen) < 2:
@@ -86,8 +89,9 @@ def follower(reads):
     return float(gain), float(offset)
 
 
-def fit(line, pixel):
-    """Parameter file entries, in the names and SI units of the model's parameter table."""
+def fit(line, pixel, settle_cycles=None):
+    """Parameter file entries, in the names and SI units of the model's parameter table, with the
+    dark steps taken at the RN levels of the frame requested settle_cycles after the enable."""
     params = {
         "tref_s": line["tref"],
         "line_delay_min_s": line["line_delay_min"],
@@ -125,19 +129,21 @@ def fit(line, pixel):
 
     # the feedthrough is the mean of both widths, and each width's dark step keeps its own total
     shots = pixel["shots"]
+    if len(pixel["rn_reset"]) != PIXELS:
+        raise FitError("an RN reset level is missing")
+    slopes = [rn_slope(shots, width_set) for width_set in (0, 1)]
     for index in range(PIXELS):
         rows = [_pixel_shots(shots, width_set, index) for width_set in (0, 1)]
         feedthrough = float(np.mean([row["feedthrough"] for width_rows in rows for row in width_rows]))
         params[f"feedthrough_v_{index}"] = feedthrough
+        reset = pixel["rn_reset"][index]
         for width_set, name in ((0, "short"), (1, "long")):
-            dark, gain, slope = transfer(rows[width_set])
+            dark, gain, slope = transfer(rows[width_set], slopes[width_set], reset)
             dark_in = np.mean([row["in"] for row in rows[width_set] if row["charge"] == 0])
             # the line run's IN stands for the frame's, because its gates are the real drivers
             params[f"dark_{name}_v_{index}"] = float(dark + slope * (dark_in - line["in_dark"][index]) - feedthrough)
             params[f"gain_{name}_{index}"] = float(gain)
-        if len(pixel["rn_reset"]) != PIXELS:
-            raise FitError("an RN reset level is missing")
-        params[f"rn_reset_v_{index}"] = pixel["rn_reset"][index]
+        params[f"rn_reset_v_{index}"] = reset
 
     params["follower_gain"], params["follower_offset_v"] = follower(pixel["follower"])
     params["light_peak_a"] = LIGHT_PEAK_A
@@ -147,6 +153,15 @@ def fit(line, pixel):
     for name, value in params.items():
         if not math.isfinite(value):
             raise FitError(f"{name} is not finite")
+
+    # the model carries no RN term, so each pixel's dark steps are taken at its mean RN over the
+    # shots of the frame that the model's equations predict
+    if settle_cycles is not None:
+        levels = frame(params, settle_cycles)
+        for index in range(PIXELS):
+            drop = params[f"rn_reset_v_{index}"] - float(np.mean(levels[index, :SHOTS]))
+            for width_set, name in ((0, "short"), (1, "long")):
+                params[f"dark_{name}_v_{index}"] -= slopes[width_set] * drop
     return params
 
 

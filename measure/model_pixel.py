@@ -8,8 +8,10 @@ PIXELS = 16
 SHOTS = 16
 NS = 1e-9
 
-# two sets of 16 shots, one acc width each, bracketing the frame's own gated width of about 4 ns
-ACC_WIDTHS_S = (3e-9, 5e-9)
+# two sets of 16 shots, one acc width each, close about the frame's own gated width of about 4 ns,
+# because the step is concave in ln T: widths of 3 and 5 ns put the lit steps at 3.93 ns 0.2 to
+# 0.4 mV a shot low at tt
+ACC_WIDTHS_S = (3.6e-9, 4.4e-9)
 SET_START_S = 10e-9
 RELEASE_BEFORE_S = 8e-9
 SHOT_S = 20e-9
@@ -45,7 +47,8 @@ SPLIT_BEFORE_FALL_S = 0.2e-9
 AFTER_FALL_S = 0.5e-9
 COLUMN_BEFORE_END_S = 1e-9
 QUIET_S = 0.5e-9
-# select rises after the quiet instant that ends the last shot, because it kicks RN through the follower
+# select and the RN reset rise after the quiet instant that ends the last shot of a set, because
+# both move RN
 SELECT_AFTER_S = 2e-9
 
 
@@ -58,8 +61,12 @@ def charge(pixel, shot):
 
 
 def set_starts():
-    length = RELEASE_BEFORE_S + SHOTS * SHOT_S + SELECT_AFTER_S + READ_S + RESET_S
+    length = RELEASE_BEFORE_S + SHOTS * SHOT_S + RESET_S
     return [SET_START_S + index * length for index in range(len(ACC_WIDTHS_S))]
+
+
+def read_start():
+    return set_starts()[-1] + RELEASE_BEFORE_S + SHOTS * SHOT_S + SELECT_AFTER_S
 
 
 def shot_starts(set_start):
@@ -67,7 +74,7 @@ def shot_starts(set_start):
 
 
 def gate_shot_start():
-    return set_starts()[-1] + RELEASE_BEFORE_S + SHOTS * SHOT_S + SELECT_AFTER_S + READ_S + RESET_S
+    return read_start() + READ_S + RESET_S
 
 
 def stop_time():
@@ -123,14 +130,17 @@ def stimulus():
         tap20.go(begin + TAP20_FALL_S, 0)
         stop.go(begin + STOP_RISE_S, supply)
 
+    # the columns are read once, after the last set, because a read leaves the follower's source
+    # recharging for hundreds of ns and lowered every step of a later set by about 0.3 mV at tt
     for set_start, width in zip(set_starts(), ACC_WIDTHS_S):
         reset.go(set_start, 0)
         for number, begin in enumerate(shot_starts(set_start)):
             shot(begin, ACC_RISE_S, width, TAP20_RISE_S, number)
-        read = set_start + RELEASE_BEFORE_S + SHOTS * SHOT_S + SELECT_AFTER_S
-        select.go(read, supply)
-        select.go(read + READ_S, 0)
-        reset.go(read + READ_S + 2e-9, supply)
+        if set_start != set_starts()[-1]:
+            reset.go(set_start + RELEASE_BEFORE_S + SHOTS * SHOT_S + SELECT_AFTER_S, supply)
+    select.go(read_start(), supply)
+    select.go(read_start() + READ_S, 0)
+    reset.go(read_start() + READ_S + 2e-9, supply)
 
     begin = gate_shot_start()
     shot(begin, ACC_RISE_S, GATE_SHOT_ACC_S, ACC_RISE_S + GATE_SHOT_TAP20_AFTER_ACC_S)
@@ -218,8 +228,8 @@ def figures(table):
             reset_levels[width_set, pixel] = at(time, table[f"rn{pixel}"], first + QUIET_S)
 
     reads = pulses(time, table["v(sel)"], half)
-    if len(reads) != len(ACC_WIDTHS_S):
-        raise PixelError(f"{len(reads)} column reads, expected {len(ACC_WIDTHS_S)}")
+    if len(reads) != 1:
+        raise PixelError(f"{len(reads)} column reads, expected one")
     follower = []
     for _, end in reads:
         instant = end - COLUMN_BEFORE_END_S

@@ -32,13 +32,14 @@ def synthetic(dark=20e-3, gain=3.5e12, feedthrough=10e-3, rise_delay=0.33e-9, fa
             for pixel in range(PIXELS):
                 charge = model_pixel.charge(pixel, shot)
                 transfer = rise + rise_delay + 1e-9
-                rn[pixel, time >= transfer] -= dark - feedthrough + gain * charge
-                rn[pixel, time >= rise + width + fall_delay] -= feedthrough
+                later = time < set_start + model_pixel.RELEASE_BEFORE_S + 16 * model_pixel.SHOT_S + 2e-9
+                if width_set == len(model_pixel.ACC_WIDTHS_S) - 1:
+                    later = time < model_pixel.read_start() + model_pixel.READ_S + 2e-9
+                rn[pixel, (time >= transfer) & later] -= dark - feedthrough + gain * charge
+                rn[pixel, (time >= rise + width + fall_delay) & later] -= feedthrough
                 node_in[pixel, (time > begin + 2e-9) & (time < rise)] = 0.33 - charge / 35e-15
-        read = set_start + model_pixel.RELEASE_BEFORE_S + 16 * model_pixel.SHOT_S + model_pixel.SELECT_AFTER_S
-        high(select, read, read + model_pixel.READ_S)
-        reset = read + model_pixel.READ_S + 2e-9
-        rn[:, time >= reset] = 1.81
+    read = model_pixel.read_start()
+    high(select, read, read + model_pixel.READ_S)
     begin = model_pixel.gate_shot_start()
     rise = begin + model_pixel.ACC_RISE_S + 50e-12
     tap = rise + model_pixel.GATE_SHOT_TAP20_AFTER_ACC_S
@@ -64,8 +65,8 @@ def test_steps_widths_and_delays_of_a_synthetic_run():
     assert lit["feedthrough"] == pytest.approx(10e-3, abs=1e-6)
     dark = rows[(1, 3, 15)]
     assert dark["charge"] == 0 and dark["step"] + dark["feedthrough"] == pytest.approx(20e-3, abs=1e-6)
-    assert found["acc_widths"][0] == pytest.approx(3e-9 - 0.07e-9, abs=STEP_S)
-    assert found["acc_widths"][1] == pytest.approx(5e-9 - 0.07e-9, abs=STEP_S)
+    assert found["acc_widths"][0] == pytest.approx(model_pixel.ACC_WIDTHS_S[0] - 0.07e-9, abs=STEP_S)
+    assert found["acc_widths"][1] == pytest.approx(model_pixel.ACC_WIDTHS_S[1] - 0.07e-9, abs=STEP_S)
     assert found["acc_rise_delay"] == pytest.approx(0.33e-9, abs=STEP_S)
     assert found["copy_delay"] == pytest.approx(0.9e-9, abs=STEP_S)
     assert found["rn_reset"][4] == pytest.approx(1.81)
