@@ -99,22 +99,11 @@ def run_model(folder, settle_cycles):
     return model_frame.read_model(folder / "model_frame.txt")
 
 
-def at_frame_width(params, name, pixel, width):
-    share = math.log(width / params["acc_short_s"]) / math.log(params["acc_long_s"] / params["acc_short_s"])
-    short, long = params[f"{name}_short_{pixel}"] if name == "gain" else params[f"{name}_short_v_{pixel}"], \
-        params[f"{name}_long_{pixel}"] if name == "gain" else params[f"{name}_long_v_{pixel}"]
-    return short + share * (long - short)
-
-
 def fit_figures(line, pixel, params, settle_cycles):
-    edge = (5 + settle_cycles + model_fit.START_CYCLES + 0.5) * TREF_S
-    trigger = edge + model_fit.TRIGGER_AFTER_EDGE_S
-    tap = (params["tref_s"] + params["line_error_s"]) / 16
-    last_stop = (trigger + params["t0_s"] + (20 + params["tap_inl_20"]) * tap + params["stop_delay_15"])
-    acc_rise = edge + model_fit.ACC_CYCLE * TREF_S + model_fit.LOGIC_DELAY_S
-    width = model_fit.acc_width(params, last_stop, acc_rise, acc_rise + TREF_S)
-    darks = [at_frame_width(params, "dark", index, width) + params[f"feedthrough_v_{index}"] for index in range(16)]
-    gains = [at_frame_width(params, "gain", index, width) for index in range(16)]
+    width = model_fit.frame_acc_width(params, settle_cycles)
+    transfers = [model_fit.transfer_at(params, index, width) for index in range(model_fit.PIXELS)]
+    darks = [dark + params[f"feedthrough_v_{index}"] for index, (dark, _) in enumerate(transfers)]
+    gains = [gain for _, gain in transfers]
     return {
         "model_t0_ns": 1e9 * params["t0_s"],
         "model_line_delay_min_ns": 1e9 * params["line_delay_min_s"],

@@ -225,27 +225,43 @@ def acc_width(params, last_stop, acc_rise, acc_fall):
     return acc_fall + params["acc_fall_delay_s"] - opened
 
 
-def frame(params, settle_cycles, shots=SHOTS):
-    """V_RN of every pixel before the first shot and after each shot of a light frame, as the row
-    bench's frame runs it: requested settle_cycles after the enable, five-cycle shots at 4 ns."""
+def shot_times(params, settle_cycles, shot):
+    """Trigger, acc rise and last Stop edge of one shot of the row bench's frame: requested
+    settle_cycles after the enable, five-cycle shots at the reference period of the block runs."""
     tref = params["tref_s"]
-    request = 5 + settle_cycles
+    edge = (5 + settle_cycles + START_CYCLES + SHOT_CYCLES * shot + 0.5) * tref
+    trigger = edge + TRIGGER_AFTER_EDGE_S
     tap = (tref + params["line_error_s"]) / 16
+    last = PIXELS + WINDOW_TAPS
+    last_stop = trigger + params["t0_s"] + (last + params[f"tap_inl_{last}"]) * tap + params[f"stop_delay_{PIXELS - 1}"]
+    return trigger, edge + ACC_CYCLE * tref + LOGIC_DELAY_S, last_stop
+
+
+def frame_acc_width(params, settle_cycles, shot=0):
+    _, acc_rise, last_stop = shot_times(params, settle_cycles, shot)
+    return acc_width(params, last_stop, acc_rise, acc_rise + params["tref_s"])
+
+
+def transfer_at(params, pixel, width):
+    """Dark step before the acc gate falls and gain of one pixel at an acc gate width, interpolated
+    in ln T between the two pixel runs."""
+    short, long = params["acc_short_s"], params["acc_long_s"]
+    share = math.log(width / short) / math.log(long / short)
+    dark = params[f"dark_short_v_{pixel}"] + share * (params[f"dark_long_v_{pixel}"] - params[f"dark_short_v_{pixel}"])
+    gain = params[f"gain_short_{pixel}"] + share * (params[f"gain_long_{pixel}"] - params[f"gain_short_{pixel}"])
+    return dark, gain
+
+
+def frame(params, settle_cycles, shots=SHOTS):
+    """V_RN of every pixel before the first shot and after each shot of the row bench's light frame."""
     levels = np.zeros((PIXELS, shots + 1))
     for pixel in range(PIXELS):
         levels[pixel, 0] = params[f"rn_reset_v_{pixel}"]
-    short, long = params["acc_short_s"], params["acc_long_s"]
     for shot in range(shots):
-        edge = (request + START_CYCLES + SHOT_CYCLES * shot + 0.5) * tref
-        trigger = edge + TRIGGER_AFTER_EDGE_S
-        acc_rise = edge + ACC_CYCLE * tref + LOGIC_DELAY_S
-        last_stop = (trigger + params["t0_s"] + (PIXELS + WINDOW_TAPS + params[f"tap_inl_{PIXELS + WINDOW_TAPS}"]) * tap
-                     + params[f"stop_delay_{PIXELS - 1}"])
-        width = acc_width(params, last_stop, acc_rise, acc_rise + tref)
-        share = math.log(width / short) / math.log(long / short)
+        trigger, _, _ = shot_times(params, settle_cycles, shot)
+        width = frame_acc_width(params, settle_cycles, shot)
         for pixel in range(PIXELS):
             _, _, charge = aperture(params, pixel, trigger)
-            dark = params[f"dark_short_v_{pixel}"] + share * (params[f"dark_long_v_{pixel}"] - params[f"dark_short_v_{pixel}"])
-            gain = params[f"gain_short_{pixel}"] + share * (params[f"gain_long_{pixel}"] - params[f"gain_short_{pixel}"])
+            dark, gain = transfer_at(params, pixel, width)
             levels[pixel, shot + 1] = levels[pixel, shot] - (dark + gain * charge + params[f"feedthrough_v_{pixel}"])
     return levels

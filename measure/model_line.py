@@ -36,10 +36,12 @@ CENTRES_S = {"open": -0.20e-9, "dim": -0.12e-9, "bright": -0.03e-9}
 SPAN_S = 0.40e-9
 PEDESTAL_BEFORE_STOP_S = 0.70e-9
 
-# readings after the trigger and before the acc of the shot
+# readings after the trigger and before the acc of the shot; the last Start returns only 0.3 ns
+# before acc rises at ss_cold and kicks IN of its pixel up by 4 mV
 OPEN_LEVEL_AFTER_START_S = 0.5e-9
+IN_BEFORE_GATE_S = 0.3e-9
 SETTLED_BAND_V = 1e-3
-SETTLED_BEFORE_S = 0.3e-9
+SETTLED_BEFORE_S = 0.2e-9
 
 # acc_g is read at half of the 1.2 V vacc rail
 ACC_GATE_LEVEL_V = 0.6
@@ -312,10 +314,10 @@ def figures(table, probes, first_trigger, tref):
     if min(acc_rise) < 0:
         raise LineError("the acc gate rose before acc, so acc waited for the last stop gate")
 
-    # IN of every pixel before the acc of each shot, settled
+    # IN of every pixel just before the acc gate rises, as the pixel runs read it, and settled
     reads = np.zeros((SHOTS, PIXELS))
-    for shot, trigger in enumerate(triggers):
-        instant = trigger - 1e-9 + 2 * tref
+    for shot, (trigger, end) in enumerate(zip(triggers, ends)):
+        instant = first_after(time, table["v(acc_g)"], ACC_GATE_LEVEL_V, trigger, True, end) - IN_BEFORE_GATE_S
         for pixel in range(PIXELS):
             reads[shot, pixel] = at(time, table[f"in{pixel}"], instant)
             earlier = at(time, table[f"in{pixel}"], instant - SETTLED_BEFORE_S)
