@@ -99,3 +99,21 @@ def test_simulator_log_with_an_error_fails(tmp_path):
     model_decks.check_log(log)
     with pytest.raises(model_decks.DeckError):
         model_decks.check_log(tmp_path / "none.log")
+
+
+def test_levels_are_read_after_each_shot_and_a_short_run_fails():
+    tref, frame = 4e-9, 73
+    time = np.arange(0, (frame + 82) * tref + 100e-12, 50e-12)
+    # RN falls by 25 mV at every acc, 2.5 cycles into each shot
+    steps = np.floor((time / tref - frame - 2 - 2.5) / 5) + 1
+    table = {"time": time}
+    for pixel in range(16):
+        table[f"rn{pixel}"] = 1.81 - 0.025 * np.clip(steps, 0, 16) * (1 + pixel / 16)
+    levels = model_frame.levels(table, frame, tref)
+    assert levels.shape == (16, 17)
+    assert levels[0, 0] == pytest.approx(1.81)
+    assert levels[0, 16] == pytest.approx(1.81 - 0.4)
+    assert levels[15, 1] == pytest.approx(1.81 - 0.025 * 31 / 16)
+    short = {name: values[time < (frame + 80) * tref] for name, values in table.items()}
+    with pytest.raises(model_frame.FrameError):
+        model_frame.levels(short, frame, tref)

@@ -113,3 +113,111 @@ def test_schedule_file_round_trip_and_garbled(tmp_path):
         model_line.read_schedule(path)
     with pytest.raises(model_line.LineError):
         model_line.read_schedule(tmp_path / "none.txt")
+
+
+def wave(time, highs, low=0.0, high=1.8, ramp=40e-12):
+    """A signal high over each (rise, fall) interval, with linear edges."""
+    points = [(time[0], low)]
+    for rise, fall in sorted(highs):
+        points += [(rise - ramp / 2, low), (rise + ramp / 2, high), (fall - ramp / 2, high), (fall + ramp / 2, low)]
+    points.append((time[-1], low))
+    at, level = zip(*points)
+    return np.interp(time, at, level)
+
+
+def synthetic_line(settle=60, t0=0.70e-9, error=25e-12, gain=0.15, minimum=1.9e-9):
+    tref = 4e-9
+    first_edge = 5 + settle + 2
+    first_trigger = (first_edge + 0.5) * tref + 1e-9
+    time = np.arange(0, (first_edge + 18.5) * tref + 0.7e-9, 10e-12)
+    probes = model_line.schedule()
+    lock = tref + error
+    table = {"time": time, "v(vdd)": np.full(time.size, 1.8), "v(xcontrol.vctrl)": np.full(time.size, 0.825)}
+
+    # master line: minimum delay until the enable, then a geometric approach to its lock point
+    inputs, outputs, delay = [], [], minimum
+    for cycle in range(int(time[-1] / tref) - 1):
+        start = (cycle + 0.5) * tref
+        inputs.append((start, start + tref / 2))
+        outputs.append((start + delay, start + delay + tref / 2))
+        if start > 5 * tref:
+            delay += gain * (lock - delay)
+    table["v(xcontrol.xdll.line_in)"] = wave(time, inputs)
+    table["v(xcontrol.xdll.xline.t16)"] = wave(time, outputs)
+
+    inl = 0.02 * np.sin(np.arange(1, 21))
+    triggers = [first_trigger + shot * 20e-9 for shot in range(-1, 4)]
+    table["v(trig)"] = wave(time, [(trigger, trigger + 2e-9) for trigger in triggers])
+    taps = {k: [] for k in range(1, 21)}
+    starts = {p: [] for p in range(16)}
+    stops = {p: [] for p in range(16)}
+    acc, gate, fired = [], [], []
+    levels = {p: [(time[0], 0.4)] for p in range(16)}
+    pedestal = {(probe.shot, probe.pixel) for probe in probes if probe.role == "pedestal"}
+    for shot, trigger in enumerate(triggers[1:]):
+        tap_at = {k: trigger + t0 + (k + inl[k - 1]) * lock / 16 for k in range(1, 21)}
+        for k, when in tap_at.items():
+            taps[k].append((when, trigger + 12e-9))
+        rise = trigger - 1e-9 + 2 * tref + 160e-12
+        acc.append((rise, rise + tref))
+        gate.append((rise + 0.33e-9, rise + tref + 0.27e-9))
+        fired.append((tap_at[20] + 0.65e-9, trigger + 13e-9))
+        for pixel in range(16):
+            start = tap_at[pixel + 1] + 0.35e-9
+            stop = tap_at[pixel + 5] + 0.34e-9 - (10e-12 if (shot, pixel) in pedestal else 0)
+            starts[pixel].append((start, trigger + 12e-9))
+            stops[pixel].append((stop, trigger + 13e-9))
+            kept = 0.0
+            for probe in probes:
+                if probe.shot != shot or probe.pixel != pixel:
+                    continue
+                if probe.role == "pedestal":
+                    kept += 0.225 / model_line.PEDESTAL_C * probe.charge
+                elif probe.role == "open":
+                    kept += 0.0145 * np.clip((probe.delay - (start - trigger) + 0.24e-9) / 0.2e-9 + 0.5, 0, 1)
+                else:
+                    centre = -0.14e-9 if probe.role == "dim" else -0.06e-9
+                    kept += 0.0145 * (1 - np.clip((probe.delay - (stop - trigger) - centre) / 0.2e-9 + 0.5, 0, 1))
+            levels[pixel] += [(start - 20e-12, 0.4), (start + 20e-12, 0.384), (stop + 0.3e-9, 0.384),
+                              (stop + 0.35e-9, 0.33 - kept), (rise + tref, 0.33 - kept), (rise + tref + 0.1e-9, 0.4)]
+    for k in range(1, 21):
+        table[f"v(xcontrol.tap{k})"] = wave(time, taps[k])
+    for pixel in range(16):
+        table[f"v(start{pixel})"] = 1.8 - wave(time, starts[pixel])
+        table[f"v(stop{pixel})"] = 1.8 - wave(time, stops[pixel])
+        at, level = zip(*levels[pixel])
+        table[f"in{pixel}"] = np.interp(time, at, level)
+    table["v(acc)"] = wave(time, acc)
+    table["v(acc_g)"] = wave(time, gate, high=1.2)
+    table["v(fired)"] = wave(time, fired)
+    return table, probes, first_trigger, inl
+
+
+def test_line_run_figures_of_a_synthetic_record():
+    table, probes, first_trigger, inl = synthetic_line()
+    found = model_line.figures(table, probes, first_trigger, 4e-9)
+    assert found["line_error"] == pytest.approx(25e-12, abs=1e-12)
+    assert found["line_delay_min"] == pytest.approx(1.9e-9, abs=1e-12)
+    assert found["loop_gain"] == pytest.approx(0.15, abs=0.01)
+    assert found["t0"] == pytest.approx(0.70e-9, abs=1e-12)
+    assert np.allclose(found["tap_inl"], inl - inl.mean(), atol=0.002)
+    assert np.allclose(found["start_delay"], 0.35e-9, atol=1e-12)
+    # the pedestal's earlier Stop edges are left out of the Stop delays
+    assert np.allclose(found["stop_delay"], 0.34e-9, atol=1e-12)
+    assert found["fired_delay"] == pytest.approx(0.65e-9, abs=1e-12)
+    assert found["acc_rise_delay"] == pytest.approx(0.33e-9, abs=2e-12)
+    assert found["acc_fall_delay"] == pytest.approx(0.27e-9, abs=2e-12)
+    assert found["open_offset"] == pytest.approx(-0.24e-9, abs=4e-12)
+    assert found["close_offset_dim"] == pytest.approx(-0.14e-9, abs=4e-12)
+    # the bright pixels' Stop edges came 10 ps early, which the close offset keeps
+    assert found["close_offset_bright"] == pytest.approx(-0.07e-9, abs=4e-12)
+    assert found["c_window"] == pytest.approx(8e-15 / 0.225, rel=1e-3)
+    assert found["in_open"] == pytest.approx(0.384, abs=1e-4)
+    assert found["in_dim"] > found["in_bright"]
+    assert np.allclose(found["in_dark"], 0.33, atol=1e-4)
+
+
+def test_line_run_with_a_missing_shot_fails():
+    table, probes, first_trigger, _ = synthetic_line()
+    with pytest.raises(model_line.LineError):
+        model_line.figures(table, probes, first_trigger + 0.5e-9, 4e-9)
