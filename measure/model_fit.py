@@ -59,6 +59,27 @@ def transfer(rows, slope=0.0, reference=0.0):
     return step_dark, (step_lit - step_dark) / charge, (step_lit - step_dark) / (in_dark - in_lit)
 
 
+def row_gain(shots, width_set, slope, resets):
+    """Linear and quadratic terms of the step against the collected charge, common to the row, from
+    every pixel's lit shots less its own dark step."""
+    charges, signals = [], []
+    for pixel in range(PIXELS):
+        rows = _pixel_shots(shots, width_set, pixel)
+        totals = np.array([row["step"] + row["feedthrough"] - slope * (row["rn"] - resets[pixel]) for row in rows])
+        dark = np.array([row["charge"] == 0 for row in rows])
+        for row, total in zip(rows, totals):
+            if row["charge"] > 0:
+                charges.append(row["charge"])
+                signals.append(total - totals[dark].mean())
+    charges, signals = np.array(charges), np.array(signals)
+    if np.unique(charges).size < 3:
+        raise FitError("the row gain needs three or more charges")
+    # in fC, so that both columns have like sizes
+    scaled = charges / 1e-15
+    terms, *_ = np.linalg.lstsq(np.column_stack([scaled, scaled ** 2]), signals, rcond=None)
+    return float(terms[0]) / 1e-15, float(terms[1]) / 1e-30
+
+
 def rn_slope(shots, width_set=None):
     """Change of the step per volt of RN, common to the row, from each pixel's dark shots and its lit
     shots, each about their own mean."""
@@ -154,9 +175,17 @@ def fit(line, pixel, settle_cycles=None):
         if not math.isfinite(value):
             raise FitError(f"{name} is not finite")
 
-    # the model carries no RN term, so each pixel's dark steps are taken at its mean RN over the
-    # shots of the frame that the model's equations predict
+    # the model is linear in the charge and carries no RN term, so each pixel's gain is the row's
+    # secant up to the charge that the model's aperture gives it in the frame, and its dark steps are
+    # taken at its mean RN over the frame's shots; the pixel's own lit shots alone put the steps of
+    # the brightest pixels 0.4 mV a shot low at ss_cold
     if settle_cycles is not None:
+        trigger = shot_times(params, settle_cycles, 0)[0]
+        for width_set, name in ((0, "short"), (1, "long")):
+            linear, quadratic = row_gain(shots, width_set, slopes[width_set], pixel["rn_reset"])
+            for index in range(PIXELS):
+                charge = aperture(params, index, trigger)[2]
+                params[f"gain_{name}_{index}"] = linear + quadratic * charge
         levels = frame(params, settle_cycles)
         for index in range(PIXELS):
             drop = params[f"rn_reset_v_{index}"] - float(np.mean(levels[index, :SHOTS]))

@@ -174,3 +174,28 @@ def test_the_pixel_under_the_pulse_peak_collects_the_most():
     assert int(np.argmax(charges)) == 9
     assert charges[8] == pytest.approx(charges[10], rel=0.05)
     assert charges[9] > 1.02 * charges[8]
+
+
+def test_row_gain_finds_a_bend_in_the_transfer():
+    pixel = pixel_record()
+    for row in pixel["shots"]:
+        if row["set"] == 0:
+            row["step"] -= 1e25 * row["charge"] ** 2
+    linear, quadratic = model_fit.row_gain(pixel["shots"], 0, 0.0, pixel["rn_reset"])
+    assert linear == pytest.approx(3.5e12, rel=1e-6)
+    assert quadratic == pytest.approx(-1e25, rel=1e-6)
+    params = model_fit.fit(line_record(), pixel, 68)
+    trigger = model_fit.shot_times(params, 68, 0)[0]
+    charge = model_fit.aperture(params, 9, trigger)[2]
+    # each pixel's gain is the row's secant up to its own charge in the frame
+    assert params["gain_short_9"] == pytest.approx(3.5e12 - 1e25 * charge, rel=1e-6)
+    assert params["gain_long_9"] == pytest.approx(3.6e12, rel=1e-6)
+
+
+def test_dark_steps_follow_the_frames_rn():
+    plain = model_fit.fit(line_record(), pixel_record(), 68)
+    sloped = model_fit.fit(line_record(), pixel_record(slope_rn=2e-3), 68)
+    levels = model_fit.frame(plain, 68)
+    drop = 1.81 - float(np.mean(levels[12, :16]))
+    # the synthetic steps grow 2 mV per volt of RN above 1.5 V
+    assert sloped["dark_short_v_12"] - plain["dark_short_v_12"] == pytest.approx(2e-3 * (1.81 - 1.5 - drop), rel=0.06)
