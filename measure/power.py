@@ -50,6 +50,17 @@ def average_power_mw(time, currents, start, stop):
     return 1e3 * total
 
 
+def rail_power_mw(time, volts, current, start, stop):
+    """Power that one supply delivers, in mW; negative where it absorbs."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if current.shape != time.shape:
+        raise PowerError("a current and the time axis differ in length")
+    if not (np.all(np.isfinite(current)) and np.isfinite(volts)):
+        raise PowerError("a current or a supply voltage is not finite")
+    return -1e3 * volts * _window_mean(time, current, start, stop)
+
+
 def _supply(text):
     """'i(vvdd)=1.8', or 'i(vvdd)=vdd' for the corner's supply."""
     column, _, volts = text.rpartition("=")

@@ -60,6 +60,9 @@ def test_known_frame(tmp_path):
     assert result["signal_mv"] == pytest.approx(400, rel=0.05)
     assert result["linearity_pct"] < 0.01
     assert result["power_mw"] == pytest.approx(0.9 + 0.012 - 0.0004, rel=1e-3)
+    assert result["power_vdd_mw"] == pytest.approx(0.9, rel=1e-3)
+    assert result["power_vacc_mw"] == pytest.approx(0.012, rel=1e-3)
+    assert result["power_vrpd_mw"] == pytest.approx(-0.0004, rel=1e-3)
     assert result["acc_vds_mv"] == pytest.approx(450)
     assert result["tap1_ps"] == pytest.approx(550)
     assert result["tap20_ps"] == pytest.approx(5300)
