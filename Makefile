@@ -11,10 +11,10 @@ LAYOUT := build/layout/pixel_row.gds
 
 include rtl/rtl.mk
 
-.PHONY: typ test unit signoff corners mc crossed aperture dll-mc deps layout layout-picture clean
+.PHONY: typ test unit signoff corners mc crossed aperture dll-mc deps layout layout-picture datasheet clean
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # rebuilt every time, because a fault run patches the script in a copy whose times are not ordered
 layout:
@@ -50,7 +50,9 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: sequencer-cosim layout
-	@mkdir -p build
+	@mkdir -p build/signoff
+	@rm -f build/signoff/run.txt
+	@echo "signoff run of $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unknown commit')$$(git diff --quiet HEAD 2>/dev/null || echo ' with local changes'), $$(date -u '+%Y-%m-%d %H:%M UTC')" > build/run.txt
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; started=$$(date +%s); \
@@ -59,8 +61,13 @@ signoff: sequencer-cosim layout
 	  echo "signoff run $$config took $$(( $$(date +%s) - started )) s of wall time"; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+	@cp build/run.txt build/signoff/run.txt
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
+
+# datasheet from the tables and run folders of the last signoff run, plots committed with it
+datasheet: deps
+	$(PYTHON) -m measure.datasheet --run build/signoff --doc doc
 
 corners: sequencer-cosim layout
 	@mkdir -p build/corners
