@@ -10,6 +10,7 @@ PEX ?= 0
 LAYOUT := build/layout/pixel_row.gds
 
 include rtl/rtl.mk
+include model/model.mk
 
 .PHONY: typ test unit signoff corners mc crossed aperture dll-mc deps layout layout-picture clean
 
