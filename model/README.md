@@ -80,3 +80,104 @@ value, and an unknown name stops the model.
 The light is the bench's, not a fitted parameter: a gaussian of peak `light_peak_a`, FWHM
 `light_fwhm_s` and delay `light_delay_s` after each trigger of a lit shot, the same on every
 photodiode.
+
+A later line for the same name wins. The simulation stops with a non-zero exit on a parameter file
+that cannot be opened, on a line that is not one name and one number, on an unknown name and on an
+index outside the row (taps 1 to 20, pixels 0 to 15, written without leading zeros). It also stops
+on values that leave an equation undefined: `c_window_f` not positive, `acc_short_s` and
+`acc_long_s` equal or not positive, `in_dim_v` equal to `in_bright_v`, and negative fired or acc
+delays. Without a parameter file the model keeps nominal values, which are round design figures
+at tt and not a fit.
+
+## Behaviour at the pins
+
+The launch flop samples window on a rising trigger while arm is high, and arm low clears it, as in
+the launch circuit. A launch is the flop's output rising, so a trigger that is already high when
+the window opens, or one that comes after the window, launches nothing. A second rising trigger
+while arm is high and window is low clears the flop and empties the line early. Tap 20 returns one
+launch offset and 20 taps after the clear, and fired follows tap 20 by `fired_delay_s` on both
+edges. The window length is L = 1 + win0 + 2 win1.
+
+The row driver copies the last Stop from tap 20 through one Stop leg at every window length, so
+t_stop,15 in the T_acc equation is t_20 + d_stop,15, the Stop edge of pixel 15 at a 4-tap window.
+The Acc gate also closes `acc_gate_delay_s` after tap 20 returns if that comes before acc falls,
+because the return edge has no fitted delay of its own. A shot without a launch opens no gate and
+moves nothing, and a transfer while rn_rst is high leaves RN at its reset level.
+
+The close offset and IN at the Stop edge are solved together by iteration until the charge changes
+by less than 1e-12 of itself. An aperture that does not settle within 50 iterations stops the model.
+
+The model is linear in charge and has no floor on RN, so 32 full-signal shots take RN below the
+follower's range, where the transistors would compress. The launch offset, the gate delays and the
+aperture offsets are those of the block runs at `tref_s` and are not scaled with the line delay, so
+at other periods only the taps follow D.
+
+## State for testbenches
+
+| Variable | Meaning |
+|---|---|
+| `vrn[P]`, `col[P]` | V_RN and the column of pixel P (column 0 V while sel is low) |
+| `signal_v[P]` | the part of RN's fall since its reset that came from photocharge |
+| `charge[P]`, `in_stop_v[P]` | photocharge of the last shot and IN at its Stop edge |
+| `open_s[P]`, `close_s[P]` | aperture of the last shot |
+| `trigger_time_s`, `tap_time_s[K]` | trigger and tap times of the last launch |
+| `acc_width_s` | T_acc of the last transfer |
+| `line_delay_s`, `lock_cycles` | D, and the reference edges from enable to lock (-1 before lock) |
+| `launches`, `transfers` | counts since the start |
+
+Times are in seconds from the start of the simulation.
+
+## Frame testbench
+
+frame_tb runs the RTL sequencer, with SETTLE_CYCLES at the default that the co-simulation uses,
+around the model. Its timing is that of the row bench's light frame, placed where the row bench
+places its dark frame. Reference edge n crosses at (n + 0.5) T, rst_n rises at 2 T, dll_en at 5 T,
+and the frame request at (5 + settle_cycles) T. The sequencer's outputs reach the model 160 ps after
+the reference edge, as in the co-simulation. A trigger 2.1 ns wide comes once a shot period, 1 ns
+after the edge of shot cycle 0, starting one period before the first shot. The testbench stops with
+a non-zero exit if the model's line has not locked at the frame request or if ready never rises.
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| `+params=FILE` | none | parameter file |
+| `+out=FILE` | required | record of the frame |
+| `+settle_cycles=N` | 88 | cycles from the enable to the frame request, less 5 |
+| `+shots=N`, `+period=N` | 16, 5 | shots of the frame and cycles a shot |
+| `+tref_ns=X` | 4 | reference period |
+| `+window=L` | 4 | window length in taps (1 to 4) |
+| `+missed=N` | 0 | shot N (from 1) gets no trigger, 0 for none |
+| `+lit=0` or `+lit=1` | 1 | light on every shot of the frame or on none |
+| `+trigger_ns=X` | 1 | trigger after the edge of shot cycle 0 |
+| `+light_peak_a`, `+light_fwhm_s`, `+light_delay_s` | 6.70e-6, 2e-9, 3e-9 | the light of every lit shot |
+
+The record holds one item a line:
+
+| Line | Meaning |
+|---|---|
+| `vrn P SHOT VOLTS` | V_RN at (frame + 2 + period SHOT) T, before the first shot (SHOT 0) and after each shot |
+| `charge P COULOMBS` | photocharge of the first shot that was transferred |
+| `acc_width SECONDS` | T_acc of that shot |
+| `tap K SECONDS` | tap K of that shot after its trigger |
+| `col P VOLTS` | the column 0.8 T after the edge that raised ready |
+| `status READY MISSED` | ready and missed at the same time |
+
+The testbench also prints `model_lock_cycles`, `model_line_delay_ns`, `model_acc_width_ns`,
+`model_transfers`, `model_peak_pixel`, `model_signal_peak_mv` (photocharge part of the peak pixel's
+fall), `model_drop_peak_mv`, `model_ready` and `model_missed`.
+
+## Make targets
+
+| Target | Run |
+|---|---|
+| `make model-frame` | one frame, with `PARAMS=FILE` (nominal values without it), `OUT=FILE` and extra plusargs in `ARGS` |
+| `make model-32-shots` | 32 shots at a 5-cycle period |
+| `make model-windows` | windows of 1, 2, 3 and 4 taps |
+| `make model-periods` | reference periods of 4, 8 and 12 ns |
+| `make model-10mhz` | a 25-cycle shot period |
+| `make model-missed` | shot 8 of 16 without a trigger |
+| `make model-records` | every record above and one table of them (records/summary.txt) |
+
+Each target compiles into `MODEL_BUILD` (build/model), which can be set apart for runs at once. The
+records run on build/model/tt/params.txt, or on `PARAMS` when it is given, and fail if that file is
+missing. Each record is written to records/NAME.txt with its log beside it, and the table gives the
+V_RN drop of every pixel after the last shot, the peak pixel, missed and ready.
