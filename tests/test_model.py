@@ -267,6 +267,13 @@ def test_missing_parameter_file_stops_the_model(bench, tmp_path):
     assert "cannot open parameter file" in result.stdout + result.stderr
 
 
+def test_frame_before_lock_stops_the_bench(bench, tmp_path):
+    # the ideal line locks 14 edges after the enable, and the frame request comes 5 + 5 cycles in
+    result, _ = simulate(bench, tmp_path, IDEAL, "+settle_cycles=5")
+    assert result.returncode != 0
+    assert "has not locked" in result.stdout + result.stderr
+
+
 @pytest.mark.parametrize("argument", ["+light_peak_a=6.7u", "+shots=16x", "+window=5", "+tref_ns="])
 def test_bad_plusarg_stops_the_bench(bench, tmp_path, argument):
     result, _ = simulate(bench, tmp_path, IDEAL, argument)
@@ -336,3 +343,4 @@ def test_record_table_rejects_a_broken_record(tmp_path, edit):
 
 def test_record_table_rejects_a_missing_file(tmp_path):
     assert record_table.main([str(tmp_path / "absent.txt")]) == 1
+
