@@ -36,6 +36,7 @@ setplot const
 let half = supply/2
 
 * vctrl that gives the stage a sixteenth of the period, by bisection
+* a level too low for an edge within the run counts as too slow
 let low = 0.4
 let high = supply
 let step_count = 0
@@ -43,11 +44,14 @@ while step_count < 16
   let level = (low + high)/2
   alter vcontrol dc = $&level
   tran 5p 2.4n
-  let rise_in = -1
-  let rise_out = -1
-  meas tran rise_in when v(a)=$&half rise=1
-  meas tran rise_out when v(b)=$&half rise=1
-  let delay = rise_out - rise_in
+  let search_in = -1
+  let search_out = -1
+  meas tran search_in when v(a)=$&half rise=1
+  meas tran search_out when v(b)=$&half rise=1
+  let delay = search_out - search_in
+  if (search_in < 0) | (search_out < 0)
+    let delay = 1
+  end
   set delay_text = "$&delay"
   set simulation = $curplot
   setplot const
