@@ -42,5 +42,6 @@ for corner in slow fast; do
 done
 
 cd "$root"
-"${PYTHON:-python3}" -m flow.figures "$work"
-echo "flow_s = $(( $(date +%s) - started ))"
+"${PYTHON:-python3}" -m flow.figures "$work" > "$work/figures.txt"
+echo "flow_s = $(( $(date +%s) - started ))" >> "$work/figures.txt"
+cat "$work/figures.txt"
