@@ -406,12 +406,12 @@ module streak_row_model (
     line_delay_s = line_delay_min_s;
   end
 
-  // launch flop, cleared while arm is low
+  // launch flop, cleared while arm is low and held once set
   always @(posedge trig or negedge arm)
     if (arm !== 1'b1)
       launch_q <= 1'b0;
     else
-      launch_q <= window === 1'b1;
+      launch_q <= window === 1'b1 || launch_q === 1'b1;
 
   // aperture and photocharge of one pixel
   // the close offset follows IN at the Stop edge, which follows the charge, so the pair is iterated

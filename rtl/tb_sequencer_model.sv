@@ -31,7 +31,6 @@ module tb_sequencer_model;
   wire  arm_row, window_row, acc_row, rn_rst_row, sel_row;
 
   int       failures = 0;
-  int       listed_misses = 0;
   int       checks = 0;
   int       edges = 0;
   trigger_t plan [MAX_SHOTS];
@@ -47,9 +46,6 @@ module tb_sequencer_model;
 
   // missed is a flag of the whole frame, so each frame reports its first wrong cycle only
   bit missed_reported = 0;
-
-  // a frame whose missed flag is known to rise although every shot launched, with the reason
-  string listed_reason = "";
 
   sequencer #(.SETTLE_CYCLES(SETTLE)) dut (
     .clk, .rst_n, .frame, .shots, .period, .fired,
@@ -159,11 +155,7 @@ module tb_sequencer_model;
         checks++;
         if (missed !== want_missed[0] && !missed_reported) begin
           missed_reported = 1;
-          if (first_unfired < 0 && missed === 1'b1 && listed_reason != "") begin
-            listed_misses++;
-            $display("MISS (listed) %s at %t: cycle after edge %0d: missed = 1 in a frame whose every shot launched, %s",
-                     frame_name, $realtime, n - start_edge, listed_reason);
-          end else if (first_unfired < 0)
+          if (first_unfired < 0)
             fail($sformatf("cycle after edge %0d: missed = %b in a frame whose every shot launched",
                            n - start_edge, missed));
           else
@@ -373,14 +365,8 @@ module tb_sequencer_model;
     run_frame("double trigger in shot cycle 0", 16, 5, 0, 0);
     clear_plan();
 
-    // The launch flop takes window as data on every rising trigger while arm is high, so a second
-    // trigger after the window clears it and empties the line early. Tap 20 then falls before the
-    // fired check and the frame is flagged missed, where a trigger outside shot cycle 0 should be
-    // ignored. The case stays in as a listed miss until the launch flop holds its state.
     plan[9] = DOUBLE_CYCLE1;
-    listed_reason = "because the second trigger clears the launch flop";
     run_frame("second trigger in shot cycle 1", 16, 5, 0, 0);
-    listed_reason = "";
     clear_plan();
 
     plan[13] = DOUBLE_CYCLE2;
@@ -396,7 +382,6 @@ module tb_sequencer_model;
     clear_plan();
 
     $display("checks = %0d", checks);
-    $display("listed_misses = %0d", listed_misses);
     $display("failures = %0d", failures);
     $finish(0);
   end

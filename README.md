@@ -183,7 +183,7 @@ everything that failed is on the pending list, signoff/pending, which CI prints 
 | pfd | spice/pfd.sp | static CMOS three-state phase-frequency detector with buffered inputs, every device four times minimum width so that its up and down paths match under mismatch |
 | charge_pump | spice/charge_pump.sp | UP current mirrored four to four from a replica of four starver units, DN current of four starvers, each steered between vctrl and an idle node held at vctrl by a diode of four starvers, stacked precharge to vdd while disabled |
 | dll | spice/dll.sp | reference buffer, enable retiming, master line, PFD, charge pump, harmonic guard on master tap 5 and MIM loop capacitor |
-| launch | spice/launch.sp | edge-triggered flop clocked by trig, with window as data, cleared while arm is low |
+| launch | spice/launch.sp | edge-triggered flop clocked by trig, with window or its own output as data, cleared while arm is low |
 | mirror_line | spice/mirror_line.sp | 20 stages with starved tap buffers and an end dummy |
 | window_decode | spice/window_decode.sp | win[1:0] decoded once for the row |
 | window_select | spice/window_select.sp | one pixel's 4:1 tap mux on win[1:0], its starved Start and Stop drivers, the pull-up that holds Stop while it waits, and the Stop sense that returns Start and finishes the Stop fall |

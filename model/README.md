@@ -91,10 +91,10 @@ at tt and not a fit.
 
 ## Behaviour at the pins
 
-The launch flop samples window on a rising trigger while arm is high, and arm low clears it, as in
-the launch circuit. A launch is the flop's output rising, so a trigger that is already high when
-the window opens, or one that comes after the window, launches nothing. A second rising trigger
-while arm is high and window is low clears the flop and empties the line early. Tap 20 returns one
+The launch flop samples window or its own output on a rising trigger while arm is high, and arm
+low clears it, as in the launch circuit. A launch is the flop's output rising, so a trigger that is
+already high when the window opens, or one that comes after the window, launches nothing, and a
+second rising trigger after a launch leaves the flop set. Tap 20 returns one
 launch offset and 20 taps after the clear, and fired follows tap 20 by `fired_delay_s` on both
 edges. The window length is L = 1 + win0 + 2 win1.
 

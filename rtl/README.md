@@ -36,16 +36,13 @@ after the frame.
 A request driven on a clock edge is written as a register would write it, so that edge still sees
 the old level and the frame starts one edge later.
 
-The bench prints every failure, then `checks`, `listed_misses` and `failures`.
+The bench prints every failure, then `checks` and `failures`.
 
-### Listed miss
+### Second trigger
 
-A trigger outside shot cycle 0 should be ignored. The launch flop takes window as data on every
-rising trigger while arm is high, so a second trigger after the window clears it and empties the
-line early. With the second trigger 1 ns into shot cycle 1, tap 20 falls before the fired check, and
-the frame is flagged missed although its shot launched and transferred. The frame is kept as a
-listed miss, printed and counted in `listed_misses` rather than in `failures`, until the launch flop
-holds its state through the shot.
+A trigger outside shot cycle 0 is ignored. The launch flop takes window or its own output as data,
+so once a shot has launched, a second trigger in shot cycle 1 or 2 holds the flop set, and the frame
+with a second trigger 1 ns into shot cycle 1 must launch once and raise no missed flag.
 
 ## Reset test
 
