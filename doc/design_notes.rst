@@ -614,3 +614,13 @@ Co-simulation hang on a wrong path
 Frame edge on a clock edge
    A frame request that fell on a reference edge raced the sequencer's sampling flop. Bench requests
    are placed between edges.
+
+Second trigger clearing the launch flop
+   The launch flop took window as data on every rising trigger while arm was high, so a second
+   trigger 1 ns into shot cycle 1 clocked a low window in and cleared it. In the sequencer bench
+   around the model the line then emptied early, tap 20 fell before the fired check, and the frame
+   was flagged missed although the shot had launched and part of its charge had reached RN. Between
+   5.6 and 5.8 ns after the shot's edge the shot still counted as fired, with Acc up to 0.2 ns short
+   and no flag. The flop now takes window or its own output as data (one inverter and one NAND gate
+   ahead of its data input), so it holds once set until arm falls. The trigger bench at tt gave the
+   same figures as before within 0.1% (late_trigger_transfer 6.66% against 6.59%).
