@@ -80,8 +80,8 @@ def run_frame(folder, header, netlist, flat):
     vectors = gate_vectors()
     text = model_decks.render(model_decks.BENCHES / "model_frame.sp", {
         "HEADER": header, "NETLIST": netlist, "SPICE": model_decks.SPICE, "COSIM": model_decks.cosim_copy(folder),
-        "PHOTO_PEAK": f"{model_fit.LIGHT_PEAK_A:.6g}", "LIGHT_DELAY": f"{model_fit.LIGHT_DELAY_S:.6g}",
-        "LIGHT_FWHM": f"{model_fit.LIGHT_FWHM_S:.6g}",
+        "PHOTO_PEAK": f"{model_fit.LIGHT['peak']:.6g}", "LIGHT_DELAY": f"{model_fit.LIGHT['delay']:.6g}",
+        "LIGHT_FWHM": f"{model_fit.LIGHT['fwhm']:.6g}",
         "SAVES": saves + "\n.save " + " ".join(vectors), "LETS": lets, "WRITES": names + " " + " ".join(vectors)})
     model_decks.run(folder, "model_frame", text)
 
@@ -89,7 +89,9 @@ def run_frame(folder, header, netlist, flat):
 def run_model(folder, settle_cycles):
     """The model's own frame, through the model's make target."""
     command = ["make", "-s", "model-frame", f"PARAMS={folder / 'params.txt'}", f"OUT={folder / 'model_frame.txt'}",
-               f"MODEL_BUILD={folder / 'model-build'}", f"ARGS=+settle_cycles={settle_cycles}"]
+               f"MODEL_BUILD={folder / 'model-build'}",
+               f"ARGS=+settle_cycles={settle_cycles} +light_peak_a={model_fit.LIGHT['peak']:.6g} "
+               f"+light_fwhm_s={model_fit.LIGHT['fwhm']:.6g} +light_delay_s={model_fit.LIGHT['delay']:.6g}"]
     (folder / "model_frame.txt").unlink(missing_ok=True)
     with open(folder / "model_make.log", "w") as log:
         done = subprocess.run(command, cwd=model_decks.ROOT, stdin=subprocess.DEVNULL, stdout=log,
@@ -193,13 +195,13 @@ def bench(folder, reuse, fit_only, equations_only=False):
     peak = int(np.argmax(drops))
     if not equations_only:
         figures.update({"vrn_error_pct": error, "vrn_error_pixel": worst,
-                        "model_vrn_drop_model_mv": 1e3 * (model[peak, 0] - model[peak, -1])})
+                        "model_peak_drop_model_mv": 1e3 * (model[peak, 0] - model[peak, -1])})
     figures.update({
         "model_equations_error_pct": equation_error,
         "model_equations_error_pixel": equation_worst,
         "model_peak_pixel": peak,
-        "model_vrn_drop_transistors_mv": 1e3 * drops[peak],
-        "model_vrn_drop_equations_mv": 1e3 * (equations[peak, 0] - equations[peak, -1]),
+        "model_peak_drop_tran_mv": 1e3 * drops[peak],
+        "model_peak_drop_equations_mv": 1e3 * (equations[peak, 0] - equations[peak, -1]),
         "model_frame_acc_width_ns": 1e9 * transistors["acc_width"],
         "model_frame_line_error_ps": 1e12 * transistors["line_error"],
         "model_frame_analysis_s": analysis_seconds(folder / "model_frame.log"),

@@ -11,10 +11,9 @@ WINDOW_TAPS = 4
 SHOTS = 16
 SHOT_CYCLES = 5
 
-# the light of the row bench and of the frame run, the same on every photodiode
-LIGHT_PEAK_A = 6.70e-6
-LIGHT_FWHM_S = 2e-9
-LIGHT_DELAY_S = 3e-9
+# the light of the row bench and of the frame run, the same on every photodiode; the model takes it
+# from its testbench, not from the parameter file
+LIGHT = {"peak": 6.70e-6, "fwhm": 2e-9, "delay": 3e-9}
 
 # frame timing of the sequencer at a five-cycle shot period: the trigger comes 1 ns after the
 # edge that raises window, and its outputs cross vdd/2 this long after their reference edge
@@ -167,9 +166,6 @@ def fit(line, pixel, settle_cycles=None):
         params[f"rn_reset_v_{index}"] = reset
 
     params["follower_gain"], params["follower_offset_v"] = follower(pixel["follower"])
-    params["light_peak_a"] = LIGHT_PEAK_A
-    params["light_fwhm_s"] = LIGHT_FWHM_S
-    params["light_delay_s"] = LIGHT_DELAY_S
 
     for name, value in params.items():
         if not math.isfinite(value):
@@ -219,13 +215,13 @@ def read_params(path):
     return params
 
 
-def _light_charge(params, begin, end, centre):
-    sigma = params["light_fwhm_s"] * SIGMA_PER_FWHM
-    scale = params["light_peak_a"] * sigma * math.sqrt(math.pi / 2)
+def _light_charge(light, begin, end, centre):
+    sigma = light["fwhm"] * SIGMA_PER_FWHM
+    scale = light["peak"] * sigma * math.sqrt(math.pi / 2)
     return scale * (math.erf((end - centre) / (sigma * math.sqrt(2))) - math.erf((begin - centre) / (sigma * math.sqrt(2))))
 
 
-def aperture(params, pixel, trigger, window_taps=WINDOW_TAPS):
+def aperture(params, pixel, trigger, window_taps=WINDOW_TAPS, light=LIGHT):
     """Opening, closing and collected charge of one pixel in one lit shot."""
     tref = params["tref_s"]
     tap = (tref + params["line_error_s"]) / 16
@@ -235,18 +231,18 @@ def aperture(params, pixel, trigger, window_taps=WINDOW_TAPS):
 
     opening = tap_time(pixel + 1) + params[f"start_delay_{pixel}"] + params["open_offset_s"]
     stop = tap_time(pixel + 1 + window_taps) + params[f"stop_delay_{pixel}"]
-    centre = trigger + params["light_delay_s"]
+    centre = trigger + light["delay"]
     dim, bright = params["in_dim_v"], params["in_bright_v"]
     closing = stop + params["close_offset_dim_s"]
     for _ in range(20):
-        charge = _light_charge(params, opening, closing, centre)
+        charge = _light_charge(light, opening, closing, centre)
         level = params["in_open_v"] - charge / params["c_window_f"]
         share = (level - dim) / (bright - dim)
         later = stop + params["close_offset_dim_s"] + share * (params["close_offset_bright_s"] - params["close_offset_dim_s"])
         if abs(later - closing) < 1e-15:
             break
         closing = later
-    return opening, closing, _light_charge(params, opening, closing, centre)
+    return opening, closing, _light_charge(light, opening, closing, centre)
 
 
 def acc_width(params, last_stop, acc_rise, acc_fall):
@@ -281,7 +277,7 @@ def transfer_at(params, pixel, width):
     return dark, gain
 
 
-def frame(params, settle_cycles, shots=SHOTS):
+def frame(params, settle_cycles, shots=SHOTS, light=LIGHT):
     """V_RN of every pixel before the first shot and after each shot of the row bench's light frame."""
     levels = np.zeros((PIXELS, shots + 1))
     for pixel in range(PIXELS):
@@ -290,7 +286,7 @@ def frame(params, settle_cycles, shots=SHOTS):
         trigger, _, _ = shot_times(params, settle_cycles, shot)
         width = frame_acc_width(params, settle_cycles, shot)
         for pixel in range(PIXELS):
-            _, _, charge = aperture(params, pixel, trigger)
+            _, _, charge = aperture(params, pixel, trigger, light=light)
             dark, gain = transfer_at(params, pixel, width)
             levels[pixel, shot + 1] = levels[pixel, shot] - (dark + gain * charge + params[f"feedthrough_v_{pixel}"])
     return levels

@@ -77,8 +77,13 @@ def figures(table, frame, tref):
     }
 
 
+# record lines of the model's frame testbench other than vrn, each with its count of values
+OTHER_LINES = {"charge": 2, "acc_width": 1, "tap": 2, "col": 2, "status": 2}
+
+
 def read_model(path):
-    """V_RN of the model's frame, one 'vrn PIXEL SHOT VOLTS' line for each pixel and shot 0 to 16."""
+    """V_RN of the model's frame from its record: 'vrn PIXEL SHOT VOLTS' for each pixel and shot 0 to
+    16, beside the record's other lines, which are checked for their form only."""
     path = Path(path)
     if not path.is_file():
         raise FrameError(f"{path}: no model frame")
@@ -88,8 +93,16 @@ def read_model(path):
         if not text:
             continue
         fields = text.split()
+        if fields[0] in OTHER_LINES:
+            if len(fields) != OTHER_LINES[fields[0]] + 1:
+                raise FrameError(f"{path}:{number}: {fields[0]} wants {OTHER_LINES[fields[0]]} values")
+            try:
+                [float(field) for field in fields[1:]]
+            except ValueError:
+                raise FrameError(f"{path}:{number}: not a number in {line.strip()}") from None
+            continue
         if len(fields) != 4 or fields[0] != "vrn":
-            raise FrameError(f"{path}:{number}: not a vrn line: {line.strip()}")
+            raise FrameError(f"{path}:{number}: not a line of the model's record: {line.strip()}")
         try:
             pixel, shot, value = int(fields[1]), int(fields[2]), float(fields[3])
         except ValueError:

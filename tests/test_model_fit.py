@@ -128,15 +128,12 @@ def test_acc_width_waits_for_the_later_of_acc_and_the_last_stop():
     assert model_fit.acc_width(params, 6e-9, 8e-9, 12e-9) == pytest.approx(12.2e-9 - 8.3e-9)
 
 
-def frame_params(light=0.0):
-    params = model_fit.fit(line_record(), pixel_record())
-    params["light_peak_a"] = light
-    return params
+DARK = {"peak": 0.0, "fwhm": 2e-9, "delay": 3e-9}
 
 
 def test_dark_frame_falls_by_the_interpolated_step():
-    params = frame_params()
-    levels = model_fit.frame(params, 68)
+    params = model_fit.fit(line_record(), pixel_record())
+    levels = model_fit.frame(params, 68, light=DARK)
     width = 4e-9 + params["acc_fall_delay_s"] - params["acc_rise_delay_s"]
     share = math.log(width / params["acc_short_s"]) / math.log(params["acc_long_s"] / params["acc_short_s"])
     step = 18e-3 + share * 3e-3
@@ -145,7 +142,7 @@ def test_dark_frame_falls_by_the_interpolated_step():
 
 
 def test_light_adds_the_charge_of_the_aperture():
-    params = frame_params(light=6.7e-6)
+    params = model_fit.fit(line_record(), pixel_record())
     trigger = (5 + 68 + 2 + 0.5) * 4e-9 + 1e-9
     tap = (4e-9 + 25e-12) / 16
     opening, closing, charge = model_fit.aperture(params, 5, trigger)
@@ -157,7 +154,7 @@ def test_light_adds_the_charge_of_the_aperture():
     expected = 6.7e-6 * sigma * math.sqrt(math.pi / 2) * (
         math.erf((closing - centre) / (sigma * math.sqrt(2))) - math.erf((opening - centre) / (sigma * math.sqrt(2))))
     assert charge == pytest.approx(expected, rel=1e-6)
-    dark = model_fit.frame(frame_params(), 68)
+    dark = model_fit.frame(params, 68, light=DARK)
     lit = model_fit.frame(params, 68)
     extra = (dark[5, 16] - lit[5, 16]) / 16
     width = 4e-9 + params["acc_fall_delay_s"] - params["acc_rise_delay_s"]
@@ -166,11 +163,11 @@ def test_light_adds_the_charge_of_the_aperture():
 
 
 def test_the_pixel_under_the_pulse_peak_collects_the_most():
-    params = frame_params(light=6.7e-6)
+    params = model_fit.fit(line_record(), pixel_record())
     tap = (4e-9 + 25e-12) / 16
     # light peaking at the middle of pixel 9's window
-    params["light_delay_s"] = 0.7e-9 + 12 * tap + (0.35e-9 - 0.23e-9 + 0.34e-9 - 0.09e-9) / 2
-    charges = [model_fit.aperture(params, pixel, 1e-6)[2] for pixel in range(PIXELS)]
+    light = dict(model_fit.LIGHT, delay=0.7e-9 + 12 * tap + (0.35e-9 - 0.23e-9 + 0.34e-9 - 0.09e-9) / 2)
+    charges = [model_fit.aperture(params, pixel, 1e-6, light=light)[2] for pixel in range(PIXELS)]
     assert int(np.argmax(charges)) == 9
     assert charges[8] == pytest.approx(charges[10], rel=0.05)
     assert charges[9] > 1.02 * charges[8]

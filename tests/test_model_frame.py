@@ -17,9 +17,10 @@ def frame_levels(drop):
     return np.array([[1.81 - drop[pixel] * shot / 16 for shot in range(17)] for pixel in range(16)])
 
 
-def test_model_frame_is_read(tmp_path):
+def test_model_frame_is_read_beside_the_records_other_lines(tmp_path):
     levels = frame_levels(np.linspace(0.3, 0.7, 16))
-    write_model(tmp_path / "model_frame.txt", levels)
+    write_model(tmp_path / "model_frame.txt", levels,
+                extra="charge 3 4.1e-15\nacc_width 3.93e-09\ntap 20 5.7e-09\ncol 3 1.02\nstatus 1 0\n")
     assert np.allclose(model_frame.read_model(tmp_path / "model_frame.txt"), levels, atol=1e-6)
 
 
@@ -34,7 +35,10 @@ def test_missing_duplicate_or_garbled_model_frame_fails(tmp_path):
     write_model(path, levels, extra="vrn 3 4 1.7\n")
     with pytest.raises(model_frame.FrameError):
         model_frame.read_model(path)
-    write_model(path, levels, extra="col 3 1.1\n")
+    write_model(path, levels, extra="col 3 1.1 0.2\n")
+    with pytest.raises(model_frame.FrameError):
+        model_frame.read_model(path)
+    write_model(path, levels, extra="colour 3 1.1\n")
     with pytest.raises(model_frame.FrameError):
         model_frame.read_model(path)
     write_model(path, levels, extra="vrn 3 17 1.1\n")
