@@ -138,7 +138,9 @@ def fit_figures(line, pixel, params, settle_cycles):
         "model_feedthrough_mv": 1e3 * max(params[f"feedthrough_v_{index}"] for index in range(16)),
         "model_gain_mv_per_fc": 1e-12 * float(np.mean(gains)),
         "model_gain_spread_pct": 100 * float(np.ptp(gains) / np.mean(gains)),
-        "model_rn_slope_mv_per_v": 1e3 * model_fit.rn_slope(pixel["shots"]),
+        "model_rn_slope_mv_per_v": 1e3 * params["rn_slope"],
+        "model_gain2_short_mv_per_fc2": 1e-27 * params["gain2_short"],
+        "model_gain2_long_mv_per_fc2": 1e-27 * params["gain2_long"],
         "model_follower_gain": params["follower_gain"],
         "model_follower_offset_v": params["follower_offset_v"],
         "model_rn_reset_v": float(np.mean([params[f"rn_reset_v_{index}"] for index in range(16)])),
@@ -175,7 +177,7 @@ def bench(folder, reuse, fit_only, equations_only=False):
                               model_line.read_schedule(folder / "line_probes.txt"), first_trigger, TREF_S)
     pixel = model_pixel.figures(read_table(folder / "pixel.dat", model_pixel.columns()))
 
-    params = model_fit.fit(line, pixel, settle_cycles)
+    params = model_fit.fit(line, pixel)
     model_fit.write_params(folder / "params.txt", params, settings["corner"])
     figures = fit_figures(line, pixel, params, settle_cycles)
     figures["model_line_analysis_s"] = analysis_seconds(folder / "model_line.log")

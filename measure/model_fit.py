@@ -109,9 +109,8 @@ def follower(reads):
     return float(gain), float(offset)
 
 
-def fit(line, pixel, settle_cycles=None):
-    """Parameter file entries, in the names and SI units of the model's parameter table, with the
-    dark steps taken at the RN levels of the frame requested settle_cycles after the enable."""
+def fit(line, pixel):
+    """Parameter file entries, in the names and SI units of the model's parameter table."""
     params = {
         "tref_s": line["tref"],
         "line_delay_min_s": line["line_delay_min"],
@@ -147,46 +146,39 @@ def fit(line, pixel, settle_cycles=None):
         raise FitError("the pixel runs need a short and a long acc width")
     params["acc_short_s"], params["acc_long_s"] = widths
 
-    # the feedthrough is the mean of both widths, and each width's dark step keeps its own total
+    # the feedthrough is the mean of both widths, each width's dark step keeps its own total, and
+    # every step is taken back to the pixel's reset level by one RN slope for the row
     shots = pixel["shots"]
     if len(pixel["rn_reset"]) != PIXELS:
         raise FitError("an RN reset level is missing")
-    slopes = [rn_slope(shots, width_set) for width_set in (0, 1)]
+    slope = rn_slope(shots)
+    params["rn_slope"] = slope
     for index in range(PIXELS):
         rows = [_pixel_shots(shots, width_set, index) for width_set in (0, 1)]
         feedthrough = float(np.mean([row["feedthrough"] for width_rows in rows for row in width_rows]))
         params[f"feedthrough_v_{index}"] = feedthrough
         reset = pixel["rn_reset"][index]
         for width_set, name in ((0, "short"), (1, "long")):
-            dark, gain, slope = transfer(rows[width_set], slopes[width_set], reset)
+            dark, _, in_slope = transfer(rows[width_set], slope, reset)
             dark_in = np.mean([row["in"] for row in rows[width_set] if row["charge"] == 0])
             # the line run's IN stands for the frame's, because its gates are the real drivers
-            params[f"dark_{name}_v_{index}"] = float(dark + slope * (dark_in - line["in_dark"][index]) - feedthrough)
-            params[f"gain_{name}_{index}"] = float(gain)
+            params[f"dark_{name}_v_{index}"] = float(dark + in_slope * (dark_in - line["in_dark"][index]) - feedthrough)
         params[f"rn_reset_v_{index}"] = reset
+
+    # the gain curve is the row's, because each pixel's lit shots hold one charge of their own: a
+    # line through a pixel's dark and lit shots put the brightest pixels' steps 0.4 mV a shot low
+    # at ss_cold
+    for width_set, name in ((0, "short"), (1, "long")):
+        linear, quadratic = row_gain(shots, width_set, slope, pixel["rn_reset"])
+        for index in range(PIXELS):
+            params[f"gain_{name}_{index}"] = linear
+        params[f"gain2_{name}"] = quadratic
 
     params["follower_gain"], params["follower_offset_v"] = follower(pixel["follower"])
 
     for name, value in params.items():
         if not math.isfinite(value):
             raise FitError(f"{name} is not finite")
-
-    # the model is linear in the charge and carries no RN term, so each pixel's gain is the row's
-    # secant up to the charge that the model's aperture gives it in the frame, and its dark steps are
-    # taken at its mean RN over the frame's shots; the pixel's own lit shots alone put the steps of
-    # the brightest pixels 0.4 mV a shot low at ss_cold
-    if settle_cycles is not None:
-        trigger = shot_times(params, settle_cycles, 0)[0]
-        for width_set, name in ((0, "short"), (1, "long")):
-            linear, quadratic = row_gain(shots, width_set, slopes[width_set], pixel["rn_reset"])
-            for index in range(PIXELS):
-                charge = aperture(params, index, trigger)[2]
-                params[f"gain_{name}_{index}"] = linear + quadratic * charge
-        levels = frame(params, settle_cycles)
-        for index in range(PIXELS):
-            drop = params[f"rn_reset_v_{index}"] - float(np.mean(levels[index, :SHOTS]))
-            for width_set, name in ((0, "short"), (1, "long")):
-                params[f"dark_{name}_v_{index}"] -= slopes[width_set] * drop
     return params
 
 
@@ -267,14 +259,18 @@ def frame_acc_width(params, settle_cycles, shot=0):
     return acc_width(params, last_stop, acc_rise, acc_rise + params["tref_s"])
 
 
-def transfer_at(params, pixel, width):
+def transfer_at(params, pixel, width, level=None, charge=0.0):
     """Dark step before the acc gate falls and gain of one pixel at an acc gate width, interpolated
-    in ln T between the two pixel runs."""
+    in ln T between the two pixel runs, at an RN level (its reset level when none is given) and a
+    collected charge."""
     short, long = params["acc_short_s"], params["acc_long_s"]
     share = math.log(width / short) / math.log(long / short)
     dark = params[f"dark_short_v_{pixel}"] + share * (params[f"dark_long_v_{pixel}"] - params[f"dark_short_v_{pixel}"])
     gain = params[f"gain_short_{pixel}"] + share * (params[f"gain_long_{pixel}"] - params[f"gain_short_{pixel}"])
-    return dark, gain
+    if level is not None:
+        dark += params.get("rn_slope", 0.0) * (level - params[f"rn_reset_v_{pixel}"])
+    bend = params.get("gain2_short", 0.0) + share * (params.get("gain2_long", 0.0) - params.get("gain2_short", 0.0))
+    return dark, gain + bend * charge
 
 
 def frame(params, settle_cycles, shots=SHOTS, light=LIGHT):
@@ -287,6 +283,6 @@ def frame(params, settle_cycles, shots=SHOTS, light=LIGHT):
         width = frame_acc_width(params, settle_cycles, shot)
         for pixel in range(PIXELS):
             _, _, charge = aperture(params, pixel, trigger, light=light)
-            dark, gain = transfer_at(params, pixel, width)
+            dark, gain = transfer_at(params, pixel, width, levels[pixel, shot], charge)
             levels[pixel, shot + 1] = levels[pixel, shot] - (dark + gain * charge + params[f"feedthrough_v_{pixel}"])
     return levels

@@ -38,6 +38,7 @@ module streak_row_model (
   real feedthrough_v [PIXELS];
   real rn_reset_v [PIXELS];
   real follower_gain, follower_offset_v;
+  real rn_slope, gain2_short, gain2_long;
 
   // bench light
   real light_peak_a, light_fwhm_s, light_delay_s;
@@ -217,6 +218,9 @@ module streak_row_model (
     acc_long_s = 30e-9;
     follower_gain = 0.8;
     follower_offset_v = -0.45;
+    rn_slope = 0.0;
+    gain2_short = 0.0;
+    gain2_long = 0.0;
   endtask
 
   // one parameter by name
@@ -244,6 +248,9 @@ module streak_row_model (
     else if (name == "acc_long_s") acc_long_s = value;
     else if (name == "follower_gain") follower_gain = value;
     else if (name == "follower_offset_v") follower_offset_v = value;
+    else if (name == "rn_slope") rn_slope = value;
+    else if (name == "gain2_short") gain2_short = value;
+    else if (name == "gain2_long") gain2_long = value;
     else begin
       cut = -1;
       for (index = 0; index < name.len(); index++)
@@ -497,8 +504,8 @@ module streak_row_model (
       x = $ln(acc_width_s / acc_short_s) / $ln(acc_long_s / acc_short_s);
       if (rn_rst !== 1'b1) begin
         for (p = 0; p < PIXELS; p++) begin
-          dark = dark_short_v[p] + x * (dark_long_v[p] - dark_short_v[p]);
-          gain = gain_short[p] + x * (gain_long[p] - gain_short[p]);
+          dark = dark_short_v[p] + x * (dark_long_v[p] - dark_short_v[p]) + rn_slope * (vrn[p] - rn_reset_v[p]);
+          gain = gain_short[p] + x * (gain_long[p] - gain_short[p]) + (gain2_short + x * (gain2_long - gain2_short)) * charge[p];
           photo = gain * charge[p];
           vrn[p] = vrn[p] - (dark + photo + feedthrough_v[p]);
           signal_v[p] = signal_v[p] + photo;

@@ -344,3 +344,28 @@ def test_record_table_rejects_a_broken_record(tmp_path, edit):
 def test_record_table_rejects_a_missing_file(tmp_path):
     assert record_table.main([str(tmp_path / "absent.txt")]) == 1
 
+
+
+def test_steps_shrink_with_rn_and_the_gain_bends_with_charge(bench, tmp_path):
+    width = run(bench, tmp_path, IDEAL, "+lit=0")["acc_width"]
+    fitted = {"acc_short_s": width, "acc_long_s": 10 * width}
+
+    # dark: each step is k_RN (V_RN - V_reset) smaller, so V_RN - V_reset follows u <- u (1 - k) - step
+    slope = 0.01
+    dark = run(bench, tmp_path, parameters(tmp_path, rn_slope=slope, **fitted), "+lit=0")
+    for pixel in (0, 9):
+        level = 0.0
+        for shot in range(1, SHOTS + 1):
+            level = level * (1 - slope) - (DARK_SHORT[pixel] + FEEDTHROUGH[pixel])
+            assert dark["vrn"][pixel, shot] - RESET[pixel] == pytest.approx(level, abs=1e-12)
+
+    # flat light: the photocharge moves RN by (G + G2 Q) Q at the short width
+    peak, bend = 1e-6, 1e25
+    light = ["+light_fwhm_s=1e-3", f"+light_peak_a={peak}"]
+    plain = run(bench, tmp_path, parameters(tmp_path, **fitted), *light)
+    bent = run(bench, tmp_path, parameters(tmp_path, gain2_short=bend, gain2_long=2 * bend, **fitted), *light)
+    for pixel in (3, 12):
+        charge = plain["charge"][pixel]
+        assert bent["charge"][pixel] == pytest.approx(charge, rel=1e-12)
+        extra = [b - a for a, b in zip(steps(plain, pixel), steps(bent, pixel))]
+        assert extra == pytest.approx([bend * charge ** 2] * SHOTS, rel=1e-9)

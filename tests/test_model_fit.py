@@ -181,18 +181,23 @@ def test_row_gain_finds_a_bend_in_the_transfer():
     linear, quadratic = model_fit.row_gain(pixel["shots"], 0, 0.0, pixel["rn_reset"])
     assert linear == pytest.approx(3.5e12, rel=1e-6)
     assert quadratic == pytest.approx(-1e25, rel=1e-6)
-    params = model_fit.fit(line_record(), pixel, 68)
+    params = model_fit.fit(line_record(), pixel)
+    assert params["gain_short_9"] == pytest.approx(3.5e12, rel=1e-6)
+    assert params["gain2_short"] == pytest.approx(-1e25, rel=1e-6)
+    assert params["gain2_long"] == pytest.approx(0.0, abs=1e20)
+    # the frame's equations bend the gain with each pixel's own charge
     trigger = model_fit.shot_times(params, 68, 0)[0]
     charge = model_fit.aperture(params, 9, trigger)[2]
-    # each pixel's gain is the row's secant up to its own charge in the frame
-    assert params["gain_short_9"] == pytest.approx(3.5e12 - 1e25 * charge, rel=1e-6)
-    assert params["gain_long_9"] == pytest.approx(3.6e12, rel=1e-6)
+    short = model_fit.transfer_at(params, 9, params["acc_short_s"], charge=charge)[1]
+    assert short == pytest.approx(3.5e12 - 1e25 * charge, rel=1e-6)
 
 
-def test_dark_steps_follow_the_frames_rn():
-    plain = model_fit.fit(line_record(), pixel_record(), 68)
-    sloped = model_fit.fit(line_record(), pixel_record(slope_rn=2e-3), 68)
-    levels = model_fit.frame(plain, 68)
-    drop = 1.81 - float(np.mean(levels[12, :16]))
-    # the synthetic steps grow 2 mV per volt of RN above 1.5 V
-    assert sloped["dark_short_v_12"] - plain["dark_short_v_12"] == pytest.approx(2e-3 * (1.81 - 1.5 - drop), rel=0.06)
+def test_steps_are_taken_back_to_the_reset_level_and_shrink_with_rn():
+    params = model_fit.fit(line_record(), pixel_record(slope_rn=2e-3))
+    assert params["rn_slope"] == pytest.approx(2e-3, rel=0.05)
+    feedthrough = (10e-3 + 9.6e-3) / 2
+    # the synthetic steps grow 2 mV per volt of RN above 1.5 V, and the reset level is 1.81 V
+    assert params["dark_short_v_12"] + feedthrough == pytest.approx(18e-3 + 2e-3 * 0.31, abs=2e-5)
+    levels = model_fit.frame(params, 68, light=DARK)
+    steps = levels[12, :-1] - levels[12, 1:]
+    assert steps[0] - steps[5] == pytest.approx(params["rn_slope"] * (levels[12, 0] - levels[12, 5]), rel=1e-6)

@@ -37,6 +37,11 @@ dark step and the gain, fitted at two widths, are evaluated at the frame's own w
     x = ln(T_acc / T_short) / ln(T_long / T_short)
     s_dark = s_short + x (s_long - s_short),    G = G_short + x (G_long - G_short)
 
+The gain bends with the charge, and every step shrinks as RN falls below its reset level V_reset,
+because the Acc device then keeps less of its drain voltage:
+
+    s_dark <- s_dark + k_RN (V_RN - V_reset),    G <- G + (G2_short + x (G2_long - G2_short)) Q
+
 Each transfer then lowers RN by the dark step, the photocharge through the gain and the feedthrough
 of the falling Acc gate (D8):
 
@@ -75,6 +80,8 @@ value, and an unknown name stops the model.
 | `gain_short_P`, `gain_long_P` | G_short and G_long of pixel P, in V/C |
 | `feedthrough_v_P` | V_ft of pixel P, RN step as the Acc gate falls |
 | `rn_reset_v_P` | RN of pixel P once its reset has released |
+| `rn_slope` | k_RN, change of a step per volt of RN, common to the row (0 without it) |
+| `gain2_short`, `gain2_long` | G2_short and G2_long, change of the gain per collected charge, in V/C², common to the row (0 without them) |
 | `follower_gain`, `follower_offset_v` | a_f and b_f of the column follower |
 
 The light is the bench's, not a fitted parameter: a gaussian of peak `light_peak_a`, FWHM
@@ -107,8 +114,8 @@ moves nothing, and a transfer while rn_rst is high leaves RN at its reset level.
 The close offset and IN at the Stop edge are solved together by iteration until the charge changes
 by less than 1e-12 of itself. An aperture that does not settle within 50 iterations stops the model.
 
-The model is linear in charge and has no floor on RN, so 32 full-signal shots take RN below the
-follower's range, where the transistors would compress. The launch offset, the gate delays and the
+The model has no floor on RN, so 32 full-signal shots take RN below the follower's range, where
+the transistors would compress. The launch offset, the gate delays and the
 aperture offsets are those of the block runs at `tref_s` and are not scaled with the line delay, so
 at other periods only the taps follow D.
 
