@@ -169,8 +169,8 @@ def bench(folder, reuse, fit_only, equations_only=False):
     first_trigger = (5 + settle_cycles + model_fit.START_CYCLES + 0.5) * TREF_S + model_fit.TRIGGER_AFTER_EDGE_S
     if not reuse:
         run_line(folder, header, netlist, flat)
-        run_pixel(folder, header, netlist, flat, model_line.locked_vctrl(read_table(folder / "line.dat", ["time", "v(xcontrol.vctrl)"]),
-                                                                         first_trigger))
+        locked = read_table(folder / "line.dat", ["time", "v(xcontrol.vctrl)"])
+        run_pixel(folder, header, netlist, flat, model_line.locked_vctrl(locked, first_trigger))
         if not fit_only:
             run_frame(folder, header, netlist, flat)
     line = model_line.figures(read_table(folder / "line.dat", model_line.columns()),

@@ -37,11 +37,11 @@ def _pixel_shots(shots, width_set, pixel):
 
 
 def transfer(rows, slope=0.0, reference=0.0):
-    """Dark step, gain and IN slope of one pixel at one acc width, from its dark and lit shots.
+    """Dark step and IN slope of one pixel at one acc width, from its dark and lit shots.
 
     Each step is the whole fall of RN across the shot, taken back to RN at reference by the row's
-    RN slope. The IN slope is the step's change per volt of IN before acc, read between the same
-    dark and lit shots."""
+    RN slope. The IN slope is the step's change per volt of IN before acc, read between the dark
+    and the lit shots."""
     charges = np.array([row["charge"] for row in rows])
     totals = np.array([row["step"] + row["feedthrough"] - slope * (row["rn"] - reference) for row in rows])
     levels = np.array([row["in"] for row in rows])
@@ -50,12 +50,11 @@ def transfer(rows, slope=0.0, reference=0.0):
         raise FitError("a pixel needs both dark and lit shots")
     if np.ptp(charges[lit]) > 0:
         raise FitError("the lit shots of a pixel must carry one charge")
-    charge = charges[lit][0]
     step_dark, step_lit = totals[dark].mean(), totals[lit].mean()
     in_dark, in_lit = levels[dark].mean(), levels[lit].mean()
     if not in_dark > in_lit:
         raise FitError("IN did not fall with light")
-    return step_dark, (step_lit - step_dark) / charge, (step_lit - step_dark) / (in_dark - in_lit)
+    return step_dark, (step_lit - step_dark) / (in_dark - in_lit)
 
 
 def row_gain(shots, width_set, slope, resets):
@@ -79,12 +78,11 @@ def row_gain(shots, width_set, slope, resets):
     return float(terms[0]) / 1e-15, float(terms[1]) / 1e-30
 
 
-def rn_slope(shots, width_set=None):
-    """Change of the step per volt of RN, common to the row, from each pixel's dark shots and its lit
-    shots, each about their own mean."""
+def rn_slope(shots):
+    """Change of the step per volt of RN, common to the row and both widths, from each pixel's dark
+    shots and its lit shots, each about their own mean."""
     residual, level = [], []
-    sets = sorted({row["set"] for row in shots}) if width_set is None else [width_set]
-    for chosen_set in sets:
+    for chosen_set in sorted({row["set"] for row in shots}):
         for pixel in range(PIXELS):
             rows = _pixel_shots(shots, chosen_set, pixel)
             for kind in (True, False):
@@ -159,7 +157,7 @@ def fit(line, pixel):
         params[f"feedthrough_v_{index}"] = feedthrough
         reset = pixel["rn_reset"][index]
         for width_set, name in ((0, "short"), (1, "long")):
-            dark, _, in_slope = transfer(rows[width_set], slope, reset)
+            dark, in_slope = transfer(rows[width_set], slope, reset)
             dark_in = np.mean([row["in"] for row in rows[width_set] if row["charge"] == 0])
             # the line run's IN stands for the frame's, because its gates are the real drivers
             params[f"dark_{name}_v_{index}"] = float(dark + in_slope * (dark_in - line["in_dark"][index]) - feedthrough)
@@ -226,15 +224,15 @@ def aperture(params, pixel, trigger, window_taps=WINDOW_TAPS, light=LIGHT):
     centre = trigger + light["delay"]
     dim, bright = params["in_dim_v"], params["in_bright_v"]
     closing = stop + params["close_offset_dim_s"]
-    for _ in range(20):
+    for _ in range(50):
         charge = _light_charge(light, opening, closing, centre)
         level = params["in_open_v"] - charge / params["c_window_f"]
         share = (level - dim) / (bright - dim)
         later = stop + params["close_offset_dim_s"] + share * (params["close_offset_bright_s"] - params["close_offset_dim_s"])
         if abs(later - closing) < 1e-15:
-            break
+            return opening, later, _light_charge(light, opening, later, centre)
         closing = later
-    return opening, closing, _light_charge(light, opening, closing, centre)
+    raise FitError(f"the aperture of pixel {pixel} does not settle")
 
 
 def acc_width(params, last_stop, acc_rise, acc_fall):
