@@ -137,7 +137,6 @@ def fit_figures(line, pixel, params, settle_cycles):
         "model_dark_step_least_mv": 1e3 * min(darks),
         "model_feedthrough_mv": 1e3 * max(params[f"feedthrough_v_{index}"] for index in range(16)),
         "model_gain_mv_per_fc": 1e-12 * float(np.mean(gains)),
-        "model_gain_spread_pct": 100 * float(np.ptp(gains) / np.mean(gains)),
         "model_rn_slope_mv_per_v": 1e3 * params["rn_slope"],
         "model_gain2_short_mv_per_fc2": 1e-27 * params["gain2_short"],
         "model_gain2_long_mv_per_fc2": 1e-27 * params["gain2_long"],
