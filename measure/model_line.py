@@ -20,8 +20,7 @@ ROLES = {
     "dim": (1, 4, 7, 10, 13),
     "bright": (2, 5, 8, 11, 14),
 }
-# a probe of 1.5 fC kicks IN by 47 mV, which speeds up the Start switch's drain of it and left the
-# aperture of the last pixels up to 9% short of the frame's charge at tt
+# a probe of 1.5 fC kicks IN by 47 mV and put both close offsets 11 ps later than one of 0.5 fC at tt
 PROBE_C = 0.5e-15
 PROBE_FWHM_S = 30e-12
 PEDESTAL_C = 8e-15
