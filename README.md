@@ -145,7 +145,8 @@ ceiling had left ff_hot_high_rc 40.5 ps short at 4 ns, as at ff_hot.
 ## Set-up and use
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models,
-Icarus Verilog 13, Python 3 with NumPy and pytest, and the sign-off command `signoff`. On a fresh
+Icarus Verilog 13, Python 3 with NumPy, pytest and matplotlib, the OpenROAD flow scripts under
+`$FLOW_HOME`, and the sign-off command `signoff`. On a fresh
 machine of this project's kind, two commands do all the set-up and running:
 
 | Command | What it does |
@@ -153,7 +154,9 @@ machine of this project's kind, two commands do all the set-up and running:
 | `make typ` | installs the Python packages that the measurements import, builds the sequencer for co-simulation and runs the whole row at the typical corner on the schematic: DLL lock, a dark and a light frame of 16 shots at 50 MHz, readout; names its run folder, and ends with a table of the 20 tap delays, the captured profile, FWHM, peak error, signal and V_RN of the peak pixel per shot |
 | `bash .ci/run` | installs what the tests use, builds from source, draws the pixel row, runs the measurement tests, the sequencer testbench and `signoff run` on every configuration in signoff/, and prints the row bench's analysis time at each corner, the pending list and the wall time |
 
-`make test` is the test command that `.ci/run` calls. `make typ PEX=1` runs the same whole row on
+`make test` is the test command that `.ci/run` calls. `make datasheet` writes doc/datasheet.md and
+its plots from the tables of the last `make signoff`. `make seq` runs the sequencer's benches and
+its flow, and `make model` fits the model at tt; the model's records are listed under Results. `make typ PEX=1` runs the same whole row on
 the extracted pixel row. `make corners` runs the row at every corner and `make mc` under
 fixed-seed mismatch at typical, both on the extracted row. `make layout` draws the pixel row
 (build/layout/pixel_row.gds) and `make layout-picture` renders doc/pixel_row.png from it.
@@ -173,6 +176,18 @@ runs the benches named in signoff/streak_row.toml at the corners and with the mi
 the locked limits (signoff/streak_row.limits.toml, a copy of the locked file) and judges every
 figure. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, signoff/pending, which CI prints on every run.
+
+Each planted fault is a patch in tests/faults/ whose first lines say that it is a deliberate test
+bug. signoff applies it to a copy of the project and must see a passing item fail.
+
+| Fault | Configuration | Slip | Item it fails |
+|---|---|---|---|
+| pfet_contact_gap | pixel_row | poly contact of the PMOS devices at the NMOS spacing | drc |
+| tied_pixels | pixel_row | dummy-pixel tie-off placed in every pixel | lvs |
+| acc_by_tap20 | streak_row | Acc gated by tap 20 alone, before the copy of the last Stop | late_trigger_overlap |
+| missing_down_starver | streak_row | one of the pump's four down starvers left out | pump_offset |
+| weak_acc_pullup | streak_row | Acc driver pull-up at the minimum inverter width | transfer_gain; it also moves the model's Acc gate delays and short-width dark step |
+| fired_check_early | streak_row | the sequencer samples fired at the end of shot cycle 1 | sequencer_bench |
 
 ## Blocks
 
@@ -279,7 +294,33 @@ returns. While Stop waits for its selected tap (up to three taps, 2.25 ns at a 1
 is held by an off PMOS to vdd, whose leakage exceeds that of the off mux legs and which does not
 slow the starved fall.
 
+## Model
+
+model/ holds a timed real-number SystemVerilog model of the row (model/README.md gives its
+equations and parameters). It runs in Icarus with the RTL sequencer driving it. The model bench
+(bench `model` in signoff/streak_row.toml) runs three transistor decks at each corner through the
+netlists that signoff supplies: a locked-line run with 0.5 fC probes stepped over the Start and
+Stop edges of a dim and a bright pixel, a pixel run of the extracted row at Acc gate widths of 3.6
+and 4.4 ns, and one whole-row light frame of 16 shots from its own lock, read at RN right after the
+16th shot. It fits the model's parameters from the first two, runs the model for the same frame,
+and prints vrn_error_pct, the worst V_RN difference of the 16 pixels in percent of 400 mV, with
+every fitted parameter beside it. `make model` runs the block runs and the fit at tt alone and
+writes build/model/tt/params.txt, which the record targets read.
+
+## Sequencer bench and flow
+
+rtl/tb_sequencer_model.sv runs the sequencer around the model and checks every output cycle against
+the frame timing of the specification, over missed, late, double and early triggers, shot periods
+of 5 and 25 cycles, frames of 1, 16 and 32 shots and frame requests on clock edges.
+rtl/tb_sequencer_reset.sv counts output bits left unknown after reset. Both make the command bench
+`seq` (rtl/README.md). flow/run.sh takes the sequencer through the stock OpenROAD flow on
+sky130_fd_sc_hd at a 4 ns clock, times the routed design at the slow and the fast corner with a 5%
+derate, and prints violations and the worst setup and hold slack for the bench `flow`
+(flow/README.md). `make seq` runs both benches and the flow.
+
 ## Documents
+
+- doc/datasheet.md: the datasheet, written by `make datasheet` from the last signoff run, with its plots.
 
 - doc/design_review.rst: the review of the plan, each finding with its fix and the run that covers it.
 - doc/design_notes.rst: design failures met during the design, each with its cause and fix.
