@@ -110,6 +110,38 @@ so the run time moves by a third with the machine alone (design notes, "Where CI
 In the run of c66efa6 the taps runs took 397 to 603 s each, the dll runs 118 to 357 s, the trigger runs
 320 to 495 s and the dll_step runs 288 to 334 s.
 
+### Records on the model
+
+The records below ran on the model with the parameters that `make model` fitted at tt (build/model/tt/params.txt, from the block runs of the sources of c3a4062), through `make model-records` (model/model.mk). Each gives the fall of V_RN from its reset level after the last shot, dark pedestal included, in mV, with the 2 ns FWHM pulse 3 ns after each trigger at the row bench's full-signal peak.
+
+| Record | Target | Shots | Pixel 0 | Peak pixel | Peak drop | Pixel 15 | missed | ready |
+|---|---|---|---|---|---|---|---|---|
+| 32 shots at 50 MHz | model-32-shots | 32 | 887.9 | 5 | 1447.4 | 669.4 | 0 | 1 |
+| window of 1 tap | model-windows | 16 | 340.0 | 7 | 460.4 | 332.6 | 0 | 1 |
+| window of 2 taps | model-windows | 16 | 361.5 | 7 | 554.8 | 335.3 | 0 | 1 |
+| window of 3 taps | model-windows | 16 | 395.8 | 6 | 647.2 | 336.5 | 0 | 1 |
+| window of 4 taps | model-windows | 16 | 447.0 | 5 | 728.7 | 337.0 | 0 | 1 |
+| 4 ns reference | model-periods | 16 | 447.0 | 5 | 728.7 | 337.0 | 0 | 1 |
+| 8 ns reference | model-periods | 16 | 943.6 | 1 | 1023.9 | 380.6 | 0 | 1 |
+| 12 ns reference | model-periods | 16 | 1163.3 | 0 | 1163.3 | 413.5 | 0 | 1 |
+| 10 MHz, 25-cycle shot period | model-10mhz | 16 | 447.0 | 5 | 728.7 | 337.0 | 0 | 1 |
+| shot 8 of 16 without a trigger | model-missed | 16 | 419.3 | 5 | 683.5 | 316.1 | 1 | 1 |
+
+The model is linear in charge and holds RN without leakage. The 32-shot record therefore takes the
+peak pixel's RN down to about 0.36 V, where the follower and the Acc barrier of the transistors
+would compress, and the 10 MHz frame equals the 50 MHz one. At 8 and 12 ns the taps follow the
+longer line, while t0, the gate delays and the aperture offsets keep their 4 ns values, and the pulse
+falls in the first pixels. The missed shot drops that shot's signal and its dark step, and raises
+missed.
+
+On a copy of c3a4062 with the planted fault weak_acc_pullup, `make model` at tt stopped in its fit:
+IN moved before the Acc gate reached its reading level in the locked-line run, so the model bench
+would leave model_agreement unmeasured. Read from that copy's pixel run with measure.model_pixel,
+the Acc gate rose 1876 ps after acc against 330 ps, its delay behind the last Stop was 2450 ps
+against 914 ps, and the gated widths of the two pixel runs were 1.94 and 2.75 ns against 3.53 and
+4.33 ns, so the fault moves the model's acc_rise_delay_s, acc_gate_delay_s, acc_short_s and
+acc_long_s.
+
 ## Crossed corners
 
 `make crossed` runs each block's shortest bench (pump, dll, taps, trigger, transfer, noise) once
