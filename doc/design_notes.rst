@@ -624,3 +624,59 @@ Second trigger clearing the launch flop
    and no flag. The flop now takes window or its own output as data (one inverter and one NAND gate
    ahead of its data input), so it holds once set until arm falls. The trigger bench at tt gave the
    same figures as before within 0.1% (late_trigger_transfer 6.66% against 6.59%).
+
+Model
+-----
+
+The entries below were met while the model bench was brought to its figures at tt, on signoff sim
+runs of the bench; the last paragraph of each says what changed.
+
+Shot controls from ideal sources
+   With arm, window and acc driven by ideal sources, the gate edges of the locked-line run came 10
+   to 25 ps later than those of the whole-row frame at tt. The cause was not traced. The line run
+   now takes its shot controls from the co-simulated sequencer, and its dark shot then matches the
+   frame's gate edges within 1 ps.
+
+Probe corners refining the time step
+   The corners of the probe waveforms refined the time step (440 points against 181 in 7 ns), and
+   the taps moved by up to 12 ps from shot to shot. Each aperture offset is taken against the taps
+   of its own shot.
+
+Probe size
+   Probes of 1.5 fC put both close offsets 11 ps later than probes of 0.5 fC at tt, because the
+   probe itself moves IN. The bench uses 0.5 fC.
+
+Open edge against the half-charge point
+   The opening of the aperture has a long early tail, so the half-charge point is not the hard
+   edge that gives the same charge. The fit takes the equal-area point, about 7 ps earlier.
+
+Steps read across a moving RN
+   RN keeps falling by 0.35 to 0.5 mV a shot outside the Acc window. Each step is read from one
+   quiet instant of a shot to the same instant of the next.
+
+Reset level under low Stop gates
+   RN of a pixel couples to the Stop gate of the next pixel by about 3.7 mV at tt, so the reset
+   level read with the Stop gates down was 3.7 mV low. It is read with every gate high. The row
+   bench reads RN of pixels 12 to 14 before the mirror line has emptied, so its readings there sit
+   1.5 to 4.4 mV low after the first shot. The peak pixel is not affected, and the row bench was not
+   changed.
+
+Column read between the two width sets
+   A column read between the two Acc width sets left the follower's source recharging and lowered
+   every later step by 0.3 mV. The pixel run reads the columns once, after both sets.
+
+Gain of each pixel from two levels
+   A line through each pixel's dark and one lit level put the brightest pixels 0.4 mV a shot low at
+   ss_cold. The model carries one gain curve for the row, bent with charge (gain2 terms).
+
+Steps that depend on RN
+   The steps fall by 0.44 to 0.97 mV per volt that RN has fallen. The model carries that slope
+   (rn_slope).
+
+IN kicked by the last Start
+   At ss_cold the last Start returns 0.3 ns before acc and kicks IN of pixel 15 by 4 mV. IN is read
+   0.3 ns before the Acc gate rises.
+
+Lock that is not geometric
+   The master line does not settle geometrically from minimum delay. The loop gain is taken only
+   from the cycles between 60 ps and a quarter period from lock.
