@@ -79,14 +79,14 @@ First review
      - The model fits the barrier and its tail at two widths and evaluates them at the frame's own
        gated width.
      - model bench at every corner
-     - Open. The model is not built.
+     - Met. The model bench fits the dark step and the gain at Acc gate widths of 3.6 and 4.4 ns and evaluates them at the frame's own width (3.82 to 3.97 ns over the corners). model_agreement is 0.77 to 1.54% of full signal at the five corners in the CI run of c3a4062.
    * - R9
      - With arm high for three cycles a late trigger leaves a short Acc pulse and a silent partial
        transfer, and a missing trigger drops a dark pedestal with no flag.
      - wrong data without a flag
      - A separate window in shot cycle 0, Acc gated by tap 20, fired read back and missed raised.
      - sequencer testbench in Icarus; sequencer bench around the model
-     - Built in the circuit and the sequencer. The Icarus testbench covers a missed shot; the bench around the model with late and double triggers is not built.
+     - Met. The sequencer bench around the model (missed, late, double and early triggers, shot periods of 5 and 25 cycles, 1, 16 and 32 shots) shows 0 failures in 4747 checks in the CI run of c3a4062. It found that a second trigger in shot cycle 1 cleared the launch flop, which now holds once set (design notes, "Second trigger clearing the launch flop").
    * - R10
      - The limits expand to about 75 runs, and a whole-circuit run may take 17 min, which puts CI
        past its 30 minute aim.
@@ -94,7 +94,7 @@ First review
      - DLL rows at 4 and 12 ns only, 12 mismatch samples at two corners, faults on short benches,
        the whole-circuit run timed at ss_cold.
      - CI wall time printed by the CI script; row bench CPU time in the README
-     - Open. In the CI run of c66efa6 the whole-row bench took 1341 to 1448 s of analysis time a corner and 2346 s at ff_cold (listed), and CI 4460 s, within its 75 minutes by 40 s (3257 s and 1660 s at ff_cold in a rerun of the same sources). The taps, trigger and row benches start at each corner's settle time, and window_select has 22 devices.
+     - Open. In the CI run of c3a4062 the whole-row bench took 924 to 1041 s of analysis time a corner and 1688 s at ff_cold (listed), and CI, with the model bench and four faults, 4931 s against 75 minutes (listed). The taps, trigger and row benches start at each corner's settle time, and window_select has 22 devices.
    * - #
      - Failing case
      - Severity
@@ -213,7 +213,7 @@ typical row run, and eight more faults were found.
      - model agreement fails
      - The model carries the feedthrough as its own term.
      - model bench at every corner
-     - Open. The model is not built (listed).
+     - Met. The model carries the feedthrough of the falling Acc gate as its own term, fitted from the pixel runs (8.4 to 11.6 mV a shot over the corners, printed by the model bench), and model_agreement holds at every corner.
 
 Review of the revised plan
 --------------------------
@@ -245,14 +245,14 @@ found.
      - model agreement fails
      - Window edges from an aperture run.
      - model bench
-     - Open. The model is not built (listed).
+     - Met. The model takes each window's edges from probes stepped over the Start and Stop edges in its locked-line run (open -188 to -278 ps, close -77 to -178 ps in a dim pixel and +61 to -120 ps in a bright one, printed by the model bench), and model_agreement holds at every corner.
    * - V3
      - A model bench with its own full frame, and a model fault that reruns it, bring CI to 65 to
        92 minutes.
      - CI past its budget
      - The model bench reads RN after the 16th shot, and every long bench prints its time.
      - analysis_s of every long bench; CI wall time
-     - Open. The model bench is not built. The row, taps, trigger, dll and dll_step benches print analysis_s, and .ci/run prints it for every run.
+     - Open. The model bench reads RN right after the 16th shot, 155 reference cycles against the row bench's 277, and prints the analysis time of each of its runs. The clean-clone CI run of c3a4062 took 4931 s against 75 minutes (listed, README, Results).
    * - V4
      - Acc gated by tap 20 opens 0.1 to 0.6 ns before the last Stop has fallen when the trigger is
        late in shot cycle 0.

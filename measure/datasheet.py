@@ -78,8 +78,10 @@ class Run:
     def figures(self, bench, point):
         key = (bench, point)
         if key not in self._cache:
-            log = self.spec / bench / point / "post.log"
-            self._cache[key] = read_figures(log) if log.is_file() else None
+            # a deck bench's figures come from its post script, a command bench's from the command
+            folder = self.spec / bench / point
+            log = next((folder / name for name in ("post.log", "command.log") if (folder / name).is_file()), None)
+            self._cache[key] = read_figures(log) if log else None
         return self._cache[key]
 
     def figure(self, bench, point, name):
@@ -92,7 +94,8 @@ class Run:
         folder = self.spec / bench
         if not folder.is_dir():
             return []
-        return sorted(path.name for path in folder.iterdir() if (path / "post.log").is_file())
+        return sorted(path.name for path in folder.iterdir()
+                      if (path / "post.log").is_file() or (path / "command.log").is_file())
 
 
 def read_values(path):

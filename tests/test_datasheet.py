@@ -27,6 +27,8 @@ def make_run(folder, values=VALUES, name="signoff run of abc1234, 2026-12-21 00:
     for corner, offset in [("tt", 2.99), ("ss_cold", 19.8)]:
         (spec / "pump" / corner).mkdir(parents=True)
         (spec / "pump" / corner / "post.log").write_text(f"period_ns = 12\noffset_ps = {offset}\n")
+    (spec / "model" / "tt").mkdir(parents=True)
+    (spec / "model" / "tt" / "command.log").write_text("model: fitting\nvrn_error_pct = 1.51\n")
     (spec / "taps" / "tt").mkdir(parents=True)
     (spec / "taps" / "tt" / "post.log").write_text("t0_ns = 0.9304\ntap1_ps = 1191.5\ntap20_ps = 5920.1\n")
     return folder
@@ -51,6 +53,7 @@ def test_figures_and_views_written(tmp_path):
     assert "68 cycles, 0.272 us" in text
     assert "94 cycles, 0.376 us" in text
     assert "35.5 (schematic) (ss_hot tref_ns=4 sample 2)" in text
+    assert "| 1.51 (model against extracted) | missing |" in text
 
 
 def test_figures_not_made_are_missing(tmp_path):
@@ -61,7 +64,7 @@ def test_figures_not_made_are_missing(tmp_path):
     text = (doc / "datasheet.md").read_text()
     assert not any(made.values())
     assert "| master line, 16 stages (ps rms) | missing | missing | missing | missing | missing |" in text
-    assert "model against extracted" not in text
+    assert "| V_RN drop of the peak pixel, model (mV) | missing |" in text
     assert "Captured profile against the light pulse at tt (row bench, extracted). missing" in text
 
 

@@ -28,22 +28,27 @@ CMOS Technology", SENSORCOMM 2011, sections II and III).
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit c66efa6, which ran `signoff
-run` on signoff/pixel_row.toml and signoff/streak_row.toml. pixel_row ended SIGNOFF PASS, and
-streak_row SIGNOFF OPEN, with only the model, sequencer and flow rows open (pending list). The row
-and transfer benches simulate the extracted pixel row with every other block on its schematic, and
-every other bench is on the schematic (signoff's one-line summaries say "on the schematic" for
-every row). No figure comes from the model, which is not built yet. The worst corner is the one
-nearest its limit. The dll, dll_step and taps benches run at a 25 ps step ceiling and every other
-bench at 50 ps (design notes, "Lock point at the 50 ps ceiling").
+Every figure below comes from one `.ci/run` in a clean clone of commit c3a4062, which ran `signoff
+run` on signoff/pixel_row.toml and signoff/streak_row.toml. pixel_row ended SIGNOFF PASS. In
+streak_row every row of the specification was met, and the run ended SIGNOFF FAIL on its faults
+check alone: the planted fault weak_acc_pullup, then drawn at W 0.84, left the transfer bench
+unmeasurable at ss_cold, which signoff counts as no catch. The patch now draws it at W 1.2, which
+the transfer bench measured at all five corners and failed at four (signoff sim on a patched copy:
+14.3% at tt, 99.7% at ss_cold, 20.5% at ss_hot, 23.1% at ff_cold, 1.14% at ff_hot), and the whole
+run has not been repeated since. The row, transfer and model benches simulate the extracted pixel
+row with every other block on its schematic, and every other bench is on the schematic (signoff's
+one-line summaries say "on the schematic" for every row). The model row compares the real-number
+model with the extracted row. The worst corner is the one nearest its limit. The dll, dll_step and
+taps benches run at a 25 ps step ceiling and every other bench at 50 ps (design notes, "Lock point
+at the 50 ps ceiling").
 
 | Row | Limit | Typical (tt) | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.130 ns | (tt only) | extracted row | met |
-| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 402.6 mV | 444.2 mV (ff_hot); 367.4 mV (ss_hot) at the low end | extracted row | met |
-| capture_fwhm | 1.8 to 2.8 ns | 2.130 ns | 2.092 ns (ss_cold) | extracted row | met |
-| capture_peak | 1 tap | 0.129 tap | 0.277 tap (ff_cold) | extracted row | met |
-| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.17% | 0.23% (ff_hot) | extracted row | met |
+| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.129 ns | (tt only) | extracted row | met |
+| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 402.9 mV | 445.8 mV (ff_hot); 367.6 mV (ss_hot) at the low end | extracted row | met |
+| capture_fwhm | 1.8 to 2.8 ns | 2.129 ns | 2.110 ns (ss_cold) | extracted row | met |
+| capture_peak | 1 tap | 0.109 tap | 0.306 tap (ss_cold) | extracted row | met |
+| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.17% | 0.26% (ff_hot) | extracted row | met |
 | power at 250 ps per tap and 50 MHz | 2 mW | 1.89 mW | (tt only) | extracted row | met |
 | dll_lock, 4 and 12 ns | 200 cycles | 38 (4 ns), 26 (12 ns) | 69 (ss_hot, 4 ns) | schematic | met |
 | dll_one_period | 0.9 to 1.1 periods | 0.9994 (4 ns), 0.9997 (12 ns) | 0.9958 (ss_hot, 4 ns) | schematic | met |
@@ -51,26 +56,31 @@ bench at 50 ps (design notes, "Lock point at the 50 ps ceiling").
 | dll_phase_error_mismatch, 12 samples at ss_hot and 4 ns | 40 ps | (ss_hot only) | 35.5 ps (sample 2); samples 1 to 12: 9.5, 35.5, 6.2, 1.7, 33.3, 18.1, 9.6, 14.4, 35.0, 2.9, 23.6 and 25.8 ps, nominal 17.0 ps | schematic | met |
 | taps_dnl | 30% | 1.27% | 5.03% (ff_cold) | schematic | met |
 | taps_inl | 0.5 tap | 0.044 tap | 0.097 tap (ff_hot) | schematic | met |
-| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 18.3% (worst tt sample, 10) | 22.3% (ff_cold sample 11) | schematic | met |
-| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.279 tap (worst tt sample, 10) | 0.310 tap (ff_cold sample 10) | schematic | met |
+| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 17.4% (worst tt sample, 1) | 20.1% (ff_cold sample 1) | schematic | met |
+| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.230 tap (worst tt sample, 11) | 0.268 tap (ff_cold sample 11) | schematic | met |
 | transfer_gain, 3 ns against 30 ns Acc | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
 | read_noise at 85 C, .noise plus kTC estimate | 1.2 mV rms | 0.291 mV | 0.300 mV (ff_cold, ff_hot) | schematic | met |
-| model_agreement | 3% of full signal | not built | | | open |
-| sequencer_bench, sequencer_reset, flow rows | 0 failures, 0 unknowns, no violation, no negative slack | not built | | | open |
+| model_agreement: V_RN after 16 shots, model against transistors, worst pixel | 3% of full signal | 1.51% | 1.54% (ff_hot); 1.48% (ff_cold), 1.11% (ss_hot), 0.77% (ss_cold) | model against extracted row | met |
+| sequencer_bench: the bench around the model | 0 failures | 0 of 4747 checks failed | (no corner) | RTL and model | met |
+| sequencer_reset | 0 unknown bits | 0 over 136 samples | (no corner) | RTL | met |
+| flow_violations | 0 | 0 (routing and antenna) | (no corner) | routed sky130_fd_sc_hd | met |
+| flow_setup_slack, slow and fast corners with a 5% derate | 0 ns or more | 0.023 ns at the slow corner, 2.331 ns at the fast | 0.023 ns (slow) | routed sky130_fd_sc_hd | met, 23 ps of margin |
+| flow_hold_slack | 0 ns or more | 0.898 ns at the slow corner, 0.293 ns at the fast | 0.293 ns (fast) | routed sky130_fd_sc_hd | met |
 | sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed, 0 unknowns after reset | (no corner) | RTL | met |
 | pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 3.0 ps | 19.8 ps (ss_cold); 18.1 ps (ff_cold), 17.7 ps (ss_hot), 8.8 ps (ff_hot) | schematic | met, 1% margin at ss_cold |
 | dll_guard_quiet (project row): guard trips during a lock from enable | 0 | 0 | 0 at every corner and period | schematic | met |
 | dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 96 cycles | 144 cycles (ss_hot); 99 (ss_cold), 90 (ff_hot), 61 (ff_cold) | schematic | met |
 | taps_line_error (project row): master line error at the launch | 40 ps | 3.3 ps | 18.4 ps (ss_hot); 14.7 ps (ss_cold), 3.3 ps (ff_hot), 2.7 ps (ff_cold) | schematic | met |
 | taps_line_error_mismatch (project row), the taps mismatch runs | 40 ps | 19.2 ps (worst tt sample, 5) | 24.8 ps (ff_cold sample 7) | schematic | met |
-| window_error (project row): window against the 4-tap pin setting | 0.25 tap | 0.084 tap | 0.168 tap (ff_cold) | extracted row | met |
+| window_error (project row): window against the 4-tap pin setting | 0.25 tap | 0.080 tap | 0.156 tap (ff_cold) | extracted row | met |
 | early_trigger rows (project): launches, fired, missed on an early trigger | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 at every corner | schematic | met |
 | late_trigger_overlap (project row): Acc open over a high Stop | 0 ps | 0 ps | 0 ps at every corner | schematic | met |
-| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.6% | 11.0% (ss_cold); 9.0% (ss_hot), 4.8% (ff_cold) | schematic | met |
+| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.7% | 11.0% (ss_cold); 5.2% (ff_cold) | schematic | met |
 | reset_interlock (project row): rise of IN after the reset returns | 2 mV | 0 mV | 0 mV at every corner | schematic | met |
 | transfer_gain in signoff/pixel_row.toml, the drawn row alone | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
 | stretch: lock at 150 ps per tap | 200 cycles | 76 cycles | (tt only) | schematic | stretch, not gating |
 | stretch: 32 half shots | 2% of full signal | 0.83% | 1.27% (ff_hot) | extracted row | stretch, not gating |
+| line_jitter (project row, no limit): master line jitter estimated from .noise of one stage | none | 6.8 ps rms | 18.0 ps (ff_hot); 1.1 ps (ss_cold) | schematic | printed only |
 
 The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by 248.9
 ps on average (tap 1 at 1.192 ns, tap 20 at 5.920 ns), with the master line 3.3 ps short of one
@@ -99,16 +109,21 @@ lock), 81.6 (no lock), 52.3 (no lock), 23.6 (40) and 108.7 (no lock); at ff_hot 
 samples 12.9 (23), 60.6 (no lock), 43.4 (no lock), 29.8 (29), 10.9 (26), 0.5 (26), 80.4 (no
 lock), 16.1 (23), 79.6 (no lock), 11.2 (26), 31.5 (28) and 87.4 (no lock).
 
-The whole-row bench took 1448 s of analysis time at tt, 1354 at ss_cold, 1341 at ss_hot, 2346 at
-ff_cold and 1446 at ff_hot inside that CI run, against 25 minutes (1500 s), so ff_cold is over
-that budget (listed). The `.ci/run` took 4460 s (74.3 minutes) of wall time on 8 cores, against
-75 minutes, with nothing else on the machine but a short low-priority script that read waveforms; signoff run on streak_row took 4390 s of it.
-That is a margin of 40 s: earlier clean-clone runs took 4962 to 5624 s (5520 s for e8e6843). A
-second clean-clone run, of ec548b1, whose sources differ from c66efa6 only in documents, printed
-the same figures in 3257 s of wall time, with the row bench at 824 to 921 s and 1660 s at ff_cold,
-so the run time moves by a third with the machine alone (design notes, "Where CI's time goes").
-In the run of c66efa6 the taps runs took 397 to 603 s each, the dll runs 118 to 357 s, the trigger runs
-320 to 495 s and the dll_step runs 288 to 334 s.
+The whole-row bench took 1041 s of analysis time at tt, 924 at ss_cold, 938 at ss_hot, 1688 at
+ff_cold and 1026 at ff_hot inside the CI run of c3a4062, against 25 minutes (1500 s), so ff_cold
+is over that budget (listed). The model bench took 330 to 353 s for its locked-line run, 33 to 37 s
+for its pixel runs and 468 to 547 s for its whole-row frame at tt, ss_cold, ss_hot and ff_hot, and
+its five runs took 1524 s of wall time together, the run at ff_cold the longest. The `.ci/run` took
+4931 s (82.2 minutes) of wall time on 8 cores against 75 minutes (listed), and signoff run on
+streak_row 4852 s of it. The simulations took about 31,000 CPU seconds, counted from the time each
+run's deck was written to the time its last file was written: taps 8981 s, row 5664 s, model 5070
+s, dll 3608 s, dll_step 1619 s, trigger 1531 s, pump 924 s, the four faults' reruns 3277 s (2041 s
+of them the trigger reruns of acc_by_tap20). Signoff started the model runs 37 minutes in, after
+the dll, row, taps, transfer and noise runs, and the faults only once every other run had ended,
+62.5 minutes in. It then reran two corners at a time for each fault, so the five trigger reruns of
+acc_by_tap20 took 1095 s of wall time. The earlier clean-clone runs of the same benches without
+the model took 3257 to 4460 s, and the machine alone moves the run time by about a third (design
+notes, "Where CI's time goes").
 
 ### Records on the model
 
@@ -134,13 +149,13 @@ longer line, while t0, the gate delays and the aperture offsets keep their 4 ns 
 falls in the first pixels. The missed shot drops that shot's signal and its dark step, and raises
 missed.
 
-On a copy of c3a4062 with the planted fault weak_acc_pullup, `make model` at tt stopped in its fit:
-IN moved before the Acc gate reached its reading level in the locked-line run, so the model bench
-would leave model_agreement unmeasured. Read from that copy's pixel run with measure.model_pixel,
-the Acc gate rose 1876 ps after acc against 330 ps, its delay behind the last Stop was 2450 ps
-against 914 ps, and the gated widths of the two pixel runs were 1.94 and 2.75 ns against 3.53 and
-4.33 ns, so the fault moves the model's acc_rise_delay_s, acc_gate_delay_s, acc_short_s and
-acc_long_s.
+On a copy of the sources of c3a4062 with the planted fault weak_acc_pullup applied (pull-up at W
+1.2), `make model` at tt stopped in its fit: IN moved before the Acc gate reached its reading level
+in the locked-line run, so the model bench would leave model_agreement unmeasured, and printed no
+figures. Read from that copy's pixel run with measure.model_pixel, the Acc gate rose 1396 ps after
+acc against 330 ps, its delay behind the last Stop was 1973 ps against 914 ps, and the gated widths
+of the two pixel runs were 2.43 and 3.23 ns against 3.53 and 4.33 ns, so the fault moves the
+model's acc_rise_delay_s, acc_gate_delay_s, acc_short_s and acc_long_s.
 
 ## Crossed corners
 
@@ -218,7 +233,7 @@ bug. signoff applies it to a copy of the project and must see a passing item fai
 | tied_pixels | pixel_row | dummy-pixel tie-off placed in every pixel | lvs |
 | acc_by_tap20 | streak_row | Acc gated by tap 20 alone, before the copy of the last Stop | late_trigger_overlap |
 | missing_down_starver | streak_row | one of the pump's four down starvers left out | pump_offset |
-| weak_acc_pullup | streak_row | Acc driver pull-up at the minimum inverter width | transfer_gain; it also moves the model's Acc gate delays and short-width dark step |
+| weak_acc_pullup | streak_row | Acc driver pull-up at W 1.2 instead of W 16 | transfer_gain; it also moves the model's Acc gate delays and gated widths |
 | fired_check_early | streak_row | the sequencer samples fired at the end of shot cycle 1 | sequencer_bench |
 
 ## Blocks
