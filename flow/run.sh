@@ -2,7 +2,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=$root/build/flow
+work=$root/build/${FLOW_BUILD:-flow}
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
 : "${PDK_ROOT:?PDK_ROOT must name the PDK}"
 threads=${FLOW_THREADS:-2}

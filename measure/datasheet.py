@@ -31,6 +31,8 @@ VIEW_NOTE = {
     "schematic": "every block from its schematic",
     "model": "the real-number model",
     "layout": "the drawn pixel row",
+    "routed": "the sequencer's routed netlist, its parasitics and Liberty",
+    "extracted and routed": "the extracted view of the analog blocks with the routed view of the sequencer",
 }
 MISSING = "missing"
 
@@ -360,14 +362,26 @@ def write(run, limits, doc):
     dll_mw = None if dll_ua is None else 1.8 * dll_ua * 1e-3
     vdd_mw = run.figure("row", "tt", "power_vdd_mw")
     rest = None if dll_mw is None or vdd_mw is None else vdd_mw - dll_mw
+
+    def row_figure(name, tag=None):
+        return cell(run.figure("row", "tt", name), "row", tag=tag)
+
     lines += ["| Block | Power (mW) |", "|---|---|",
               f"| DLL with its master line, phase detector and pump | {cell(dll_mw, 'dll')} |",
               f"| mirror line, launch, window selects, row drivers and pixel row on vdd | {cell(rest, 'row')} |",
-              f"| Acc gate rail (vacc) | {cell(run.figure('row', 'tt', 'power_vacc_mw'), 'row')} |",
-              f"| photodiode reset rail (vrpd) | {cell(run.figure('row', 'tt', 'power_vrpd_mw'), 'row')} |",
-              f"| whole row | {cell(run.figure('row', 'tt', 'power_mw'), 'row')} |", ""]
+              f"| Acc gate rail (vacc) | {row_figure('power_vacc_mw')} |",
+              f"| photodiode reset rail (vrpd) | {row_figure('power_vrpd_mw')} |",
+              f"| analog blocks | {row_figure('power_analog_mw')} |",
+              f"| sequencer registers and clock gates | {row_figure('power_sequencer_registers_mw', 'routed')} |",
+              f"| sequencer logic | {row_figure('power_sequencer_logic_mw', 'routed')} |",
+              f"| sequencer clock tree | {row_figure('power_sequencer_clock_mw', 'routed')} |",
+              f"| sequencer | {row_figure('power_sequencer_mw', 'routed')} |",
+              f"| whole IP | {row_figure('power_mw', 'extracted and routed')} |", ""]
     lines += ["The DLL figure comes from the dll bench at 4 ns, its supply current at the corner's 1.8 V, and the "
-              "second line is the row bench's vdd power less it.", ""]
+              "second line is the row bench's vdd power less it. The sequencer's figures are OpenSTA's power of the "
+              "flow's routed netlist with its extracted parasitics and the typical Liberty (sky130_fd_sc_hd__tt_025C_1v80), "
+              "over the same 16 shots, with the activity of that netlist co-simulated beside the sequencer that drives "
+              "the row.", ""]
 
     lines += ["## Model", ""]
     lines += corner_table(run, "Figure", [

@@ -1,11 +1,12 @@
 """Figures of the whole-row bench, from the record that benches/row.sp writes."""
 
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import capture, power
+from measure import capture, power, sequencer_power
 from measure.dll import launch_error
 from measure.linefit import line_error
 from measure.post import analysis_seconds, run
@@ -21,6 +22,8 @@ FULL_SIGNAL_V = 0.4
 # the launch offset t0 of the taps bench at tt (0.932 ns), fixed by the design
 TIME_OFFSET_NS = 0.93
 PULSE_PEAK_NS = 3.0
+
+LIBERTY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
 
 class RecordError(ValueError):
@@ -108,7 +111,8 @@ def line_error_ps(record, line):
     return 1e12 * abs(error)
 
 
-def figures(record, supplies):
+def figures(record, supplies, sequencer):
+    """Figures of the frame; sequencer holds the routed sequencer's power over the same window (mW)."""
     tref = record["tref"]
     supply = record["vdd"]
     if not 1e-9 < tref < 20e-9:
@@ -139,12 +143,21 @@ def figures(record, supplies):
     start, stop, vacc, vrpd = record["supply"]
     rails = [(supply, supplies["i(vsupply)"]), (vacc, supplies["i(vacc_rail)"]), (vrpd, supplies["i(vrpd_rail)"])]
 
+    analog = power.average_power_mw(supplies["time"], rails, start, stop)
+    if not sequencer.get("total", 0) > 0:
+        raise RecordError("no power of the sequencer")
+
     result = {
         "fwhm_ns": fwhm,
         "peak_error_taps": capture.peak_error_taps(peak, PULSE_PEAK_NS, tref * 1e9),
         "signal_mv": 1e3 * signal[peak_pixel],
         "linearity_pct": line_error(np.arange(SHOTS + 1), light[peak_pixel], FULL_SIGNAL_V),
-        "power_mw": power.average_power_mw(supplies["time"], rails, start, stop),
+        "power_mw": analog + sequencer["total"],
+        "power_analog_mw": analog,
+        "power_sequencer_mw": sequencer["total"],
+        "power_sequencer_registers_mw": sequencer["sequential"],
+        "power_sequencer_logic_mw": sequencer["combinational"],
+        "power_sequencer_clock_mw": sequencer["clock"],
         "power_vdd_mw": power.rail_power_mw(supplies["time"], *rails[0], start, stop),
         "power_vacc_mw": power.rail_power_mw(supplies["time"], *rails[1], start, stop),
         "power_vrpd_mw": power.rail_power_mw(supplies["time"], *rails[2], start, stop),
@@ -167,7 +180,10 @@ def main():
     def compute(folder):
         supplies = read_table(folder / "supply.txt", ["time", "i(vsupply)", "i(vacc_rail)", "i(vrpd_rail)"])
         record = read_record(folder / "row.txt")
-        result = figures(record, supplies)
+        start, stop = record["supply"][:2]
+        liberty = sequencer_power.corner_library(LIBERTY)
+        sequencer = sequencer_power.sequencer_power_mw(folder / "sequencer.vcd", start, stop, record["tref"], liberty)
+        result = figures(record, supplies, sequencer)
         result["line_error_ps"] = line_error_ps(record, read_table(folder / "line.txt", ["time", "line_in", "line_out"]))
         result["analysis_s"] = analysis_seconds(folder / "run.log")
         return result

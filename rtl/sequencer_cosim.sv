@@ -37,4 +37,27 @@ module sequencer_cosim (
     .missed (outputs[7])
   );
 
+  // the flow's routed netlist on the same inputs, its every net recorded for the power figure
+  sequencer_routed routed (
+    .clk    (inputs[0]),
+    .rst_n  (inputs[1]),
+    .frame  (inputs[2]),
+    .fired  (inputs[3]),
+    .shots  (shots),
+    .period (period),
+    .arm    (),
+    .window (),
+    .acc    (),
+    .rn_rst (),
+    .sel    (),
+    .busy   (),
+    .ready  (),
+    .missed ()
+  );
+
+  initial begin
+    $dumpfile("sequencer.vcd");
+    $dumpvars(0, routed);
+  end
+
 endmodule

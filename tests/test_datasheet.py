@@ -31,6 +31,11 @@ def make_run(folder, values=VALUES, name="signoff run of abc1234, 2026-12-21 00:
     (spec / "model" / "tt" / "command.log").write_text("model: fitting\nvrn_error_pct = 1.51\n")
     (spec / "taps" / "tt").mkdir(parents=True)
     (spec / "taps" / "tt" / "post.log").write_text("t0_ns = 0.9304\ntap1_ps = 1191.5\ntap20_ps = 5920.1\n")
+    (spec / "row" / "tt").mkdir(parents=True)
+    (spec / "row" / "tt" / "post.log").write_text("power_mw = 1.9\npower_analog_mw = 1.78\npower_sequencer_mw = 0.12\n"
+                                                  "power_vdd_mw = 1.77\n")
+    (spec / "dll" / "tt_tref_ns_4").mkdir(parents=True)
+    (spec / "dll" / "tt_tref_ns_4" / "post.log").write_text("supply_ua = 850\n")
     return folder
 
 
@@ -54,6 +59,11 @@ def test_figures_and_views_written(tmp_path):
     assert "94 cycles, 0.376 us" in text
     assert "35.5 (schematic) (ss_hot tref_ns=4 sample 2)" in text
     assert "| 1.51 (model against extracted) | missing |" in text
+    assert "| DLL with its master line, phase detector and pump | 1.53 (schematic) |" in text
+    assert "| mirror line, launch, window selects, row drivers and pixel row on vdd | 0.24 (extracted) |" in text
+    assert "| sequencer | 0.12 (routed) |" in text
+    assert "| sequencer clock tree | missing |" in text
+    assert "| whole IP | 1.9 (extracted and routed) |" in text
 
 
 def test_figures_not_made_are_missing(tmp_path):

@@ -53,13 +53,19 @@ def supplies(milliamps=0.5):
     }
 
 
+SEQUENCER = {"total": 0.1, "sequential": 0.05, "combinational": 0.02, "clock": 0.03}
+
+
 def test_known_frame(tmp_path):
-    result = row.figures(row.read_record(write_record(tmp_path / "row.txt")), supplies())
+    result = row.figures(row.read_record(write_record(tmp_path / "row.txt")), supplies(), SEQUENCER)
     assert result["fwhm_ns"] == pytest.approx(2.13, rel=0.08)
     assert result["peak_error_taps"] < 0.2
     assert result["signal_mv"] == pytest.approx(400, rel=0.05)
     assert result["linearity_pct"] < 0.01
-    assert result["power_mw"] == pytest.approx(0.9 + 0.012 - 0.0004, rel=1e-3)
+    assert result["power_analog_mw"] == pytest.approx(0.9 + 0.012 - 0.0004, rel=1e-3)
+    assert result["power_mw"] == pytest.approx(0.9 + 0.012 - 0.0004 + 0.1, rel=1e-3)
+    assert result["power_sequencer_mw"] == pytest.approx(0.1)
+    assert result["power_sequencer_clock_mw"] == pytest.approx(0.03)
     assert result["power_vdd_mw"] == pytest.approx(0.9, rel=1e-3)
     assert result["power_vacc_mw"] == pytest.approx(0.012, rel=1e-3)
     assert result["power_vrpd_mw"] == pytest.approx(-0.0004, rel=1e-3)
@@ -69,8 +75,8 @@ def test_known_frame(tmp_path):
 
 
 def test_peak_moves_one_tap(tmp_path):
-    early = row.figures(row.read_record(write_record(tmp_path / "a.txt", peak_ns=2.75)), supplies())
-    late = row.figures(row.read_record(write_record(tmp_path / "b.txt", peak_ns=3.25)), supplies())
+    early = row.figures(row.read_record(write_record(tmp_path / "a.txt", peak_ns=2.75)), supplies(), SEQUENCER)
+    late = row.figures(row.read_record(write_record(tmp_path / "b.txt", peak_ns=3.25)), supplies(), SEQUENCER)
     assert early["peak_ns"] == pytest.approx(2.75, abs=0.06)
     assert late["peak_ns"] == pytest.approx(3.25, abs=0.06)
     assert early["peak_error_taps"] == pytest.approx(1, abs=0.25)
@@ -78,32 +84,32 @@ def test_peak_moves_one_tap(tmp_path):
 
 
 def test_width_follows_pulse(tmp_path):
-    wide = row.figures(row.read_record(write_record(tmp_path / "row.txt", peak_ns=CENTRE_NS, fwhm=2.6)), supplies())
+    wide = row.figures(row.read_record(write_record(tmp_path / "row.txt", peak_ns=CENTRE_NS, fwhm=2.6)), supplies(), SEQUENCER)
     assert wide["fwhm_ns"] == pytest.approx(2.6, rel=0.08)
 
 
 def test_bow_counts_against_line(tmp_path):
     for bow in (0.008, -0.008):
-        result = row.figures(row.read_record(write_record(tmp_path / "row.txt", bow=bow)), supplies())
+        result = row.figures(row.read_record(write_record(tmp_path / "row.txt", bow=bow)), supplies(), SEQUENCER)
         assert 1.0 < result["linearity_pct"] < 1.5
 
 
 def test_peak_pixel_is_the_largest(tmp_path):
     for peak_ns in (CENTRE_NS - 0.4, CENTRE_NS + 0.4):
-        result = row.figures(row.read_record(write_record(tmp_path / "row.txt", peak_ns=peak_ns)), supplies())
+        result = row.figures(row.read_record(write_record(tmp_path / "row.txt", peak_ns=peak_ns)), supplies(), SEQUENCER)
         stamps = row.TIME_OFFSET_NS + (np.arange(16) + 3) * TAP_NS
         assert result["peak_pixel"] == int(np.argmin(np.abs(stamps - peak_ns)))
 
 
 def test_missed_shot_fails(tmp_path):
     with pytest.raises(row.RecordError):
-        row.figures(row.read_record(write_record(tmp_path / "row.txt", missed=1.8)), supplies())
+        row.figures(row.read_record(write_record(tmp_path / "row.txt", missed=1.8)), supplies(), SEQUENCER)
 
 
 def test_unmeasured_edge_fails(tmp_path):
     path = write_record(tmp_path / "row.txt", garble="start 2 -1")
     with pytest.raises(row.RecordError):
-        row.figures(row.read_record(path), supplies())
+        row.figures(row.read_record(path), supplies(), SEQUENCER)
 
 
 def test_missing_and_garbled_records_fail(tmp_path):
@@ -118,28 +124,28 @@ def test_missing_and_garbled_records_fail(tmp_path):
 
 
 def test_window_error_of_a_true_row(tmp_path):
-    result = row.figures(row.read_record(write_record(tmp_path / "row.txt")), supplies())
+    result = row.figures(row.read_record(write_record(tmp_path / "row.txt")), supplies(), SEQUENCER)
     assert result["window_error_taps"] == pytest.approx(0, abs=1e-6)
-    nudged = row.figures(row.read_record(write_record(tmp_path / "row.txt", stops={3: 0.1})), supplies())
+    nudged = row.figures(row.read_record(write_record(tmp_path / "row.txt", stops={3: 0.1})), supplies(), SEQUENCER)
     assert nudged["window_error_taps"] == pytest.approx(0.1, abs=1e-6)
 
 
 def test_window_error_of_a_swapped_stop(tmp_path):
     # pixel 5 with its last two stop inputs swapped closes after 3 taps
-    result = row.figures(row.read_record(write_record(tmp_path / "row.txt", stops={5: -1})), supplies())
+    result = row.figures(row.read_record(write_record(tmp_path / "row.txt", stops={5: -1})), supplies(), SEQUENCER)
     assert result["window_error_taps"] == pytest.approx(1, abs=1e-6)
     assert result["fwhm_ns"] == pytest.approx(2.13, rel=0.08)
 
 
 def test_window_error_takes_the_worst_pixel_in_either_order(tmp_path):
-    first = row.figures(row.read_record(write_record(tmp_path / "a.txt", stops={5: -1, 11: 0.5})), supplies())
-    second = row.figures(row.read_record(write_record(tmp_path / "b.txt", stops={5: 0.5, 11: -1})), supplies())
+    first = row.figures(row.read_record(write_record(tmp_path / "a.txt", stops={5: -1, 11: 0.5})), supplies(), SEQUENCER)
+    second = row.figures(row.read_record(write_record(tmp_path / "b.txt", stops={5: 0.5, 11: -1})), supplies(), SEQUENCER)
     assert first["window_error_taps"] == pytest.approx(1, abs=1e-6)
     assert second["window_error_taps"] == pytest.approx(1, abs=1e-6)
 
 
 def test_window_error_of_stop_before_start(tmp_path):
-    result = row.figures(row.read_record(write_record(tmp_path / "row.txt", stops={2: -8})), supplies())
+    result = row.figures(row.read_record(write_record(tmp_path / "row.txt", stops={2: -8})), supplies(), SEQUENCER)
     assert result["window_error_taps"] == pytest.approx(8, abs=1e-6)
 
 
@@ -186,8 +192,43 @@ def printed(capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+
+@pytest.fixture
+def sequencer(monkeypatch, corner):
+    """The sequencer's power stands in for OpenSTA, and keeps the window that the post asks for."""
+    asked = []
+
+    def power(record, start, stop, period, liberty):
+        asked.append((record.name, start, stop, period, liberty.name))
+        return SEQUENCER
+
+    monkeypatch.setattr(row.sequencer_power, "sequencer_power_mw", power)
+    return asked
+
+
+def test_post_adds_the_sequencer_over_the_supply_window(tmp_path, monkeypatch, capsys, sequencer):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, 0)))
+    assert row.main() == 0
+    figures = printed(capsys)
+    assert sequencer == [("sequencer.vcd", 1e-6, 1e-6 + 320e-9, TREF, "sky130_fd_sc_hd__tt_025C_1v80.lib")]
+    assert float(figures["power_mw"]) == pytest.approx(float(figures["power_analog_mw"]) + 0.1, rel=1e-5)
+    assert float(figures["power_sequencer_registers_mw"]) == pytest.approx(0.05)
+
+
+def test_post_fails_without_the_sequencer_record(tmp_path, monkeypatch, capsys, corner):
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, 0)))
+    assert row.main() == 1
+    assert capsys.readouterr().out == ""
+
+
 @pytest.mark.parametrize("error", [-25e-12, 12e-12])
-def test_post_prints_the_line_error_at_the_request(tmp_path, monkeypatch, capsys, error):
+def test_post_prints_the_line_error_at_the_request(tmp_path, monkeypatch, capsys, sequencer, error):
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, error)))
     assert row.main() == 0
     figures = printed(capsys)
@@ -196,13 +237,13 @@ def test_post_prints_the_line_error_at_the_request(tmp_path, monkeypatch, capsys
     assert float(figures["analysis_s"]) == pytest.approx(1234.5)
 
 
-def test_post_fails_on_a_line_off_lock(tmp_path, monkeypatch, capsys):
+def test_post_fails_on_a_line_off_lock(tmp_path, monkeypatch, capsys, sequencer):
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, 45e-12)))
     assert row.main() == 1
     assert capsys.readouterr().out == ""
 
 
-def test_post_fails_without_a_good_line_table(tmp_path, monkeypatch, capsys):
+def test_post_fails_without_a_good_line_table(tmp_path, monkeypatch, capsys, sequencer):
     folder = run_folder(tmp_path, 0)
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     write_line(folder / "line.txt", 0, garble=True)
