@@ -2,7 +2,7 @@ export DESIGN_NAME = sequencer
 export DESIGN_NICKNAME = sequencer
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sequencer.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sequencer.sv $(PROJECT_ROOT)/flow/clock_gate.v
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -23,12 +23,15 @@ export ABC_CLOCK_PERIOD_IN_PS = 4000
 # The half adders made the counters the slowest paths at the slow corner, so they are left to ABC.
 export ADDER_MAP_FILE :=
 
-# The 1x registers take 0.9 to 1.2 ns from clock to output at the slow corner, more than the
-# resizer recovers later, so registers start at 2x.
-export DONT_USE_CELLS += sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfstp_1
-
 # floorplan and placement
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55
+
+# The registered outputs drive the 20 fF of the row themselves, since port buffers on arm, window
+# and acc would switch with every shot.
+export DONT_BUFFER_PORTS = 1
+
+# clock tree
+export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/cts.tcl

@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 RTL_BUILD ?= build/rtl
 
-SEQUENCER_SOURCES := rtl/sequencer.sv
+SEQUENCER_SOURCES := rtl/sequencer.sv rtl/clock_gate.sv
 
 .PHONY: sequencer-cosim sequencer-bench
 

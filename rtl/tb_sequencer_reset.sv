@@ -49,13 +49,14 @@ module tb_sequencer_reset;
     end
   endtask
 
-  // every register of the sequencer but the phase, set unknown
+  // every register and clock gate latch of the sequencer but the phase, set unknown
   // Icarus cannot force an enumerated variable to x, so the phase keeps its shot
   task automatic scramble();
-    force dut.cycle = 'x;
-    force dut.shot = 'x;
-    force dut.shot_count = 'x;
-    force dut.last_cycle = 'x;
+    force dut.count = 'x;
+    force dut.remaining = 'x;
+    force dut.shot_end = 1'bx;
+    force dut.no_shots = 1'bx;
+    force dut.count_end = 'x;
     force dut.fired_count = 'x;
     force dut.missed = 1'bx;
     force dut.arm = 1'bx;
@@ -65,11 +66,15 @@ module tb_sequencer_reset;
     force dut.sel = 1'bx;
     force dut.busy = 1'bx;
     force dut.ready = 1'bx;
+    force dut.count_gate.enable_latched = 1'bx;
+    force dut.shot_gate.enable_latched = 1'bx;
+    force dut.frame_gate.enable_latched = 1'bx;
     #0.1;
-    release dut.cycle;
-    release dut.shot;
-    release dut.shot_count;
-    release dut.last_cycle;
+    release dut.count;
+    release dut.remaining;
+    release dut.shot_end;
+    release dut.no_shots;
+    release dut.count_end;
     release dut.fired_count;
     release dut.missed;
     release dut.arm;
@@ -79,6 +84,9 @@ module tb_sequencer_reset;
     release dut.sel;
     release dut.busy;
     release dut.ready;
+    release dut.count_gate.enable_latched;
+    release dut.shot_gate.enable_latched;
+    release dut.frame_gate.enable_latched;
   endtask
 
   initial begin

@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 IDEAL = CASES / "model_params_ideal.txt"
 NOMINAL = CASES / "model_params_nominal.txt"
-SOURCES = [ROOT / "model" / "streak_row_model.sv", ROOT / "model" / "frame_tb.sv", ROOT / "rtl" / "sequencer.sv"]
+SOURCES = [ROOT / "model" / "streak_row_model.sv", ROOT / "model" / "frame_tb.sv", ROOT / "rtl" / "sequencer.sv",
+           ROOT / "rtl" / "clock_gate.sv"]
 PIXELS = 16
 SHOTS = 16
 

@@ -18,7 +18,10 @@ figures misses its limit.
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
 | repair margins | 0.1 ns for setup and for hold |
 | floorplan | 40% core utilization, square, placement density 0.55 |
-| synthesis | slang frontend, mapped with the slow library, no half adders, no 1x registers |
+| synthesis | slang frontend, mapped with the slow library, no half adders, 1x registers allowed |
+| clock gates | flow/clock_gate.v in place of rtl/clock_gate.sv, a sky130_fd_sc_hd__dlclkp_1; the count and frame gates upsized to dlclkp_2 |
+| clock tree | none (flow/cts.tcl): ref_clk drives four registers and three clock gates, each gate its own registers |
+| ports | not buffered; the registered outputs drive the 20 fF load themselves |
 
 The flow's own `make lvs` is not used, because it fails as installed.
 
@@ -37,11 +40,20 @@ constraints. A failed step, a missing report, a timing log with a warning or an 
 library for its corner, an unconstrained slack and any unparsed line stop the script with a
 non-zero exit.
 
-## Setup margin
+## Clock gating
 
-The worst setup slack at the slow corner is 23 ps. The worst paths start at the cycle and
-last_cycle registers, pass the end-of-shot compare and end at the output registers, which are
-decoded from the next state. Trial runs with the core utilization between 25 and 50% and the setup
-repair margin between 0.1 and 0.3 ns ended between -0.24 and +0.02 ns, so a small change to the RTL
-or to these settings can make the slack negative. Decoding the end of a shot one cycle ahead in a
-register of its own would take the compare off these paths.
+Only arm, window, acc and shot_end are clocked on every edge. The cycle counter, the shot counter
+and the frame registers (phase, settings, rn_rst, sel, busy, ready, missed) sit behind one clock
+gate each, which opens only for the edges that change them. At the shortest period the counter and
+frame gates stay closed through the shots, and the shot gate opens once per shot.
+
+Before clock tree synthesis the clocks are ideal, so synthesis, placement and their repairs take
+the gated registers as launching on the clock edge. The 0.35 to 0.6 ns of the gates appears only
+afterwards, and the repair after global routing does not make it up at the enable of a gate. The
+enables and the next-state decode are therefore kept short in the RTL: the start check reads the
+low bits of the counter, ready is decoded from the counter rather than from its next value, and no
+data of the frame registers comes from fired or acc.
+
+The worst setup slack at the slow corner is 0.149 ns, from the shot counter through the last-shot
+compare to arm. The enables have 0.31 ns (frame gate), 0.46 ns (shot gate) and 0.60 ns (counter
+gate). With no clock tree the clock port loads ref_clk with seven clock pins, about 30 fF with its wire.

@@ -48,7 +48,7 @@ with a second trigger 1 ns into shot cycle 1 must launch once and raise no misse
 
 The test starts with every input and register unknown and no clock, asserts rst_n, and counts the
 output bits that are x or z at each sample: before the first clock edge, while reset is held with
-unknown inputs, in idle after the release, and through a frame. It then sets every register but the
-phase to x in the middle of a shot and repeats this with a release on a clock edge while frame is
-high. Icarus cannot force an enumerated variable to x, so the phase keeps its value there. The test
-prints `reset_samples` and `reset_unknowns`.
+unknown inputs, in idle after the release, and through a frame. It then sets every register and the
+latch of every clock gate, but the phase, to x in the middle of a shot and repeats this with a
+release on a clock edge while frame is high. Icarus cannot force an enumerated variable to x, so the
+phase keeps its value there. The test prints `reset_samples` and `reset_unknowns`.
