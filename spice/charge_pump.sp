@@ -1,23 +1,18 @@
 .subckt charge_pump upb dn en vctrl vdd vss
 
-* static error budget under mismatch at ss_hot and 4 ns, sigma: up against down current about 2%
-* over the 370 ps that both switches are on, 8 ps; phase detector paths 10 ps; reference against
+* static error budget under mismatch at ss_hot and 4 ns, sigma: up against down current about 2.5%
+* over the 370 ps that both switches are on, 9 ps; phase detector paths 10 ps; reference against
 * feedback stage 8 ps; worst of 12 fixed-seed samples within 40 ps
 
-* replica starvers and up mirror, four units each, so the up side is four to four like the down side
+* replica starvers and up mirror reference, two units each, mirrored onto the four up units
+* two replica units draw 0.11 mW less at tt than four, for about a fifth more up current mismatch
 * a copy of the up switch sits under each diode unit, so PREP and PUP see the same drain voltage
-XNREP1 pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a copy of the stage starver, one of four
+XNREP1 pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a copy of the stage starver, one of two
 XNREP2 pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XNREP1
-XNREP3 pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XNREP1
-XNREP4 pbias vctrl vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.7 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XNREP1
 XSREP1 pbias vss replica_node vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; one unit of the up switch, always on
 XSREP2 pbias vss replica_node vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; as XSREP1
-XSREP3 pbias vss replica_node vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; as XSREP1
-XSREP4 pbias vss replica_node vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; as XSREP1
-XPREP1 replica_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror reference, one of four
+XPREP1 replica_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror reference, one of two
 XPREP2 replica_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XPREP1
-XPREP3 replica_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XPREP1
-XPREP4 replica_node pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as XPREP1
 
 * up source steered between vctrl and the idle node
 * both switches stay on the same node voltage, so the source node holds its level when the current moves
