@@ -535,6 +535,17 @@ Power of the matched detector
    The phase detector at four times minimum width and the replica of four units raised the row's
    power at tt from 1.48 to 1.89 mW (row bench, CI run of b8276c1), against 2 mW.
 
+Replica and idle holder against power
+   At tt and 4 ns the DLL drew 1.68 mW: the pump 0.74 mW, of which 0.65 mW in the static currents
+   of its replica, up source and idle holder (four starver units each), the master line 0.52 mW and
+   the phase detector 0.36 mW (a dll run from the lock level with each part on a supply of its
+   own). An idle holder of one unit left 22.0 ps at ss_cold and 31.0 ps at ff_hot on the pump bench,
+   because the up and down currents that the holder absorbs while both are idle move a single
+   diode unit further from vctrl. A MIM capacitor of 200 or 800 fF on the idle node brought ff_hot
+   to 18.0 and 16.6 ps, and two units with 200 fF left 20.25 ps at ff_cold. The replica, whose
+   nominal bias does not depend on its unit count, is two units mirrored onto the four up units,
+   which saves 0.11 mW at tt and moved the pump bench by less than 0.3 ps.
+
 Tap 20 loaded twice
    The row driver's copy of the last Stop gate (0.62 um PMOS and one 0.64 um stop leg) hangs on tap
    20 beside the mirror line's end load, which already made tap 20 as heavy as a middle tap. The
@@ -624,6 +635,17 @@ Second trigger clearing the launch flop
    and no flag. The flop now takes window or its own output as data (one inverter and one NAND gate
    ahead of its data input), so it holds once set until arm falls. The trigger bench at tt gave the
    same figures as before within 0.1% (late_trigger_transfer 6.66% against 6.59%).
+
+Power of the sequencer
+   The co-simulated sequencer draws no supply current, so the power row held the analog supplies
+   alone (1.89 mW at tt). On its routed netlist with the activity of the row bench's frame it drew
+   1.06 mW over the 16 shots: its 40 registers clocked every cycle 0.44 mW, five clkbuf_16 of its
+   clock tree 0.39 mW, and logic, with 24 delay cells on the ports, 0.24 mW. The whole IP was 2.96
+   mW against 2 mW. Only arm, window, acc and a shot_end flag now see every edge, the counters and
+   frame registers sit behind three clock gates, and the flow builds no clock tree. The stock clock
+   tree synthesis put 20 clkbuf_16 on the gated nets and failed setup by 1.17 ns. A shared parent
+   gate over two of the gates failed setup by 0.33 to 0.79 ns. The row bench at tt gives 0.124 mW
+   for the sequencer and 1.920 mW in all.
 
 Model
 -----

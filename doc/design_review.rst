@@ -354,3 +354,23 @@ wiring slipped, and from a fresh clone.
        signal and V_RN of the peak pixel per shot.
      - make typ PEX=1 at tt
      - Fixed. make typ PEX=1 at tt named build/typ-extracted/spec/row/tt and printed the table (before the phase detector change).
+
+Power with the sequencer
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 16 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - The power row omitted the sequencer, 1.06 mW routed, 2.96 mW in all.
+     - power fails
+     - Gated sequencer clocks, no clock tree, two-unit pump replica.
+     - power at tt
+     - Met, 1.920 mW (row bench, tt).

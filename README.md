@@ -243,7 +243,7 @@ bug. signoff applies it to a copy of the project and must see a passing item fai
 | vcdl_stage | spice/vcdl_stage.sp | two inverters in series, each pull-down starved by an NMOS on vctrl, both starved nodes equally loaded |
 | master_line | spice/master_line.sp | 16 stages, each tap loaded as a mirror tap with its buffer, driver and dummy pixel gates |
 | pfd | spice/pfd.sp | static CMOS three-state phase-frequency detector with buffered inputs, every device four times minimum width so that its up and down paths match under mismatch |
-| charge_pump | spice/charge_pump.sp | UP current mirrored four to four from a replica of four starver units, DN current of four starvers, each steered between vctrl and an idle node held at vctrl by a diode of four starvers, stacked precharge to vdd while disabled |
+| charge_pump | spice/charge_pump.sp | UP current mirrored two to four from a replica of two starver units, DN current of four starvers, each steered between vctrl and an idle node held at vctrl by a diode of four starvers, stacked precharge to vdd while disabled |
 | dll | spice/dll.sp | reference buffer, enable retiming, master line, PFD, charge pump, harmonic guard on master tap 5 and MIM loop capacitor |
 | launch | spice/launch.sp | edge-triggered flop clocked by trig, with window or its own output as data, cleared while arm is low |
 | mirror_line | spice/mirror_line.sp | 20 stages with starved tap buffers and an end dummy |
@@ -256,7 +256,7 @@ bug. signoff applies it to a copy of the project and must see a passing item fai
 | bias | spice/bias.sp | ibias diode and the column sink reference |
 | streak_control | spice/streak_row.sp | DLL, launch, mirror line, window decode and selects, row driver and bias |
 | streak_row | spice/streak_row.sp | the analog top, streak_control and pixel_row |
-| sequencer | rtl/sequencer.sv | frame control, co-simulated in ngspice through d_cosim and Icarus |
+| sequencer | rtl/sequencer.sv, rtl/clock_gate.sv | frame control on ref_clk with three clock-gated register groups, co-simulated in ngspice through d_cosim and Icarus beside its routed netlist |
 
 Only nfet_01v8, nfet_01v8_lvt, pfet_01v8 and cap_mim_m3_1 are used. Every bias is mirrored from
 ibias or taken from vctrl, so the IP has no self-biased block and no feedback amplifier. The pump's
@@ -363,7 +363,13 @@ rtl/tb_sequencer_reset.sv counts output bits left unknown after reset. Both make
 `seq` (rtl/README.md). flow/run.sh takes the sequencer through the stock OpenROAD flow on
 sky130_fd_sc_hd at a 4 ns clock, times the routed design at the slow and the fast corner with a 5%
 derate, and prints violations and the worst setup and hold slack for the bench `flow`
-(flow/README.md). `make seq` runs both benches and the flow.
+(flow/README.md). `make seq` runs both benches and the flow. The power of the sequencer comes from a flow run of its own in build/sequencer
+(`make sequencer-netlist`, made before the benches). The co-simulation runs that routed netlist
+beside the RTL that drives the row and records its nets, and the row bench's post has OpenSTA
+read the record of the 16 light shots onto the routed design with its parasitics and the kit's
+Liberty nearest the corner (sky130_fd_sc_hd__tt_025C_1v80 at tt). The figure covers the IP's own
+supplies. The charge that ref_clk delivers into the sequencer's seven clock pins (about 30 fF)
+and into the DLL's reference buffer comes from the driver of ref_clk and is not in it.
 
 ## Documents
 
