@@ -355,8 +355,8 @@ wiring slipped, and from a fresh clone.
      - make typ PEX=1 at tt
      - Fixed. make typ PEX=1 at tt named build/typ-extracted/spec/row/tt and printed the table (before the phase detector change).
 
-Power with the sequencer
-------------------------
+Power, bias levels and power-up
+-------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -374,3 +374,10 @@ Power with the sequencer
      - Gated sequencer clocks, no clock tree, two-unit pump replica.
      - power at tt
      - Met, 1.920 mW (row bench, tt).
+   * - P2
+     - Neither the bias levels nor the dll_en hold at power-up was documented. vacc at 1.0 V fails
+       transfer gain at ss_cold, and dll_en high through the ramp never locks.
+     - a user's row fails
+     - Ports and Operation give vacc, vrpd, ibias and the dll_en hold.
+     - README, datasheet
+     - Documented.

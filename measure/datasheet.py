@@ -303,10 +303,12 @@ def write(run, limits, doc):
         ("t0, trigger to tap 0 (ns)", "taps", "{corner}", "t0_ns", 1, 4),
         ("first window opens, tap 1 (ns)", "taps", "{corner}", "tap1_ps", 1e-3, 4),
         ("last window closes, tap 20 (ns)", "taps", "{corner}", "tap20_ps", 1e-3, 4),
-        ("lock from enable at 4 ns (cycles)", "dll", "{corner}_tref_ns_4", "lock_cycles", 1, 3),
+        ("lock from enable at 4 ns, vctrl starting at vdd (cycles)", "dll", "{corner}_tref_ns_4", "lock_cycles", 1, 3),
     ])
     waits = [f"{settle[c]} cycles, {number(settle[c] * TREF_NS / 1e3, 3)} us" if settle[c] else MISSING for c in CORNERS]
-    lines += ["| wait after enable before the first frame (locked corners' settle_cycles) | " + " | ".join(waits) + " |", ""]
+    lines += ["| wait after enable before the first frame, vctrl starting at vdd (locked corners' settle_cycles) | " + " | ".join(waits) + " |", ""]
+    lines += ["Both lock figures start from vctrl at vdd, which it reaches once dll_en has been held low while vdd "
+              "ramps up and for 2 us after.", ""]
     lines += ["The capture range after the trigger runs from the first window's opening to the last one's "
               "closing, taken at the pixel switch gates. The aperture of each pixel opens and closes before "
               "its gate edges (design notes, \"Aperture of a pixel\"), by the offsets that the model bench prints.", ""]

@@ -38,7 +38,7 @@ xboth_bp both_b both vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 xboth_bn both_b both vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the wide acc output stage
 
 * acc driver on the vacc rail
-xaccg_p acc_g both_b vacc vacc sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, about 1 V of gate drive into 16 acc gates and the row line, own well on vacc
+xaccg_p acc_g both_b vacc vacc sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide, for the low gate drive of the vacc rail into 16 acc gates and the row line, own well on vacc
 xaccg_n acc_g both_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; falls fast to end the transfer on time
 
 * readout node reset driver

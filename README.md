@@ -286,12 +286,12 @@ extracted row.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ref_clk | input | reference clock, period 4 to 12 ns |
-| dll_en | input | low holds vctrl at vdd (minimum delay) and the PFD in reset |
+| dll_en | input | low pulls vctrl up to vdd (minimum delay) and holds the PFD in reset; held low while vdd ramps up and for 2 us after |
 | trig | input | a rising edge inside the window of shot cycle 0 launches the mirror line |
 | win[1:0] | input | window length minus one, in taps, static during a frame |
-| ibias | input | bias current for the column sinks |
-| vacc | input | rail of the Acc driver, the Acc gate high level |
-| vrpd | input | photodiode reset level |
+| ibias | input | bias current for the column sinks, 7.5 uA |
+| vacc | input | rail of the Acc driver, the Acc gate high level, 1.2 V at every corner |
+| vrpd | input | photodiode reset level, 0.4 V at every corner |
 | pd[15:0] | analog | photodiode cathodes |
 | col[15:0] | output | column outputs, valid while ready is high |
 | rst_n, frame | input | sequencer reset and frame request |
@@ -300,9 +300,15 @@ extracted row.
 | arm | output | high during shot cycles 0 to 2, so that the light source can be timed from it |
 | busy, ready, missed | output | frame in progress, columns valid, a shot of this frame did not fire |
 
+The rows were measured at these levels. At a vacc of 1.0 V the Acc switch moves almost no charge in a 3 ns pulse at ss_cold, and the transfer gain row fails.
+
 ## Operation
 
-While dll_en is low, vctrl is held at vdd (minimum delay) and the PFD is in reset. The enable
+While dll_en is low, vctrl is pulled up to vdd (minimum delay) and the PFD is in reset. From
+power-up the precharge brings vctrl from 0 V to vdd slowly, so dll_en must be held low while vdd
+ramps up and for 2 us after. With dll_en high during the ramp, vctrl can stay near 0 V, where the
+starved stages pass no edge, and the DLL never locks. Enabled sooner, the DLL can miss the
+200-cycle lock at the slow corners. The enable
 is retimed to the reference, so the first edge that the PFD compares is the delayed copy of the
 edge that released it. The line starts shorter than one period and only lengthens. A reference
 that changes its period while the loop runs can still leave the line on two periods, so a harmonic
