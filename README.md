@@ -198,7 +198,7 @@ machine of this project's kind, two commands do all the set-up and running:
 
 | Command | What it does |
 |---|---|
-| `make typ` | installs the Python packages that the measurements import, builds the sequencer for co-simulation and runs the whole row at the typical corner on the schematic: DLL lock, a dark and a light frame of 16 shots at 50 MHz, readout; names its run folder, and ends with a table of the 20 tap delays, the captured profile, FWHM, peak error, signal and V_RN of the peak pixel per shot |
+| `make typ` | installs the Python packages that the measurements import, builds the sequencer and, through the OpenROAD flow, its routed netlist for co-simulation, and runs the whole row at the typical corner on the schematic: DLL lock, a dark and a light frame of 16 shots at 50 MHz, readout; names its run folder, and ends with a table of the 20 tap delays, the captured profile, FWHM, peak error, signal and V_RN of the peak pixel per shot |
 | `bash .ci/run` | installs what the tests use, builds from source, draws the pixel row, runs the measurement tests, the sequencer testbench and `signoff run` on every configuration in signoff/, and prints the row bench's analysis time at each corner, the pending list and the wall time |
 
 `make test` is the test command that `.ci/run` calls. `make datasheet` writes doc/datasheet.md and
