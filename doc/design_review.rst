@@ -373,7 +373,7 @@ Power, bias levels and power-up
      - power fails
      - Gated sequencer clocks, no clock tree, two-unit pump replica.
      - power at tt
-     - Met, 1.920 mW (row bench, tt).
+     - Met, 1.920 mW in the CI run of e34d0fc.
    * - P2
      - Neither the bias levels nor the dll_en hold at power-up was documented. vacc at 1.0 V fails
        transfer gain at ss_cold, and dll_en high through the ramp never locks.

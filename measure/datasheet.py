@@ -374,9 +374,9 @@ def write(run, limits, doc):
               f"| Acc gate rail (vacc) | {row_figure('power_vacc_mw')} |",
               f"| photodiode reset rail (vrpd) | {row_figure('power_vrpd_mw')} |",
               f"| analog blocks | {row_figure('power_analog_mw')} |",
-              f"| sequencer registers and clock gates | {row_figure('power_sequencer_registers_mw', 'routed')} |",
+              f"| sequencer registers | {row_figure('power_sequencer_registers_mw', 'routed')} |",
               f"| sequencer logic | {row_figure('power_sequencer_logic_mw', 'routed')} |",
-              f"| sequencer clock tree | {row_figure('power_sequencer_clock_mw', 'routed')} |",
+              f"| sequencer clock gates and clock nets | {row_figure('power_sequencer_clock_mw', 'routed')} |",
               f"| sequencer | {row_figure('power_sequencer_mw', 'routed')} |",
               f"| whole IP | {row_figure('power_mw', 'extracted and routed')} |", ""]
     lines += ["The DLL figure comes from the dll bench at 4 ns, its supply current at the corner's 1.8 V, and the "

@@ -62,7 +62,7 @@ def test_figures_and_views_written(tmp_path):
     assert "| DLL with its master line, phase detector and pump | 1.53 (schematic) |" in text
     assert "| mirror line, launch, window selects, row drivers and pixel row on vdd | 0.24 (extracted) |" in text
     assert "| sequencer | 0.12 (routed) |" in text
-    assert "| sequencer clock tree | missing |" in text
+    assert "| sequencer clock gates and clock nets | missing |" in text
     assert "| whole IP | 1.9 (extracted and routed) |" in text
 
 

@@ -28,14 +28,9 @@ CMOS Technology", SENSORCOMM 2011, sections II and III).
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit c3a4062, which ran `signoff
-run` on signoff/pixel_row.toml and signoff/streak_row.toml. pixel_row ended SIGNOFF PASS. In
-streak_row every row of the specification was met, and the run ended SIGNOFF FAIL on its faults
-check alone: the planted fault weak_acc_pullup, then drawn at W 0.84, left the transfer bench
-unmeasurable at ss_cold, which signoff counts as no catch. The patch now draws it at W 1.2, which
-the transfer bench measured at all five corners and failed at four (signoff sim on a patched copy:
-14.3% at tt, 99.7% at ss_cold, 20.5% at ss_hot, 23.1% at ff_cold, 1.14% at ff_hot), and the whole
-run has not been repeated since. The row, transfer and model benches simulate the extracted pixel
+Every figure below comes from one `.ci/run` in a clean clone of commit e34d0fc, which ran `signoff
+run` on signoff/pixel_row.toml and signoff/streak_row.toml. Both ended SIGNOFF PASS, with every row
+of the specification met and every planted fault caught. The row, transfer and model benches simulate the extracted pixel
 row with every other block on its schematic, and every other bench is on the schematic (signoff's
 one-line summaries say "on the schematic" for every row). The model row compares the real-number
 model with the extracted row. The worst corner is the one nearest its limit. The dll, dll_step and
@@ -44,38 +39,38 @@ at the 50 ps ceiling").
 
 | Row | Limit | Typical (tt) | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.129 ns | (tt only) | extracted row | met |
-| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 402.9 mV | 445.8 mV (ff_hot); 367.6 mV (ss_hot) at the low end | extracted row | met |
-| capture_fwhm | 1.8 to 2.8 ns | 2.129 ns | 2.110 ns (ss_cold) | extracted row | met |
-| capture_peak | 1 tap | 0.109 tap | 0.306 tap (ss_cold) | extracted row | met |
-| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.17% | 0.26% (ff_hot) | extracted row | met |
-| power at 250 ps per tap and 50 MHz | 2 mW | 1.89 mW | (tt only) | extracted row | met |
+| main_typical: captured FWHM, whole circuit | 1.8 to 2.8 ns | 2.137 ns | (tt only) | extracted row | met |
+| main_corners: dark-subtracted V_RN drop, peak pixel, 16 shots | 300 to 500 mV | 401.3 mV | 445.0 mV (ff_cold); 367.6 mV (ss_hot) at the low end | extracted row | met |
+| capture_fwhm | 1.8 to 2.8 ns | 2.137 ns | 2.110 ns (ss_cold) | extracted row | met |
+| capture_peak | 1 tap | 0.139 tap | 0.333 tap (ff_cold) | extracted row | met |
+| accumulation_linearity, 16 shots at 50 MHz | 2% of full signal | 0.17% | 0.22% (ff_hot) | extracted row | met |
+| power at 250 ps per tap and 50 MHz, the whole IP with the sequencer | 2 mW | 1.920 mW: 1.796 mW analog, 0.124 mW sequencer | (tt only) | extracted row and routed sequencer | met |
 | dll_lock, 4 and 12 ns | 200 cycles | 38 (4 ns), 26 (12 ns) | 69 (ss_hot, 4 ns) | schematic | met |
 | dll_one_period | 0.9 to 1.1 periods | 0.9994 (4 ns), 0.9997 (12 ns) | 0.9958 (ss_hot, 4 ns) | schematic | met |
-| dll_phase_error | 40 ps | 2.3 ps (4 ns), 3.2 ps (12 ns) | 18.7 ps (ss_hot, 12 ns); 17.0 ps (ss_hot, 4 ns), 14.7 ps (ss_cold, 4 ns) | schematic | met |
-| dll_phase_error_mismatch, 12 samples at ss_hot and 4 ns | 40 ps | (ss_hot only) | 35.5 ps (sample 2); samples 1 to 12: 9.5, 35.5, 6.2, 1.7, 33.3, 18.1, 9.6, 14.4, 35.0, 2.9, 23.6 and 25.8 ps, nominal 17.0 ps | schematic | met |
-| taps_dnl | 30% | 1.27% | 5.03% (ff_cold) | schematic | met |
-| taps_inl | 0.5 tap | 0.044 tap | 0.097 tap (ff_hot) | schematic | met |
-| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 17.4% (worst tt sample, 1) | 20.1% (ff_cold sample 1) | schematic | met |
-| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.230 tap (worst tt sample, 11) | 0.268 tap (ff_cold sample 11) | schematic | met |
+| dll_phase_error | 40 ps | 2.5 ps (4 ns), 3.2 ps (12 ns) | 18.7 ps (ss_hot, 12 ns); 17.3 ps (ss_hot, 4 ns), 14.6 ps (ss_cold, 4 ns) | schematic | met |
+| dll_phase_error_mismatch, 12 samples at ss_hot and 4 ns | 40 ps | (ss_hot only) | 25.3 ps (sample 9); samples 1 to 12: 11.3, 9.8, 15.2, 4.5, 17.5, 14.7, 22.0, 12.3, 25.3, 14.6, 8.5 and 8.9 ps, nominal 17.3 ps | schematic | met |
+| taps_dnl | 30% | 1.28% | 5.02% (ff_cold) | schematic | met |
+| taps_inl | 0.5 tap | 0.045 tap | 0.097 tap (ff_hot) | schematic | met |
+| taps_dnl_mismatch, 12 samples at tt and at ff_cold | 30% | 18.7% (worst tt sample, 10) | 22.3% (ff_cold sample 11) | schematic | met |
+| taps_inl_mismatch, 12 samples at tt and at ff_cold | 0.5 tap | 0.302 tap (worst tt sample, 10) | 0.347 tap (ff_cold sample 10) | schematic | met |
 | transfer_gain, 3 ns against 30 ns Acc | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
 | read_noise at 85 C, .noise plus kTC estimate | 1.2 mV rms | 0.291 mV | 0.300 mV (ff_cold, ff_hot) | schematic | met |
-| model_agreement: V_RN after 16 shots, model against transistors, worst pixel | 3% of full signal | 1.51% | 1.54% (ff_hot); 1.48% (ff_cold), 1.11% (ss_hot), 0.77% (ss_cold) | model against extracted row | met |
+| model_agreement: V_RN after 16 shots, model against transistors, worst pixel | 3% of full signal | 1.39% | 1.74% (ff_cold); 1.72% (ff_hot), 1.10% (ss_hot), 0.80% (ss_cold) | model against extracted row | met |
 | sequencer_bench: the bench around the model | 0 failures | 0 of 4747 checks failed | (no corner) | RTL and model | met |
 | sequencer_reset | 0 unknown bits | 0 over 136 samples | (no corner) | RTL | met |
 | flow_violations | 0 | 0 (routing and antenna) | (no corner) | routed sky130_fd_sc_hd | met |
-| flow_setup_slack, slow and fast corners with a 5% derate | 0 ns or more | 0.023 ns at the slow corner, 2.331 ns at the fast | 0.023 ns (slow) | routed sky130_fd_sc_hd | met, 23 ps of margin |
-| flow_hold_slack | 0 ns or more | 0.898 ns at the slow corner, 0.293 ns at the fast | 0.293 ns (fast) | routed sky130_fd_sc_hd | met |
+| flow_setup_slack, slow and fast corners with a 5% derate | 0 ns or more | 0.149 ns at the slow corner, 2.506 ns at the fast | 0.149 ns (slow) | routed sky130_fd_sc_hd | met |
+| flow_hold_slack | 0 ns or more | 0.262 ns at the slow corner, 0.208 ns at the fast | 0.208 ns (fast) | routed sky130_fd_sc_hd | met |
 | sequencer_rtl_bench (project row): the RTL's own testbench | 0 failures | 0 of 485 checks failed, 0 unknowns after reset | (no corner) | RTL | met |
-| pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 3.0 ps | 19.8 ps (ss_cold); 18.1 ps (ff_cold), 17.7 ps (ss_hot), 8.8 ps (ff_hot) | schematic | met, 1% margin at ss_cold |
+| pump_offset (project row): net pump charge over I_cp, 4 to 12 ns range | 20 ps | 3.1 ps | 19.6 ps (ss_cold); 18.3 ps (ff_cold), 17.9 ps (ss_hot), 8.7 ps (ff_hot) | schematic | met, 2% margin at ss_cold |
 | dll_guard_quiet (project row): guard trips during a lock from enable | 0 | 0 | 0 at every corner and period | schematic | met |
 | dll_reference_step (project row): cycles from a 12 to 4 ns step to lock | 200 cycles | 96 cycles | 144 cycles (ss_hot); 99 (ss_cold), 90 (ff_hot), 61 (ff_cold) | schematic | met |
-| taps_line_error (project row): master line error at the launch | 40 ps | 3.3 ps | 18.4 ps (ss_hot); 14.7 ps (ss_cold), 3.3 ps (ff_hot), 2.7 ps (ff_cold) | schematic | met |
-| taps_line_error_mismatch (project row), the taps mismatch runs | 40 ps | 19.2 ps (worst tt sample, 5) | 24.8 ps (ff_cold sample 7) | schematic | met |
-| window_error (project row): window against the 4-tap pin setting | 0.25 tap | 0.080 tap | 0.156 tap (ff_cold) | extracted row | met |
+| taps_line_error (project row): master line error at the launch | 40 ps | 3.5 ps | 18.6 ps (ss_hot); 14.6 ps (ss_cold), 3.4 ps (ff_hot), 2.8 ps (ff_cold) | schematic | met |
+| taps_line_error_mismatch (project row), the taps mismatch runs | 40 ps | 13.5 ps (worst tt sample, 8) | 26.4 ps (ff_cold sample 2) | schematic | met |
+| window_error (project row): window against the 4-tap pin setting | 0.25 tap | 0.084 tap | 0.200 tap (ff_cold); 0.196 tap (ff_hot) | extracted row | met |
 | early_trigger rows (project): launches, fired, missed on an early trigger | 0, 0, 1 | 0, 0, 1 | 0, 0, 1 at every corner | schematic | met |
 | late_trigger_overlap (project row): Acc open over a high Stop | 0 ps | 0 ps | 0 ps at every corner | schematic | met |
-| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.7% | 11.0% (ss_cold); 5.2% (ff_cold) | schematic | met |
+| late_trigger_transfer (project row): late shot's step against a normal one | 20% | 6.5% | 10.3% (ss_cold); 5.4% (ff_cold) | schematic | met |
 | reset_interlock (project row): rise of IN after the reset returns | 2 mV | 0 mV | 0 mV at every corner | schematic | met |
 | transfer_gain in signoff/pixel_row.toml, the drawn row alone | 3% | 0.64% | 1.76% (ss_cold) | extracted row | met |
 | stretch: lock at 150 ps per tap | 200 cycles | 76 cycles | (tt only) | schematic | stretch, not gating |
@@ -83,16 +78,18 @@ at the 50 ps ceiling").
 | line_jitter (project row, no limit): master line jitter estimated from .noise of one stage | none | 6.8 ps rms | 18.0 ps (ff_hot); 1.1 ps (ss_cold) | schematic | printed only |
 
 The tap delays of the typical taps run, from the trigger to each pixel switch gate, step by 248.9
-ps on average (tap 1 at 1.192 ns, tap 20 at 5.920 ns), with the master line 3.3 ps short of one
+ps on average (tap 1 at 1.191 ns, tap 20 at 5.919 ns), with the master line 3.5 ps off one
 period at the launch. The launch offset t0 is 0.930 ns at tt, 0.817 ns at ff_cold, 0.845 ns at
 ff_hot, 1.100 ns at ss_cold and 1.118 ns at ss_hot, and the captured profile's time axis uses 0.93
 ns. The DLL settles with vctrl between 0.645 V (ff_hot, 12 ns) and 0.916 V (ss_cold, 4 ns), and its
 loop gain per cycle lies between 0.076 (ss_hot, 4 ns) and 0.330 (ff_cold, 12 ns). The phase
 detector's reset pulse (both outputs asserted) is 234 ps at tt, 310 ps at ss_cold, 342 ps at
-ss_hot, 160 ps at ff_cold and 199 ps at ff_hot at 4 ns, and up to 368 ps in the ss_hot mismatch
-samples, against the architecture's 150 ps (listed). The mismatch samples at ss_hot and 4 ns lock
-in 60 to 85 cycles. The row's power is 2.25 mW at ff_cold and 2.52 mW at ff_hot, where the
-specification sets no limit.
+ss_hot, 160 ps at ff_cold and 199 ps at ff_hot at 4 ns, and 330 to 350 ps in the ss_hot mismatch
+samples, against the architecture's 150 ps (listed). The mismatch samples at ss_hot
+and 4 ns lock in 60 to 71 cycles. The whole IP's power is 2.30 mW at ff_cold, 2.58 mW at ff_hot,
+1.75 mW at ss_cold and 1.70 mW at ss_hot, where the specification sets no limit, the sequencer's
+part (0.095 to 0.153 mW) taken with the kit's Liberty nearest each corner (ss_n40C_1v60,
+ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95).
 
 `make dll-mc` ran the dll bench at 12 ns under 12 fixed-seed samples at ss_hot and at ff_hot on
 the circuit of commit 6d281f6 (corners/dll_mc.toml, signoff sim, schematic, four runs at a time). In ps of phase error over the last 32
@@ -109,19 +106,17 @@ lock), 81.6 (no lock), 52.3 (no lock), 23.6 (40) and 108.7 (no lock); at ff_hot 
 samples 12.9 (23), 60.6 (no lock), 43.4 (no lock), 29.8 (29), 10.9 (26), 0.5 (26), 80.4 (no
 lock), 16.1 (23), 79.6 (no lock), 11.2 (26), 31.5 (28) and 87.4 (no lock).
 
-The whole-row bench took 1041 s of analysis time at tt, 924 at ss_cold, 938 at ss_hot, 1688 at
-ff_cold and 1026 at ff_hot inside the CI run of c3a4062, against 25 minutes (1500 s), so ff_cold
-is over that budget (listed). The model bench took 330 to 353 s for its locked-line run, 33 to 37 s
-for its pixel runs and 468 to 547 s for its whole-row frame at tt, ss_cold, ss_hot and ff_hot, and
-its five runs took 1524 s of wall time together, the run at ff_cold the longest. The `.ci/run` took
-4931 s (82.2 minutes) of wall time on 8 cores against 75 minutes (listed), and signoff run on
-streak_row 4852 s of it. The simulations took about 31,000 CPU seconds, counted from the time each
-run's deck was written to the time its last file was written: taps 8981 s, row 5664 s, model 5070
-s, dll 3608 s, dll_step 1619 s, trigger 1531 s, pump 924 s, the four faults' reruns 3277 s (2041 s
-of them the trigger reruns of acc_by_tap20). Signoff started the model runs 37 minutes in, after
-the dll, row, taps, transfer and noise runs, and the faults only once every other run had ended,
-62.5 minutes in. It then reran two corners at a time for each fault, so the five trigger reruns of
-acc_by_tap20 took 1095 s of wall time. The earlier clean-clone runs of the same benches without
+The whole-row bench took 959 s of analysis time at tt, 906 at ss_cold, 912 at ss_hot, 1519 at
+ff_cold and 974 at ff_hot inside the CI run of e34d0fc, against 25 minutes (1500 s), so ff_cold
+is over that budget (listed). The model bench took 290 to 486 s for its locked-line run, 34 to 43 s
+for its pixel runs and 498 to 837 s for its whole-row frame, and its five runs took 2218 s of wall
+time together. The `.ci/run` took 4323 s (72 minutes) of wall time on 8 cores, and signoff run on
+streak_row 4142 s of it, against the 60 minutes of the architecture's budget (listed). The
+simulations took about 26,600 CPU seconds, counted from the time each run's deck was written to the
+time its last file was written: taps 8954 s, row 5306 s, model 5005 s, dll 3266 s, dll_step 1462
+s, trigger 1450 s, pump 826 s, the four faults' reruns 2240 s (1296 s of them the trigger reruns
+of acc_by_tap20). The flow run that makes the routed sequencer for the co-simulation adds about
+100 s of wall time before the benches start. The earlier clean-clone runs of the same benches without
 the model took 3257 to 4460 s, and the machine alone moves the run time by about a third (design
 notes, "Where CI's time goes").
 
