@@ -18,7 +18,8 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 sequencer-netlist: $(SEQUENCER_ROUTED)/6_final.v
 
-$(SEQUENCER_ROUTED)/6_final.v: $(SEQUENCER_SOURCES) flow/config.mk flow/constraint.sdc flow/run.sh
+$(SEQUENCER_ROUTED)/6_final.v: $(SEQUENCER_SOURCES) flow/config.mk flow/constraint.sdc flow/run.sh \
+  flow/clock_gate.v flow/cts.tcl
 	@mkdir -p build
 	FLOW_BUILD=sequencer FLOW_THREADS=$(FLOW_THREADS) PYTHON=$(PYTHON) flow/run.sh > build/sequencer.log
 
